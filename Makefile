@@ -1,0 +1,67 @@
+# NAHLA build, tests and sign-off
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+PDK ?= sky130A
+export PDK
+
+BUILD    := build
+VENV     := $(BUILD)/venv
+PYTHON   := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG   := signoff/nahla.toml
+
+LEAVES   := lna_stage1 lna_stage2 lna_bias rf_detector atest_mux rail_clamp
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff clean
+
+all: netlists rtl
+
+# Leaf schematics
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and runs started together can drop a
+# netlist unless undo is kept in memory.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+# Controller for d_cosim
+rtl: $(BUILD)/ctl/nahla_ctl.vvp
+
+$(BUILD)/ctl/nahla_ctl.vvp: rtl/nahla_ctl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Python environment for rf/
+venv: $(VENV)/.done
+
+$(VENV)/.done: rf/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r rf/requirements.txt
+	touch $@
+
+# Tests
+test: test-rf test-ctl
+
+test-rf: venv
+	$(PYTHON) -m pytest -q rf/tests
+
+test-ctl:
+	sh tb/run_ctl.sh
+
+# One bench at one corner: make bench BENCH=sp CORNER=tt
+BENCH  ?= sp
+CORNER ?= tt
+bench: all venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The whole sign-off
+signoff: all venv
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,24 @@
+import pytest
+
+from rf.tests.support import run_ngspice
+
+
+@pytest.fixture(scope="package")
+def attenuator_s2p(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("attenuator_sp")
+    return run_ngspice("attenuator_sp.sp", folder, ["attenuator.s2p"])[0]
+
+
+@pytest.fixture(scope="package")
+def attenuator_noise(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("attenuator_noise")
+    run_ngspice("attenuator_noise.sp", folder,
+                ["ac.raw", "noise.raw", "ac_ascii.raw", "noise_ascii.raw"])
+    return folder
+
+
+@pytest.fixture
+def signoff_dir(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    return folder

@@ -1,0 +1,100 @@
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from rf.tests.support import ROOT, copy, run_script
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def figures(stdout):
+    return {match.group(1): float(match.group(2))
+            for match in map(FIGURE.match, stdout.splitlines()) if match}
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert not figures(result.stdout)
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
+
+
+# sp bench
+
+def test_sp_figures(attenuator_s2p, signoff_dir):
+    copy(attenuator_s2p, signoff_dir, "nahla.s2p")
+    result = run_script("rf.sp_figures", signoff_dir)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = figures(result.stdout)
+    assert list(values) == ["s21_db", "s11_max_db", "s22_max_db", "mu_min", "mu_min_ghz"]
+    assert len(result.stdout.splitlines()) == 5
+    assert values["s21_db"] == pytest.approx(-6.0, abs=0.05)
+    assert values["s11_max_db"] < -60 and values["s22_max_db"] < -60
+    assert values["mu_min"] == pytest.approx(10 ** 0.6, abs=0.01)
+    assert 0.1 <= values["mu_min_ghz"] <= 10
+
+
+def test_sp_figures_garbled(attenuator_s2p, signoff_dir):
+    text = attenuator_s2p.read_text().replace("5.012000e-01", "nan?", 1)
+    (signoff_dir / "nahla.s2p").write_text(text)
+    result = run_script("rf.sp_figures", signoff_dir)
+    assert_fails(result)
+    assert "nahla.s2p" in result.stderr and "is not a number" in result.stderr
+
+
+def test_sp_figures_missing(signoff_dir):
+    result = run_script("rf.sp_figures", signoff_dir)
+    assert_fails(result)
+    assert "nahla.s2p: cannot be read" in result.stderr
+
+
+# noise bench
+
+def test_nf_figures(attenuator_noise):
+    result = run_script("rf.nf_figures", attenuator_noise)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = figures(result.stdout)
+    assert list(values) == ["nf_db", "gain_db"]
+    assert values["nf_db"] == pytest.approx(6.0, abs=0.05)
+    assert values["gain_db"] == pytest.approx(-12.0, abs=0.05)
+    table = [line.split() for line in result.stdout.splitlines() if line.startswith("share")]
+    assert [row[-1] for row in table] == ["r2", "r3", "r1"]
+    assert sum(float(row[1]) for row in table) == pytest.approx(100, abs=0.05)
+
+
+def test_nf_figures_garbled(attenuator_noise, signoff_dir):
+    copy(attenuator_noise / "ac.raw", signoff_dir, "ac.raw")
+    data = (attenuator_noise / "noise.raw").read_bytes()
+    (signoff_dir / "noise.raw").write_bytes(data.replace(b"No. Points: 1", b"No. Points: 3", 1))
+    result = run_script("rf.nf_figures", signoff_dir)
+    assert_fails(result)
+    assert "noise.raw: header promises 3 points" in result.stderr
+
+
+def test_nf_figures_missing_vector(attenuator_noise, signoff_dir):
+    copy(attenuator_noise / "noise.raw", signoff_dir, "ac.raw")
+    copy(attenuator_noise / "noise.raw", signoff_dir, "noise.raw")
+    result = run_script("rf.nf_figures", signoff_dir)
+    assert_fails(result)
+    assert "ac.raw: no plot holds the vector v(rfout)" in result.stderr
+
+
+def test_nf_figures_missing(attenuator_noise, signoff_dir):
+    copy(attenuator_noise / "ac.raw", signoff_dir, "ac.raw")
+    result = run_script("rf.nf_figures", signoff_dir)
+    assert_fails(result)
+    assert "noise.raw: cannot be read" in result.stderr
+
+
+@pytest.mark.parametrize("module", ["rf.sp_figures", "rf.nf_figures"])
+def test_without_signoff_dir(module):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert_fails(result)
+    assert "SIGNOFF_DIR is not set" in result.stderr

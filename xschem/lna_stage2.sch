@@ -1,0 +1,144 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_stage2: degenerated cascode with an L-C output match, L_D2 is outside} -500 -820 0 0 0.4 0.4 {}
+C {iopin.sym} -500 -700 0 0 {name=p1 lab=D1}
+C {iopin.sym} -500 -670 0 0 {name=p2 lab=D2}
+C {opin.sym} -500 -640 0 0 {name=p3 lab=RFOUT}
+C {ipin.sym} -500 -610 0 0 {name=p4 lab=VB2}
+C {ipin.sym} -500 -580 0 0 {name=p5 lab=VC}
+C {iopin.sym} -500 -550 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -500 -520 0 0 {name=p7 lab=VSS}
+
+T {interstage coupling and bias} -200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -600 0 0 {name=C12 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
+C {lab_pin.sym} -300 -630 0 1 {name=l1 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -300 -570 0 1 {name=l2 sig_type=std_logic lab=D1}
+T {1.96 pF, ten times the M3 gate: under 1 dB lost.
+Bottom plate on D1, where the L_D1 tank absorbs it} -260 -610 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/res_high_po.sym} -300 -460 0 0 {name=R_B2
+W=1
+L=13
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -300 -490 0 1 {name=l3 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} -300 -430 0 1 {name=l4 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -320 -460 0 0 {name=l5 sig_type=std_logic lab=VSS}
+T {5 kohm, well above the D1 tank} -260 -470 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -340 0 0 {name=C_VB2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 -370 0 1 {name=l6 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} -300 -310 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {RF ground for R_B2} -260 -350 0 0 0.2 0.2 {layer=4}
+
+T {gain device and cascode} 100 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3
+L=0.15
+W=300
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -430 0 1 {name=l8 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 220 -370 0 1 {name=l10 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 220 -400 0 1 {name=l11 sig_type=std_logic lab=VSS}
+T {3 mA at 10 uA/um, 5 um fingers as in the
+replica in lna_bias, which has one of the 60} 300 -420 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/res_high_po.sym} 200 -280 0 0 {name=R_S3
+W=1
+L=1.71
+model=res_high_po
+spiceprefix=X
+mult=12}
+C {lab_pin.sym} 200 -310 0 1 {name=l12 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 200 -250 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
+T {80 ohm as 12 units of 960 ohm in parallel, the
+replica has 5 in series: sets the gain to about
+20 dB and helps IIP3, for 0.24 V of headroom} 240 -300 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M4
+L=0.15
+W=300
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -630 0 1 {name=l15 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 180 -600 0 0 {name=l16 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 220 -570 0 1 {name=l17 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 220 -600 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {same as M3, so the replica pair matches} 300 -620 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -160 0 0 {name=C_VC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -190 0 1 {name=l19 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 200 -130 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {local ground for the cascode gate} 240 -170 0 0 0.2 0.2 {layer=4}
+
+T {output match} 700 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_SH2
+W=2
+L=3.48
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -630 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -570 0 1 {name=l22 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 780 -600 0 0 {name=l23 sig_type=std_logic lab=VSS}
+T {800 ohm across L_D2: with the coil loss about
+300 ohm, which the L-C section brings to 50 ohm
+at a loaded Q near 2} 840 -610 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -490 0 1 {name=l24 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 800 -430 0 1 {name=l25 sig_type=std_logic lab=D2}
+T {0.46 pF series arm of the match, DC block.
+Bottom plate on D2, inside the tank} 840 -470 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/res_high_po.sym} 800 -340 0 0 {name=R_O
+W=2
+L=1.82
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -370 0 1 {name=l26 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 800 -310 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 -340 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {500 ohm to ground: below 1 GHz C_OUT leaves the
+port all reactive and mu tends to 1, so this loss
+keeps mu near 1.2 there, for 0.4 dB of gain} 840 -350 0 0 0.2 0.2 {layer=4}
+
+T {estimated wire loads, dropped once the block is drawn} -200 -200 0 0 0.3 0.3 {}
+C {capa.sym} -200 -120 0 0 {name=CW_G3 m=1 value=15f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} -200 -150 0 1 {name=l29 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -200 -90 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {capa.sym} -100 -120 0 0 {name=CW_D3 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} -100 -150 0 1 {name=l31 sig_type=std_logic lab=d3}
+C {lab_pin.sym} -100 -90 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 -120 0 0 {name=CW_D2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 0 -150 0 1 {name=l33 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 0 -90 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 -120 0 0 {name=CW_OUT m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 100 -150 0 1 {name=l35 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 100 -90 0 1 {name=l36 sig_type=std_logic lab=VSS}

@@ -23,10 +23,11 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 # xschem needs a ~/.xschem folder, and runs started together can drop a
-# netlist unless undo is kept in memory.
+# netlist unless undo is kept in memory. top_is_subckt keeps the .subckt
+# line, so plain ngspice can include the netlist too.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
 # Controller for d_cosim

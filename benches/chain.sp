@@ -1,0 +1,53 @@
+NAHLA whole circuit in a transient, -30 dBm at 2.44 GHz, controller driving the mode lines
+.include ../spice/nahla_top.spice
+.include ctl_cosim.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* -30 dBm available from 50 ohm: 20 mV of EMF
+.param emf=0.02 freq=2.44e9
+.param window_start=240n cycles=200 window_end={window_start + cycles / freq}
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Riref iref 0 10meg
+
+* Controller held in reset for 100 ns, then released into normal mode with SCK idle
+Vrstn rstn_source 0 PWL 0 0 100n 0 101n {vdd}
+Rrstn rstn_source rstn 50
+Vsck sck_source 0 0
+Rsck sck_source sck 50
+Vsdi sdi_source 0 0
+Rsdi sdi_source sdi 50
+Vsle sle_source 0 0
+Rsle sle_source sle 50
+Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
+
+Vrf source 0 SIN(0 {emf} {freq})
+Rsource source rfin 50
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+Rload rfout 0 50
+Ratest atest 0 1meg
+Catest atest 0 10p
+
+* Quadrature products of the output for the fundamental
+Bin_phase in_phase 0 V = v(rfout) * sin(2 * pi * freq * time)
+Bquadrature quadrature 0 V = v(rfout) * cos(2 * pi * freq * time)
+
+.control
+set num_threads=1
+save v(rfout) v(in_phase) v(quadrature) v(pd) v(sel3)
+tran 2p 340n 0 10p
+* quit before ngspice evaluates the .meas cards a second time, when the
+* param measures fail
+quit
+.endc
+
+* Amplitude of the fundamental over a whole number of cycles, and the
+* transducer gain from the available source power into the 50 ohm load
+.meas tran in_phase_integral integ v(in_phase) from={window_start} to={window_end}
+.meas tran quadrature_integral integ v(quadrature) from={window_start} to={window_end}
+.meas tran amplitude param='2 * sqrt(in_phase_integral * in_phase_integral + quadrature_integral * quadrature_integral) / (cycles / freq)'
+.meas tran gain_db param='20 * log10(2 * amplitude / emf)'
+.meas tran pd_level avg v(pd) from={window_start} to={window_end}
+.end

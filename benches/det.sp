@@ -1,0 +1,52 @@
+NAHLA detector mode: ATEST rise as RFIN goes from -30 to -20 dBm at 2.44 GHz
+.include ../spice/nahla_top.spice
+.include ctl_cosim.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* Available power from 50 ohm: -30 dBm is 20 mV of EMF, -20 dBm 63.2 mV.
+* The level steps at step_time with a 20 ns ramp.
+.param freq=2.44e9 emf_low=0.02 emf_high=0.0632456 step_time=1.7u
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Riref iref 0 10meg
+
+* Serial port through 50 ohm with 1 ns edges: reset, then the word 0001
+* (detector) shifted MSB first on the rising SCK edges at 60, 100, 140 and
+* 180 ns, and one latch edge at 220 ns with SLE high. SCK then stops.
+Vrstn rstn_source 0 PWL 0 0 20n 0 21n {vdd}
+Rrstn rstn_source rstn 50
+Vsck sck_source 0 PWL 0 0 60n 0 61n {vdd} 80n {vdd} 81n 0 100n 0 101n {vdd} 120n {vdd} 121n 0
++ 140n 0 141n {vdd} 160n {vdd} 161n 0 180n 0 181n {vdd} 200n {vdd} 201n 0 220n 0 221n {vdd} 240n {vdd} 241n 0
+Rsck sck_source sck 50
+Vsdi sdi_source 0 PWL 0 0 160n 0 161n {vdd} 200n {vdd} 201n 0
+Rsdi sdi_source sdi 50
+Vsle sle_source 0 PWL 0 0 200n 0 201n {vdd} 240n {vdd} 241n 0
+Rsle sle_source sle 50
+Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
+
+Brf source 0 V = (emf_low + (emf_high - emf_low) * (uramp(time - step_time) - uramp(time - step_time - 20n)) / 20n)
++ * sin(2 * pi * freq * time)
+Rsource source rfin 50
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+
+* RFOUT terminated as by a receiver or tester; ATEST into the tester load
+Rload rfout 0 50
+Ratest atest 0 1meg
+Catest atest 0 10p
+
+.control
+set num_threads=1
+save v(atest) v(det_en) v(sel3) v(rfout)
+tran 5p 3.4u 0 10p
+meas tran atest_low avg v(atest) from=1.5u to=1.7u
+meas tran atest_high avg v(atest) from=3.2u to=3.4u
+meas tran det_en_after_latch find v(det_en) at=250n
+meas tran rfout_high pp v(rfout) from=3.3u to=3.4u
+let delta_mv = 1000 * (atest_high - atest_low)
+let atest_low_mv = 1000 * atest_low
+let atest_high_mv = 1000 * atest_high
+print delta_mv atest_low_mv atest_high_mv
+.endc
+.end

@@ -1,0 +1,51 @@
+NAHLA supply current from power-up through reset into normal mode
+.include ../spice/nahla_top.spice
+.include ctl_cosim.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* Supply ramps up over 10 us, the controller stays in reset until 12 us
+Vdd vdd 0 PWL 0 0 10u {vdd}
+Iref 0 iref 10u
+Riref iref 0 10meg
+
+Vrstn rstn_source 0 PWL 0 0 12u 0 12.001u {vdd}
+Rrstn rstn_source rstn 50
+Vsck sck_source 0 0
+Rsck sck_source sck 50
+Vsdi sdi_source 0 0
+Rsdi sdi_source sdi 50
+Vsle sle_source 0 0
+Rsle sle_source sle 50
+Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
+
+Rsource rfin 0 50
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+Rload rfout 0 50
+Ratest atest 0 1meg
+Catest atest 0 10p
+
+.control
+set num_threads=1
+save i(vdd) l.xdut.xl_d1.l1#branch l.xdut.xl_d2.l1#branch v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vc)
+tran 1n 20u 0 20n
+
+* Supply and stage currents once settled, against the stage targets of
+* 5.0 and 3.0 mA
+meas tran supply avg i(vdd) from=16u to=20u
+meas tran stage1 avg l.xdut.xl_d1.l1#branch from=16u to=20u
+meas tran stage2 avg l.xdut.xl_d2.l1#branch from=16u to=20u
+meas tran supply_peak min i(vdd) from=0 to=20u
+meas tran vb1 avg v(xdut.xcore.vb1) from=16u to=20u
+meas tran vb2 avg v(xdut.xcore.vb2) from=16u to=20u
+meas tran vc avg v(xdut.xcore.vc) from=16u to=20u
+let idd_ma = -1000 * supply
+let stage1_ma = 1000 * stage1
+let stage2_ma = 1000 * stage2
+let rest_ma = idd_ma - stage1_ma - stage2_ma
+let stage1_error_pct = 100 * (stage1_ma / 5.0 - 1)
+let stage2_error_pct = 100 * (stage2_ma / 3.0 - 1)
+let idd_peak_ma = -1000 * supply_peak
+print idd_ma stage1_ma stage2_ma rest_ma stage1_error_pct stage2_error_pct idd_peak_ma
+.endc
+.end

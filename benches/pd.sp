@@ -1,0 +1,42 @@
+NAHLA supply current in power-down, programmed by the controller
+.include ../spice/nahla_top.spice
+.include ctl_cosim.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Riref iref 0 10meg
+
+* Serial port through 50 ohm with 1 ns edges: reset, then the word 0011
+* (power-down) shifted MSB first on the rising SCK edges at 60, 100, 140
+* and 180 ns, and one latch edge at 220 ns with SLE high. SCK then stops.
+Vrstn rstn_source 0 PWL 0 0 20n 0 21n {vdd}
+Rrstn rstn_source rstn 50
+Vsck sck_source 0 PWL 0 0 60n 0 61n {vdd} 80n {vdd} 81n 0 100n 0 101n {vdd} 120n {vdd} 121n 0
++ 140n 0 141n {vdd} 160n {vdd} 161n 0 180n 0 181n {vdd} 200n {vdd} 201n 0 220n 0 221n {vdd} 240n {vdd} 241n 0
+Rsck sck_source sck 50
+Vsdi sdi_source 0 PWL 0 0 120n 0 121n {vdd} 200n {vdd} 201n 0
+Rsdi sdi_source sdi 50
+Vsle sle_source 0 PWL 0 0 200n 0 201n {vdd} 240n {vdd} 241n 0
+Rsle sle_source sle 50
+Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
+
+Rsource rfin 0 50
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+Rload rfout 0 50
+Ratest atest 0 1meg
+Catest atest 0 10p
+
+.control
+set num_threads=1
+save i(vdd) v(pd) v(det_en) v(sel3)
+tran 1n 10u 0 20n
+meas tran idd_normal avg i(vdd) from=150n to=200n
+meas tran supply avg i(vdd) from=8u to=10u
+meas tran pd_after_latch find v(pd) at=250n
+let idd_ua = -1e6 * supply
+let idd_normal_ma = -1000 * idd_normal
+print idd_ua idd_normal_ma
+.endc
+.end

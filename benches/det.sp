@@ -5,8 +5,10 @@ NAHLA detector mode: ATEST rise as RFIN goes from -30 to -20 dBm at 2.44 GHz
 .param vdd=1.8
 
 * Available power from 50 ohm: -30 dBm is 20 mV of EMF, -20 dBm 63.2 mV.
-* The level steps at step_time with a 20 ns ramp.
-.param freq=2.44e9 emf_low=0.02 emf_high=0.0632456 step_time=1.7u
+* The level steps at step_time with a 20 ns ramp. ATEST settles through
+* about 17 kohm into the 10 pF tester load, so each level is averaged over
+* the last 150 ns of a 1.1 us stretch, more than six time constants.
+.param freq=2.44e9 emf_low=0.02 emf_high=0.0632456 step_time=1.35u
 
 Vdd vdd 0 {vdd}
 Iref 0 iref 10u
@@ -39,11 +41,11 @@ Catest atest 0 10p
 .control
 set num_threads=1
 save v(atest) v(det_en) v(sel3) v(rfout)
-tran 5p 3.4u 0 10p
-meas tran atest_low avg v(atest) from=1.5u to=1.7u
-meas tran atest_high avg v(atest) from=3.2u to=3.4u
+tran 10p 2.7u 0 20p
+meas tran atest_low avg v(atest) from=1.2u to=1.35u
+meas tran atest_high avg v(atest) from=2.55u to=2.7u
 meas tran det_en_after_latch find v(det_en) at=250n
-meas tran rfout_high pp v(rfout) from=3.3u to=3.4u
+meas tran rfout_high pp v(rfout) from=2.6u to=2.7u
 let delta_mv = 1000 * (atest_high - atest_low)
 let atest_low_mv = 1000 * atest_low
 let atest_high_mv = 1000 * atest_high

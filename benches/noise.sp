@@ -32,5 +32,14 @@ write ac.raw v(rfout)
 noise v(rfout) vs lin 1 2.44g 2.44g 1
 setplot noise1
 write noise.raw
+
+* Again without the hand estimates of gate poly and input wiring resistance
+alter r.xdut.xcore.r_wire_in = 1m
+alter r.xdut.xcore.xstage1.r_gpoly = 1m
+ac lin 1 2.44g 2.44g
+write ac_bare.raw v(rfout)
+noise v(rfout) vs lin 1 2.44g 2.44g 1
+setplot noise2
+write noise_bare.raw
 .endc
 .end

@@ -14,7 +14,7 @@ XL_S S1 VSS coil ind=0.45n
 
 * Stage loads
 XL_D1 VDD D1 coil ind=8n
-XL_D2 VDD D2 coil ind=8n
+XL_D2 VDD D2 coil ind=7n
 
 XCORE RFIN ESD_OUT G1 S1 D1 D2 RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS nahla_core
 XCLAMP VDD VSS rail_clamp

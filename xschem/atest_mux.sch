@@ -42,9 +42,9 @@ C {lab_pin.sym} 720 -270 0 1 {name=l6 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 -300 0 0 {name=l7 sig_type=std_logic lab=sel3_buf}
 C {lab_pin.sym} 720 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {W = 8 keeps 0.2 to 0.8 V under 1 kohm} 660 -250 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MP3
-L=0.18
-W=12
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MP3
+L=0.35
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -53,14 +53,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -270 0 1 {name=l9 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 1220 -330 0 1 {name=l10 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 1180 -300 0 0 {name=l11 sig_type=std_logic lab=sel3_b}
 C {lab_pin.sym} 1220 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {covers 0.9 to 1.2 V. L = 0.18 because L = 0.15 leaks 37 nA/um at ff_hot} 1160 -250 0 0 0.2 0.2 {layer=4}
+T {LVT, W 16 L 0.35: carries VB2 (1.0 to 1.2 V) at ss_cold and 1.7 V, where
+the standard PMOS reached 60 kohm and the bias-monitor error 7 mV} 1160 -250 0 0 0.2 0.2 {layer=4}
 C {sky130_stdcells/inv_1.sym} 0 -50 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -50 0 0 {name=l13 sig_type=std_logic lab=SEL2}
 C {lab_pin.sym} 40 -50 0 1 {name=l14 sig_type=std_logic lab=sel2_b}
@@ -85,9 +86,9 @@ C {lab_pin.sym} 720 -80 0 1 {name=l17 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 720 -20 0 1 {name=l18 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 -50 0 0 {name=l19 sig_type=std_logic lab=sel2_buf}
 C {lab_pin.sym} 720 -50 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -50 0 0 {name=MP2
-L=0.18
-W=12
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -50 0 0 {name=MP2
+L=0.35
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +97,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -20 0 1 {name=l21 sig_type=std_logic lab=ATEST}
@@ -127,9 +128,9 @@ C {lab_pin.sym} 720 170 0 1 {name=l29 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 720 230 0 1 {name=l30 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 200 0 0 {name=l31 sig_type=std_logic lab=sel1_buf}
 C {lab_pin.sym} 720 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP1
-L=0.18
-W=12
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MP1
+L=0.35
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,7 +139,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 230 0 1 {name=l33 sig_type=std_logic lab=ATEST}
@@ -169,9 +170,9 @@ C {lab_pin.sym} 720 420 0 1 {name=l41 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 720 480 0 1 {name=l42 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 450 0 0 {name=l43 sig_type=std_logic lab=sel0_buf}
 C {lab_pin.sym} 720 450 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP0
-L=0.18
-W=12
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 450 0 0 {name=MP0
+L=0.35
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,7 +181,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 480 0 1 {name=l45 sig_type=std_logic lab=ATEST}

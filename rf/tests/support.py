@@ -23,10 +23,10 @@ def run_ngspice(deck, folder, outputs, edit=None):
     return paths
 
 
-def run_script(module, directory):
+def run_script(module, directory, *arguments):
     """Run a post script with SIGNOFF_DIR set, from the project root."""
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 

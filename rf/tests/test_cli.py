@@ -67,6 +67,27 @@ def test_nf_figures(attenuator_noise):
     assert sum(float(row[1]) for row in table) == pytest.approx(100, abs=0.05)
 
 
+def test_nf_figures_bare(attenuator_noise, signoff_dir):
+    copy(attenuator_noise / "ac.raw", signoff_dir, "ac.raw")
+    copy(attenuator_noise / "noise.raw", signoff_dir, "noise.raw")
+    copy(attenuator_noise / "ac.raw", signoff_dir, "ac_bare.raw")
+    copy(attenuator_noise / "noise.raw", signoff_dir, "noise_bare.raw")
+    result = run_script("rf.nf_figures", signoff_dir, "--bare")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["nf_db", "gain_db", "nf_bare_db"]
+    assert values["nf_bare_db"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_nf_figures_bare_missing(attenuator_noise, signoff_dir):
+    copy(attenuator_noise / "ac.raw", signoff_dir, "ac.raw")
+    copy(attenuator_noise / "noise.raw", signoff_dir, "noise.raw")
+    copy(attenuator_noise / "ac.raw", signoff_dir, "ac_bare.raw")
+    result = run_script("rf.nf_figures", signoff_dir, "--bare")
+    assert_fails(result)
+    assert "noise_bare.raw: cannot be read" in result.stderr
+
+
 def test_nf_figures_garbled(attenuator_noise, signoff_dir):
     copy(attenuator_noise / "ac.raw", signoff_dir, "ac.raw")
     data = (attenuator_noise / "noise.raw").read_bytes()

@@ -50,5 +50,7 @@ let delta_mv = 1000 * (atest_high - atest_low)
 let atest_low_mv = 1000 * atest_low
 let atest_high_mv = 1000 * atest_high
 print delta_mv atest_low_mv atest_high_mv
+* CPU time of the run, which CI prints from this log
+rusage time
 .endc
 .end

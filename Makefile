@@ -15,7 +15,7 @@ CONFIG   := signoff/nahla.toml
 LEAVES   := lna_stage1 lna_stage2 lna_bias rf_detector atest_mux rail_clamp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff hbm-corners clean
+.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff hbm-corners plots clean
 
 all: netlists rtl
 
@@ -71,6 +71,11 @@ hbm-corners: all
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) hbm --corner $$corner --out $(BUILD)/hbm/$$corner || exit 1; \
 	done
+
+# Datasheet plots from the last sign-off run (not part of CI)
+plots: venv
+	$(VENV)/bin/pip install -q -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf $(BUILD)

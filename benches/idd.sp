@@ -27,13 +27,15 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-save i(vdd) l.xdut.xl_d1.l1#branch l.xdut.xl_d2.l1#branch v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vc)
+save i(vdd) l.xdut.xl_s.l1#branch l.xdut.xl_d2.l1#branch v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vc)
 tran 1n 20u 0 20n
 
 * Supply and stage currents once settled, against the stage targets of
-* 5.0 and 3.0 mA
+* 5.0 and 3.0 mA. Stage 1 is read in L_S, which carries M1's source current
+* and nothing else; stage 2 in L_D2, which misses the 3 % that R_SH2 takes
+* across the coil's own resistance.
 meas tran supply avg i(vdd) from=16u to=20u
-meas tran stage1 avg l.xdut.xl_d1.l1#branch from=16u to=20u
+meas tran stage1 avg l.xdut.xl_s.l1#branch from=16u to=20u
 meas tran stage2 avg l.xdut.xl_d2.l1#branch from=16u to=20u
 meas tran supply_peak min i(vdd) from=0 to=20u
 meas tran vb1 avg v(xdut.xcore.vb1) from=16u to=20u

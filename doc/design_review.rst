@@ -50,7 +50,7 @@ come from the sign-off run recorded in the README.
        M4 over one of M3 with five R_S3 units, each cascode at the shared
        VC, so each replica's lower device sits at its stage's Vds.
      - idd bench printing each stage's current against its target
-     - done: 5.11 mA (+2.3 %) and 3.01 mA (+0.3 %)
+     - done: 5.17 mA (+3.4 %) and 2.96 mA (-1.5 %)
    * - R4
      - With the decode registered behind the mode register, one latch edge
        and a stopped SCK leave the old mode, and after RSTN the decode flops
@@ -68,7 +68,8 @@ come from the sign-off run recorded in the README.
      - medium
      - Target of 20 mV at ss_hot on the worst sample.
      - det bench at every corner and over 10 fixed-seed samples
-     - done: 58 mV at ss_hot, 71 mV on the worst tt sample
+     - done: 35.9 mV at ss_hot, 29.9 mV at ff_hot, 39.6 mV on the
+       worst tt sample
    * - R6
      - Every ohm in the gate loop costs 0.3 to 0.4 dB, and neither poly gate
        resistance nor wiring resistance is in the models or a C-only
@@ -77,7 +78,7 @@ come from the sign-off run recorded in the README.
      - R_GPOLY (0.67 ohm, 200 fingers contacted at both ends) in lna_stage1
        and R_WIRE_IN (0.3 ohm) in nahla_core, as lumped estimates.
      - noise bench prints nf_db with the estimates and nf_bare_db without
-     - done: 3.34 dB with, 3.09 dB without
+     - done: 3.34 dB with, 3.09 dB without at tt
    * - R7
      - DET through the mux into the 10 pF tester load must settle at two
        levels, at five corners and ten samples, which can stretch CI.
@@ -86,7 +87,7 @@ come from the sign-off run recorded in the README.
        about 1 us. The det bench averages each level over the last 150 ns
        of a 1.1 us stretch, with 20 ps steps.
      - det bench run time, printed by CI from the run logs
-     - done: about 4.5 min a run
+     - done: 200 to 260 s of CPU a run
    * - S1
      - The det bench left RFOUT open. A matched output then doubles its
        voltage and the square-law detector shows about four times the rise,

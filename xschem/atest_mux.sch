@@ -43,8 +43,8 @@ C {lab_pin.sym} 680 -300 0 0 {name=l7 sig_type=std_logic lab=sel3_buf}
 C {lab_pin.sym} 720 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {W = 8 keeps 0.2 to 0.8 V under 1 kohm} 660 -250 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MP3
-L=0.35
-W=16
+L=0.5
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,8 +60,9 @@ C {lab_pin.sym} 1220 -270 0 1 {name=l9 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 1220 -330 0 1 {name=l10 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 1180 -300 0 0 {name=l11 sig_type=std_logic lab=sel3_b}
 C {lab_pin.sym} 1220 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {LVT, W 16 L 0.35: carries VB2 (1.0 to 1.2 V) at ss_cold and 1.7 V, where
-the standard PMOS reached 60 kohm and the bias-monitor error 7 mV} 1160 -250 0 0 0.2 0.2 {layer=4}
+T {LVT, W 24 L 0.5: carries VB2 (1.0 to 1.13 V) at ss_cold and 1.7 V, where
+the standard PMOS reached 60 kohm. L 0.5 holds the off leakage with ATEST
+forced to VDD at 1 uA at ff_hot (8 uA at L 0.35)} 1160 -250 0 0 0.2 0.2 {layer=4}
 C {sky130_stdcells/inv_1.sym} 0 -50 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -50 0 0 {name=l13 sig_type=std_logic lab=SEL2}
 C {lab_pin.sym} 40 -50 0 1 {name=l14 sig_type=std_logic lab=sel2_b}
@@ -87,8 +88,8 @@ C {lab_pin.sym} 720 -20 0 1 {name=l18 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 -50 0 0 {name=l19 sig_type=std_logic lab=sel2_buf}
 C {lab_pin.sym} 720 -50 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -50 0 0 {name=MP2
-L=0.35
-W=16
+L=0.5
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,8 +130,8 @@ C {lab_pin.sym} 720 230 0 1 {name=l30 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 200 0 0 {name=l31 sig_type=std_logic lab=sel1_buf}
 C {lab_pin.sym} 720 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MP1
-L=0.35
-W=16
+L=0.5
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -171,8 +172,8 @@ C {lab_pin.sym} 720 480 0 1 {name=l42 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 680 450 0 0 {name=l43 sig_type=std_logic lab=sel0_buf}
 C {lab_pin.sym} 720 450 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 450 0 0 {name=MP0
-L=0.35
-W=16
+L=0.5
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

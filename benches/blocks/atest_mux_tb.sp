@@ -10,14 +10,15 @@
 
 vdd_mux vdd_mux 0 {vdd}
 
-* Source nodes
+* Source nodes at their levels in the macro at tt (VB2 carries the drop of
+* R_S3 and reaches 1.13 V at ss_cold)
 vdet_src det_src 0 0.30
 rdet det_src det 5k
-vvb1_src vb1_src 0 0.45
+vvb1_src vb1_src 0 0.74
 rvb1 vb1_src vb1 1k
-vvb2_src vb2_src 0 0.55
+vvb2_src vb2_src 0 1.06
 rvb2 vb2_src vb2 1k
-vvbd_src vbd_src 0 0.70
+vvbd_src vbd_src 0 0.78
 rvbd vbd_src vbd 1k
 
 * Select lines

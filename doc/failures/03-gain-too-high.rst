@@ -2,7 +2,8 @@ Gain far above the budget
 =========================
 
 **Seen.** With both tanks resonant and undamped the two stages gave 31 to 38 dB
-of S21 at tt, against a target of 15 dB and a stretch IIP3 of -10 dBm that
+of S21 at tt in a schematic exploration deck with ideal bias currents (not
+kept), against a target of 15 dB and a stretch IIP3 of -10 dBm that
 such gain would put out of reach.
 
 **Cause.** The Q = 12 coils at 8 nH give tank resistances near 1.5 kohm, and

@@ -28,28 +28,37 @@ RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run `signoff run signoff/nahla.toml` of the commit that carries this
-table, except where a row names another run. Limits are the specification's;
+sign-off run `signoff run signoff/nahla.toml` that `.ci/run` made on a fresh
+clone of the commit that added this table, except where a row names another
+run. Limits are the specification's;
 s22 and bias_monitor are the project's own rows.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | S21 at 2.44 GHz | >= 11 dB | 19.8 dB | 17.6 dB (ff_hot) | schematic |
-| NF at 2.44 GHz | <= 5.0 dB | 3.34 dB | 4.2 dB (ss_hot) | schematic |
+| NF at 2.44 GHz | <= 5.0 dB | 3.34 dB | 4.21 dB (ss_hot) | schematic |
 | S11, 2.40 to 2.48 GHz | <= -10 dB | -21.8 dB | -14.2 dB (ff_cold) | schematic |
 | mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | schematic |
 | S22, 2.40 to 2.48 GHz | <= -10 dB | -20.0 dB | -13.2 dB (ff_cold) | schematic |
 | HBM peak Vgs, 2 kV | <= 3.5 V | 1.41 V | 1.49 V (ss_hot) | schematic, make hbm-corners |
 | Supply current, normal | <= 11 mA at tt | 8.34 mA | | schematic |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 76.6 mV | 58.1 mV (ss_hot) | schematic |
-| Detector rise, 10 samples | >= 15 mV | 70.7 mV worst | | schematic |
-| Bias monitor error | <= 5 mV | 0.6 mV | 1.5 mV (ss_cold) | schematic |
-| Transient gain (function) | >= 11 dB | 22.2 dB | 20.8 dB (ss_hot) | schematic |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 43.1 mV | 29.9 mV (ff_hot) | schematic |
+| Detector rise, 10 samples at tt | >= 15 mV | 39.6 mV worst | | schematic |
+| Bias monitor error | <= 5 mV | 0.63 mV | 1.51 mV (ss_cold) | schematic |
+| Transient gain (function) | >= 11 dB | 18.8 dB | 17.1 dB (ff_hot) | schematic |
 | Power-down current (stretch) | <= 10 uA at ff_hot | | 0.10 uA (ff_hot) | schematic |
+| d_cosim mode lines | 0 errors | 0 | | RTL in d_cosim |
 | IIP3 (stretch) | >= -10 dBm | not built | | model |
 | Model against transistors | <= 0.5 dB | not built | | model |
-| Controller bench, reset test | 0 | 0, 0 | | RTL in Icarus |
+| Controller bench, reset test | 0, 0 | 0, 0 | | RTL in Icarus |
 | Controller slack, violations | >= 0 ns, 0 | not built | | flow |
+
+The noise figure without the hand estimates of gate poly and input wiring
+resistance (R6) is 3.09 dB at tt and 3.94 dB at ss_hot. The stage currents are
+5.17 mA and 2.96 mA against targets of 5.0 and 3.0 mA. The plot below, made by
+`make plots` from the same run, shows the match and mu over the five corners.
+
+![S-parameters and mu at five corners](doc/sparams.png)
 
 What is not met or not built yet stands in [signoff/pending](signoff/pending),
 which CI prints. The design review and its cases are in

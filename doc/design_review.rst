@@ -87,7 +87,7 @@ come from the sign-off run recorded in the README.
        about 1 us. The det bench averages each level over the last 150 ns
        of a 1.1 us stretch, with 20 ps steps.
      - det bench run time, printed by CI from the run logs
-     - done: 200 to 260 s of CPU a run
+     - done: 220 to 300 s of CPU a run
    * - S1
      - The det bench left RFOUT open. A matched output then doubles its
        voltage and the square-law detector shows about four times the rise,
@@ -108,9 +108,9 @@ come from the sign-off run recorded in the README.
        selects VB1, VB2 and VBD through the controller and compares ATEST
        with each node (row bias_monitor, at most 5 mV). It found the mux's
        standard PMOS at 60 kohm for VB2 at ss_cold (7 mV); the PMOS halves
-       are now LVT.
+       are now LVT, at L 0.5 um.
      - monitor bench at every corner
-     - done: 1.5 mV at ss_cold, 0.6 mV at tt
+     - done: 2.2 mV at ss_cold, 0.7 mV at tt
    * - S3
      - The one configuration is of kind models, which never runs DRC or LVS
        and accepts the schematic for rows marked extracted.

@@ -21,6 +21,7 @@ C {lab_pin.sym} -40 -300 0 0 {name=l1 sig_type=std_logic lab=SEL3}
 C {lab_pin.sym} 40 -300 0 1 {name=l2 sig_type=std_logic lab=sel3_b}
 T {the select line drives one kit inverter} -40 -270 0 0 0.2 0.2 {layer=4}
 C {sky130_stdcells/inv_1.sym} 300 -300 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {second inverter drives the NMOS gate, so the select line sees one load} 260 -270 0 0 0.2 0.2 {layer=4}
 C {lab_pin.sym} 260 -300 0 0 {name=l3 sig_type=std_logic lab=sel3_b}
 C {lab_pin.sym} 340 -300 0 1 {name=l4 sig_type=std_logic lab=sel3_buf}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MN3
@@ -63,6 +64,7 @@ C {lab_pin.sym} 1220 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {LVT, W 24 L 0.5: carries VB2 (1.0 to 1.13 V) at ss_cold and 1.7 V, where
 the standard PMOS reached 60 kohm. L 0.5 holds the off leakage with ATEST
 forced to VDD at 1 uA at ff_hot (8 uA at L 0.35)} 1160 -250 0 0 0.2 0.2 {layer=4}
+T {VB1 gate: inverters, NMOS and PMOS sized as for DET above} -40 -20 0 0 0.2 0.2 {layer=4}
 C {sky130_stdcells/inv_1.sym} 0 -50 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -50 0 0 {name=l13 sig_type=std_logic lab=SEL2}
 C {lab_pin.sym} 40 -50 0 1 {name=l14 sig_type=std_logic lab=sel2_b}
@@ -105,6 +107,7 @@ C {lab_pin.sym} 1220 -20 0 1 {name=l21 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 1220 -80 0 1 {name=l22 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 1180 -50 0 0 {name=l23 sig_type=std_logic lab=sel2_b}
 C {lab_pin.sym} 1220 -50 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {VB2 gate: inverters, NMOS and PMOS sized as for DET above} -40 230 0 0 0.2 0.2 {layer=4}
 C {sky130_stdcells/inv_1.sym} 0 200 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 200 0 0 {name=l25 sig_type=std_logic lab=SEL1}
 C {lab_pin.sym} 40 200 0 1 {name=l26 sig_type=std_logic lab=sel1_b}
@@ -147,6 +150,7 @@ C {lab_pin.sym} 1220 230 0 1 {name=l33 sig_type=std_logic lab=ATEST}
 C {lab_pin.sym} 1220 170 0 1 {name=l34 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 200 0 0 {name=l35 sig_type=std_logic lab=sel1_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {VBD gate: inverters, NMOS and PMOS sized as for DET above} -40 480 0 0 0.2 0.2 {layer=4}
 C {sky130_stdcells/inv_1.sym} 0 450 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 450 0 0 {name=l37 sig_type=std_logic lab=SEL0}
 C {lab_pin.sym} 40 450 0 1 {name=l38 sig_type=std_logic lab=sel0_b}

@@ -12,4 +12,4 @@ when detector mode is latched.
 
 **Fix.** 20 ps steps (20 points a cycle) and a 2.7 us run in which each level
 is averaged over the last 150 ns of a 1.1 us stretch, more than six time
-constants. A run now takes 200 to 260 s of CPU.
+constants. A run now takes 220 to 300 s of CPU.

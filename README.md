@@ -29,8 +29,8 @@ RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
 sign-off run `signoff run signoff/nahla.toml` that `.ci/run` made on a fresh
-clone of the commit that added this table, except where a row names another
-run. Limits are the specification's;
+clone of commit a0c2cc4 (634 s on 8 cores, SIGNOFF OPEN), except where a row
+names another run. Limits are the specification's;
 s22 and bias_monitor are the project's own rows.
 
 | Row | Limit | tt | Worst corner | Source |
@@ -44,7 +44,7 @@ s22 and bias_monitor are the project's own rows.
 | Supply current, normal | <= 11 mA at tt | 8.34 mA | | schematic |
 | Detector rise, -30 to -20 dBm | >= 15 mV | 43.1 mV | 29.9 mV (ff_hot) | schematic |
 | Detector rise, 10 samples at tt | >= 15 mV | 39.6 mV worst | | schematic |
-| Bias monitor error | <= 5 mV | 0.63 mV | 1.51 mV (ss_cold) | schematic |
+| Bias monitor error | <= 5 mV | 0.66 mV | 2.16 mV (ss_cold) | schematic |
 | Transient gain (function) | >= 11 dB | 18.8 dB | 17.1 dB (ff_hot) | schematic |
 | Power-down current (stretch) | <= 10 uA at ff_hot | | 0.10 uA (ff_hot) | schematic |
 | d_cosim mode lines | 0 errors | 0 | | RTL in d_cosim |

@@ -36,7 +36,7 @@ Bquadrature quadrature 0 V = v(rfout) * cos(2 * pi * freq * time)
 
 .control
 set num_threads=1
-save v(rfout) v(in_phase) v(quadrature) v(pd) v(sel3)
+save v(rfout) v(in_phase) v(quadrature) v(pd)
 tran 2p 340n 0 10p
 * quit before ngspice evaluates the .meas cards a second time, when the
 * param measures fail

@@ -30,7 +30,7 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-save i(vdd) v(pd) v(det_en) v(sel3)
+save i(vdd) v(pd)
 tran 1n 10u 0 20n
 meas tran idd_normal avg i(vdd) from=150n to=200n
 meas tran supply avg i(vdd) from=8u to=10u

@@ -107,7 +107,7 @@ C {lab_pin.sym} 800 -630 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -570 0 1 {name=l22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 -600 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {280 ohm across L_D2 sets a loaded Q near 1.5,
-so S22 stays under -14 dB over the MIM and
+so S22 stays under -13 dB over the MIM and
 resistor corners (800 ohm gave -8 dB at ss)} 840 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}

@@ -15,7 +15,7 @@ CONFIG   := signoff/nahla.toml
 LEAVES   := lna_stage1 lna_stage2 lna_bias rf_detector atest_mux rail_clamp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff hbm-corners plots clean
+.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff plots clean
 
 all: netlists rtl
 
@@ -63,14 +63,7 @@ bench: all venv
 # The whole sign-off
 signoff: all venv
 	signoff run $(CONFIG)
-
-# The hbm row one corner at a time. signoff refuses the unpowered hbm bench
-# at several corners at once (see signoff/pending), and this stands in.
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-hbm-corners: all
-	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) hbm --corner $$corner --out $(BUILD)/hbm/$$corner || exit 1; \
-	done
+	signoff run signoff/nahla_core.toml
 
 # Datasheet plots from the last sign-off run (not part of CI)
 plots: venv

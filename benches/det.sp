@@ -31,7 +31,11 @@ Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 Brf source 0 V = (emf_low + (emf_high - emf_low) * (uramp(time - step_time) - uramp(time - step_time - 20n)) / 20n)
 + * sin(2 * pi * freq * time)
 Rsource source rfin 50
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+* VSS return of the integrator: a few parallel down-bonds
+.param lret=0.2n rret=0.1
+Lret vss vss_bond {max(lret, 1f)}
+Rret vss_bond 0 {rret}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
 
 * RFOUT terminated as by a receiver or tester; ATEST into the tester load
 Rload rfout 0 50

@@ -28,11 +28,11 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-save v(rfin) v(xdut.xcore.xstage1.gate) v(xdut.s1) v(vdd) i(lhbm)
+save v(rfin) v(xdut.g1) v(xdut.s1) v(vdd) i(lhbm)
 
 * Positive zap
 tran 0.1n 600n 0 0.2n uic
-let vgs = v(xdut.xcore.xstage1.gate) - v(xdut.s1)
+let vgs = v(xdut.g1) - v(xdut.s1)
 meas tran gate_max_pos max vgs
 meas tran gate_min_pos min vgs
 meas tran pad_max_pos max v(rfin)
@@ -44,7 +44,7 @@ meas tran rise_pos trig i(lhbm) val=0.133 rise=1 targ i(lhbm) val=1.2 rise=1
 alterparam vzap=-2000
 reset
 tran 0.1n 600n 0 0.2n uic
-let vgs = v(xdut.xcore.xstage1.gate) - v(xdut.s1)
+let vgs = v(xdut.g1) - v(xdut.s1)
 meas tran gate_max_neg max vgs
 meas tran gate_min_neg min vgs
 meas tran pad_min_neg min v(rfin)

@@ -20,7 +20,11 @@ Rsle sle_source sle 50
 Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 
 Rsource rfin 0 50
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+* VSS return of the integrator: a few parallel down-bonds
+.param lret=0.2n rret=0.1
+Lret vss vss_bond {max(lret, 1f)}
+Rret vss_bond 0 {rret}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
 Rload rfout 0 50
 Ratest atest 0 1meg
 Catest atest 0 10p

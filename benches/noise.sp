@@ -20,7 +20,11 @@ Rsel0 sel0 0 1k
 * 290 K, because ngspice would give it the corner's temperature.
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+* VSS return of the integrator: a few parallel down-bonds
+.param lret=0.2n rret=0.1
+Lret vss vss_bond {max(lret, 1f)}
+Rret vss_bond 0 {rret}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
 Rl rfout 0 50 noisy=0
 Ratest atest 0 1meg
 Catest atest 0 10p
@@ -33,9 +37,11 @@ noise v(rfout) vs lin 1 2.44g 2.44g 1
 setplot noise1
 write noise.raw
 
-* Again without the hand estimates of gate poly and input wiring resistance
-alter r.xdut.xcore.r_wire_in = 1m
-alter r.xdut.xcore.xstage1.r_gpoly = 1m
+* Again without the hand estimates of gate poly, input wiring and source bus
+* resistance
+alter r.xdut.r_wire_in = 1m
+alter r.xdut.r_gpoly = 1m
+alter r.xdut.r_sbus = 1m
 ac lin 1 2.44g 2.44g
 write ac_bare.raw v(rfout)
 noise v(rfout) vs lin 1 2.44g 2.44g 1

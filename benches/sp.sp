@@ -15,7 +15,11 @@ Rsel2 sel2 0 1k
 Rsel1 sel1 0 1k
 Rsel0 sel0 0 1k
 
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+* VSS return of the integrator: a few parallel down-bonds
+.param lret=0.2n rret=0.1
+Lret vss vss_bond {max(lret, 1f)}
+Rret vss_bond 0 {rret}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
 Ratest atest 0 1meg
 Catest atest 0 10p
 

@@ -8,11 +8,7 @@
 .subckt nahla_core RFIN ESD_OUT G1 S1 D1 D2 RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS
 
 * C_ESD, bottom plate on the pad side where L_ESD absorbs its shunt capacitance
-XC_ESD esd_top RFIN sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=2 m=2
-
-* Input path wiring from C_ESD to the L_G pad, estimated by hand (about
-* 6 squares of metal 4 and 5 and the vias); not seen by a C-only extraction
-R_WIRE_IN esd_top ESD_OUT 0.3
+XC_ESD ESD_OUT RFIN sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=2 m=2
 
 XSTAGE1 G1 S1 D1 VB1 VC VDD VSS lna_stage1
 XSTAGE2 D1 D2 RFOUT VB2 VC VDD VSS lna_stage2

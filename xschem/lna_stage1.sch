@@ -29,7 +29,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -80 -410 0 1 {name=l1 sig_type=std_logic lab=d0}
-C {lab_pin.sym} -120 -380 0 0 {name=l2 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -120 -380 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -80 -350 0 1 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} -80 -380 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {5 mA at 5 uA/um: 0.66 pF of Cgs, fT near 12 GHz.
@@ -39,17 +39,12 @@ and body-network noise of a wider device cost more
 than its extra gm (NF 3.2 dB against 3.7 dB at tt).} 0 -430 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -340 0 0 {name=C_GS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 -370 0 1 {name=l5 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -300 -370 0 1 {name=l5 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -300 -310 0 1 {name=l6 sig_type=std_logic lab=S1}
 T {0.81 pF: with Cgs it brings the gate to 1.47 pF,
 so C_ESD of 2.14 pF stays under 1.5 times it (R1, R2).
 Bottom plate on the low-impedance source.} -420 -290 0 0 0.2 0.2 {layer=4}
 
-C {res.sym} -300 -460 0 0 {name=R_GPOLY value=0.67 footprint=1206 device="gate poly estimate" m=1 lvs_ignore=short}
-C {lab_pin.sym} -300 -490 0 1 {name=l7 sig_type=std_logic lab=G1}
-C {lab_pin.sym} -300 -430 0 1 {name=l8 sig_type=std_logic lab=gate}
-T {gate poly estimate: 48 ohm/sq over 5 um by 0.15 um,
-contacted at both ends, 133 ohm a finger, 200 in parallel} -420 -530 0 0 0.2 0.2 {layer=4}
 
 T {cascode} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -600 0 0 {name=M2
@@ -81,7 +76,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -630 0 1 {name=l13 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 400 -570 0 1 {name=l14 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 400 -570 0 1 {name=l14 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 380 -600 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {5 kohm: bleeds the gate after an HBM step,
 and loads the 20 ohm gate loop by under 0.1 dB} 440 -610 0 0 0.2 0.2 {layer=4}
@@ -118,7 +113,7 @@ C {capa.sym} -100 -120 0 0 {name=CW_D1 m=1 value=20f footprint=1206 device="wire
 C {lab_pin.sym} -100 -150 0 1 {name=l25 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -100 -90 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {capa.sym} 0 -120 0 0 {name=CW_G m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 0 -150 0 1 {name=l27 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 0 -150 0 1 {name=l27 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 0 -90 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {capa.sym} 100 -120 0 0 {name=CW_S1 m=1 value=15f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 100 -150 0 1 {name=l29 sig_type=std_logic lab=S1}

@@ -15,7 +15,7 @@ CONFIG   := signoff/nahla.toml
 LEAVES   := lna_stage1 lna_stage2 lna_bias rf_detector atest_mux rail_clamp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff plots clean
+.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff crossings mismatch plots clean
 
 all: netlists rtl
 
@@ -64,6 +64,25 @@ bench: all venv
 signoff: all venv
 	signoff run $(CONFIG)
 	signoff run signoff/nahla_core.toml
+
+# Sweeps outside CI, each leaving its table and run logs under build/.
+# Their results are recorded in doc/corners.rst.
+
+# The crossings of the specification's ranges (signoff/crossings.toml)
+crossings: all venv
+	signoff run signoff/crossings.toml > $(BUILD)/crossings.log 2>&1; \
+	    status=$$?; cat $(BUILD)/crossings.log; exit $$status
+
+# The detector's mismatch run at the two hot corners
+MISMATCH_CORNERS := ss_hot ff_hot
+mismatch: all venv
+	@mkdir -p $(BUILD)/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	    signoff sim $(CONFIG) det --corner $$corner --samples 10 \
+	        --out $(BUILD)/mismatch/$$corner > $(BUILD)/mismatch/$$corner.log 2>&1; \
+	    status=$$?; cat $(BUILD)/mismatch/$$corner.log; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # Datasheet plots from the last sign-off run (not part of CI)
 plots: venv

@@ -80,6 +80,13 @@ let err_vb1_mv = (atest_vb1 - node_vb1) * 1e3
 let err_vb2_mv = (atest_vb2 - node_vb2) * 1e3
 let err_vbd_mv = (atest_vbd - node_vbd) * 1e3
 print err_det_mv err_vb1_mv err_vb2_mv err_vbd_mv
+let errors = vector(4)
+let errors[0] = abs(err_det_mv)
+let errors[1] = abs(err_vb1_mv)
+let errors[2] = abs(err_vb2_mv)
+let errors[3] = abs(err_vbd_mv)
+let err_max_mv = vecmax(errors)
+print err_max_mv
 
 * Settling: last time after a select edge at which ATEST is more than 1 mV
 * from the level it settles to

@@ -72,3 +72,25 @@ plots: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# VSS return sweep (not part of CI): sp and noise at every corner for each
+# return inductance, 0.1 ohm kept, one run folder each
+RETURN_NH      := 0 0.1 0.2 0.3 0.5
+RETURN_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+RETURN_DIR     := $(BUILD)/return_sweep
+
+.PHONY: return-sweep
+return-sweep: all venv
+	rm -rf $(RETURN_DIR)
+	mkdir -p $(RETURN_DIR)
+	for corner in $(RETURN_CORNERS); do \
+	  for lret in $(RETURN_NH); do \
+	    for bench in sp noise; do \
+	      run=$${bench}_$${corner}_$${lret}n; \
+	      signoff sim $(CONFIG) $$bench --corner $$corner --at lret=$${lret}n \
+	        --out $(RETURN_DIR)/$$run > $(RETURN_DIR)/$$run.log 2>&1 || { cat $(RETURN_DIR)/$$run.log; exit 1; }; \
+	    done; \
+	  done; \
+	done
+	$(PYTHON) benches/return_sweep.py $(RETURN_DIR) --corners $(RETURN_CORNERS) --returns $(RETURN_NH) \
+	  > $(RETURN_DIR)/table.rst; status=$$?; cat $(RETURN_DIR)/table.rst; exit $$status

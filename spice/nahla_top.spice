@@ -7,7 +7,8 @@
 .subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS
 XPAD RFIN VSS pad
 
-* Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S
+* Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S.
+* L_ESD and L_S return on their own strap to the VSS pad, apart from the core.
 XL_ESD RFIN VSS coil ind=2.2n
 XL_G lg_in lg_out coil ind=2.0n
 XL_S ls_top VSS coil ind=0.45n

@@ -214,18 +214,19 @@ C {lab_pin.sym} 1020 -660 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {one finger of M3} 1100 -680 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 1000 -560 0 0 {name=R_S3R1
-W=1
-L=1.71
+W=1.41
+L=2.85
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 -590 0 1 {name=l43 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 1000 -530 0 1 {name=l44 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 980 -560 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {five R_S3 units in series: 4.8 kohm} 1040 -570 0 0 0.2 0.2 {layer=4}
+T {five R_S3 units in series: 4.7 kohm,
+the same W 1.41 L 2.85 unit as R_S3} 1040 -570 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 1000 -480 0 0 {name=R_S3R2
-W=1
-L=1.71
+W=1.41
+L=2.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -233,8 +234,8 @@ C {lab_pin.sym} 1000 -510 0 1 {name=l46 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1000 -450 0 1 {name=l47 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 980 -480 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=R_S3R3
-W=1
-L=1.71
+W=1.41
+L=2.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -242,8 +243,8 @@ C {lab_pin.sym} 1000 -430 0 1 {name=l49 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 1000 -370 0 1 {name=l50 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 980 -400 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 -320 0 0 {name=R_S3R4
-W=1
-L=1.71
+W=1.41
+L=2.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -251,8 +252,8 @@ C {lab_pin.sym} 1000 -350 0 1 {name=l52 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 1000 -290 0 1 {name=l53 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 980 -320 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 -240 0 0 {name=R_S3R5
-W=1
-L=1.71
+W=1.41
+L=2.85
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -70,15 +70,15 @@ the cascode passes, for 0.2 V more Vgs} 0 -640 0 0 0.2 0.2 {layer=4}
 
 T {gate bias and load} 300 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -600 0 0 {name=R_B1
-W=1
-L=13
+W=0.69
+L=8.66
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -630 0 1 {name=l13 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 400 -570 0 1 {name=l14 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 380 -600 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {5 kohm: bleeds the gate after an HBM step,
+T {4.6 kohm: bleeds the gate after an HBM step,
 and loads the 20 ohm gate loop by under 0.1 dB} 440 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -460 0 0 {name=C_VB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -94,16 +94,17 @@ T {local ground for the cascode gate, so VC
 couples little between the stages} 440 -350 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 400 -220 0 0 {name=R_SH1
-W=2
-L=4.6
+W=1.41
+L=2.91
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -250 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -190 0 1 {name=l21 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 380 -220 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {1 kohm across L_D1: holds the tank Q near 4,
-so gain and centre frequency move less over corners} 440 -230 0 0 0.2 0.2 {layer=4}
+T {950 ohm across L_D1: holds the tank Q near 4,
+so gain and centre frequency move less over corners.
+W 1.41 keeps its substrate capacitance on D1 small} 440 -230 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads, dropped once the block is drawn} -200 -200 0 0 0.3 0.3 {}
 C {capa.sym} -200 -120 0 0 {name=CW_D0 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}

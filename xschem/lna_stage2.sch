@@ -21,15 +21,15 @@ T {1.96 pF, ten times the M3 gate: under 1 dB lost.
 Bottom plate on D1, where the L_D1 tank absorbs it} -260 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} -300 -460 0 0 {name=R_B2
-W=1
-L=13
+W=0.69
+L=8.66
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -300 -490 0 1 {name=l3 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} -300 -430 0 1 {name=l4 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -320 -460 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {5 kohm, well above the D1 tank} -260 -470 0 0 0.2 0.2 {layer=4}
+T {4.6 kohm, well above the D1 tank, drawn as R_B1} -260 -470 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -340 0 0 {name=C_VB2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -370 0 1 {name=l6 sig_type=std_logic lab=VB2}
@@ -59,17 +59,18 @@ T {3 mA at 10 uA/um, 5 um fingers as in the
 replica in lna_bias, which has one of the 60} 300 -420 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 200 -280 0 0 {name=R_S3
-W=1
-L=1.71
+W=1.41
+L=2.85
 model=res_high_po
 spiceprefix=X
 mult=12}
 C {lab_pin.sym} 200 -310 0 1 {name=l12 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 200 -250 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {80 ohm as 12 units of 960 ohm in parallel, the
+T {78 ohm as 12 units of 935 ohm in parallel, the
 replica has 5 in series: sets the gain to about
-20 dB and helps IIP3, for 0.24 V of headroom} 240 -300 0 0 0.2 0.2 {layer=4}
+20 dB and helps IIP3, for 0.24 V of headroom.
+W 1.41 carries 0.25 mA a unit at 0.18 mA/um} 240 -300 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M4
 L=0.15
@@ -98,8 +99,8 @@ T {local ground for the cascode gate} 240 -170 0 0 0.2 0.2 {layer=4}
 
 T {output match} 700 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_SH2
-W=4
-L=2.15
+W=5.73
+L=3.62
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -108,7 +109,8 @@ C {lab_pin.sym} 800 -570 0 1 {name=l22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 -600 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {280 ohm across L_D2 sets a loaded Q near 1.5,
 so S22 stays under -13 dB over the MIM and
-resistor corners (800 ohm gave -8 dB at ss)} 840 -610 0 0 0.2 0.2 {layer=4}
+resistor corners (800 ohm gave -8 dB at ss).
+W 5.73 so the body, not the head, sets the value} 840 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -490 0 1 {name=l24 sig_type=std_logic lab=RFOUT}
@@ -117,8 +119,8 @@ T {0.59 pF series arm of the match, DC block.
 Bottom plate on D2, inside the tank} 840 -470 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -340 0 0 {name=R_O
-W=2
-L=1.82
+W=2.85
+L=3.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -128,6 +130,17 @@ C {lab_pin.sym} 780 -340 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {500 ohm to ground: below 1 GHz C_OUT leaves the
 port all reactive and mu tends to 1, so this loss
 keeps mu near 1.2 there, for 0.4 dB of gain} 840 -350 0 0 0.2 0.2 {layer=4}
+
+T {supply decoupling} 1200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C_DEC model=cap_mim_m3_1 W=30 L=30 MF=80 spiceprefix=X}
+C {lab_pin.sym} 1300 -630 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 -570 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {147 pF, 80 units of 30 x 30 um over the core.
+Stage 2's RF current closes through it, not through
+the integrator's VSS return that the input loop shares
+(S11 -12 dB at tt with 0.2 nH and no C_DEC). At 100 pF
+its tank with a 0.05 nH return fell in band and gave
+S11 -9.4 dB at ff_cold} 1340 -610 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads, dropped once the block is drawn} -200 -200 0 0 0.3 0.3 {}
 C {capa.sym} -200 -120 0 0 {name=CW_G3 m=1 value=15f footprint=1206 device="wire load" lvs_ignore=open}

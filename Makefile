@@ -30,12 +30,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-# Controller for d_cosim
-rtl: $(BUILD)/ctl/nahla_ctl.vvp
+# Controller for d_cosim, through Verilator
+# vlnggen names the library after the first .v file and exits 0 even when
+# Verilator fails, so the old library goes first and the new one must exist.
+# Compiler flags from outside are dropped and -march=native is refused,
+# because gcc 12 miscompiles under it on some hosts.
+CTL_COSIM := $(BUILD)/ctl/nahla_ctl_cosim.so
 
-$(BUILD)/ctl/nahla_ctl.vvp: rtl/nahla_ctl.sv
+rtl: $(CTL_COSIM)
+
+$(CTL_COSIM): rtl/nahla_ctl_cosim.v rtl/nahla_ctl.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	rm -rf $@ $(@D)/nahla_ctl_cosim_obj_dir
+	cd $(@D) && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS \
+	    ngspice -b -q vlnggen $(CURDIR)/rtl/nahla_ctl_cosim.v $(CURDIR)/rtl/nahla_ctl.sv \
+	    > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@if grep -q -e '-march=native' $(@D)/vlnggen.log; then echo "error: vlnggen compiled with -march=native" >&2; exit 1; fi
+	@test -s $@ || { cat $(@D)/vlnggen.log; echo "error: vlnggen made no $@" >&2; exit 1; }
 
 # Python environment for rf/
 venv: $(VENV)/.done

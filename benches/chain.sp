@@ -40,8 +40,32 @@ Bquadrature quadrature 0 V = v(rfout) * cos(2 * pi * freq * time)
 
 .control
 set num_threads=1
-save v(rfout) v(in_phase) v(quadrature) v(pd)
+save v(rfout) v(in_phase) v(quadrature)
++ v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
 tran 2p 340n 0 10p
+
+* Mode lines at the inverters inside the blocks, DET_EN at both of its
+* blocks. Each inverter output is low when its line is high.
+* Normal mode, 100 ns after reset
+meas tran normal_supply find v(vdd) at=200n
+meas tran normal_pd find v(xdut.xcore.xbias.pd_b) at=200n
+meas tran normal_det_en_bias find v(xdut.xcore.xbias.det_b) at=200n
+meas tran normal_det_en_det find v(xdut.xcore.xdet.en_b) at=200n
+meas tran normal_sel3 find v(xdut.xcore.xmux.sel3_b) at=200n
+meas tran normal_sel2 find v(xdut.xcore.xmux.sel2_b) at=200n
+meas tran normal_sel1 find v(xdut.xcore.xmux.sel1_b) at=200n
+meas tran normal_sel0 find v(xdut.xcore.xmux.sel0_b) at=200n
+let normal_errors = (normal_pd lt 0.9 * normal_supply)
++ + (normal_det_en_bias lt 0.9 * normal_supply)
++ + (normal_det_en_det lt 0.9 * normal_supply)
++ + (normal_sel3 lt 0.9 * normal_supply)
++ + (normal_sel2 lt 0.9 * normal_supply)
++ + (normal_sel1 lt 0.9 * normal_supply)
++ + (normal_sel0 lt 0.9 * normal_supply)
+
+let mode_errors = normal_errors
+print mode_errors
+
 * quit before ngspice evaluates the .meas cards a second time, when the
 * param measures fail
 quit
@@ -53,5 +77,4 @@ quit
 .meas tran quadrature_integral integ v(quadrature) from={window_start} to={window_end}
 .meas tran amplitude param='2 * sqrt(in_phase_integral * in_phase_integral + quadrature_integral * quadrature_integral) / (cycles / freq)'
 .meas tran gain_db param='20 * log10(2 * amplitude / emf)'
-.meas tran pd_level avg v(pd) from={window_start} to={window_end}
 .end

@@ -1,13 +1,12 @@
-* Test-mode controller RTL in d_cosim, bridged to the analog nets
+* Test-mode controller RTL in d_cosim through Verilator, bridged to the analog nets
 
-* Icarus maps the module's inputs, in declaration order, onto the first
-* bracket of the d_cosim instance and its outputs onto the second, and a
-* vector port takes one slot per bit, most significant bit first. So the
-* order here must follow the port list of rtl/nahla_ctl.sv exactly.
+* The library is built by make rtl from rtl/nahla_ctl_cosim.v, which packs the
+* ports into ctl_in {SCK, SDI, SLE, RSTN} and ctl_out {PD, DET_EN, SEL[3:0]}.
+* Each bracket below maps onto its vector most significant bit first.
 *
-* d_cosim passes on output changes alone, so the mode lines start at 0 (normal
-* mode) even while the RTL flops are still X. A bench that has to see the reset
-* work must set another mode first and then pull RSTN low.
+* The shim reports output changes alone and Verilator starts every flop at 0,
+* so the mode lines start at 0 (normal mode) before any reset. A bench that has
+* to see the reset work must set another mode first and then pull RSTN low.
 
 .subckt ctl_cosim SCK SDI SLE RSTN PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS
 
@@ -19,7 +18,7 @@ Ainput [%vd(SCK VSS) %vd(SDI VSS) %vd(SLE VSS) %vd(RSTN VSS)]
 * Controller RTL
 * The output delay stands in for the clock-to-output time of a sky130_fd_sc_hd flop.
 Actl [sck_d sdi_d sle_d rstn_d] [pd_d det_en_d sel3_d sel2_d sel1_d sel0_d] ctl_rtl
-.model ctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctl/nahla_ctl.vvp"] delay=300p
+.model ctl_rtl d_cosim simulation="$ROOT/build/ctl/nahla_ctl_cosim.so" delay=300p
 
 * Output bridges
 * They drive against node 0, so VSS must be the global ground.

@@ -32,6 +32,7 @@ Catest atest 0 10p
 .control
 set num_threads=1
 save i(vdd) l.xdut.xl_s.l1#branch l.xdut.xl_d2.l1#branch v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vc)
++ v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
 tran 1n 20u 0 20n
 
 * Supply and stage currents once settled, against the stage targets of
@@ -53,5 +54,27 @@ let stage1_error_pct = 100 * (stage1_ma / 5.0 - 1)
 let stage2_error_pct = 100 * (stage2_ma / 3.0 - 1)
 let idd_peak_ma = -1000 * supply_peak
 print idd_ma stage1_ma stage2_ma rest_ma stage1_error_pct stage2_error_pct idd_peak_ma
+
+* Mode lines at the inverters inside the blocks, DET_EN at both of its
+* blocks. Each inverter output is low when its line is high.
+* Normal mode, 1 us after reset
+meas tran normal_supply find v(vdd) at=13u
+meas tran normal_pd find v(xdut.xcore.xbias.pd_b) at=13u
+meas tran normal_det_en_bias find v(xdut.xcore.xbias.det_b) at=13u
+meas tran normal_det_en_det find v(xdut.xcore.xdet.en_b) at=13u
+meas tran normal_sel3 find v(xdut.xcore.xmux.sel3_b) at=13u
+meas tran normal_sel2 find v(xdut.xcore.xmux.sel2_b) at=13u
+meas tran normal_sel1 find v(xdut.xcore.xmux.sel1_b) at=13u
+meas tran normal_sel0 find v(xdut.xcore.xmux.sel0_b) at=13u
+let normal_errors = (normal_pd lt 0.9 * normal_supply)
++ + (normal_det_en_bias lt 0.9 * normal_supply)
++ + (normal_det_en_det lt 0.9 * normal_supply)
++ + (normal_sel3 lt 0.9 * normal_supply)
++ + (normal_sel2 lt 0.9 * normal_supply)
++ + (normal_sel1 lt 0.9 * normal_supply)
++ + (normal_sel0 lt 0.9 * normal_supply)
+
+let mode_errors = normal_errors
+print mode_errors
 .endc
 .end

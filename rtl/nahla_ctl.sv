@@ -1,8 +1,8 @@
 // Serial test-mode controller of NAHLA. A 4-bit word is shifted in MSB first
 // on rising SCK while SLE is low, and a rising SCK with SLE high loads the
-// decoded word into the mode register instead of shifting. PD, DET_EN and SEL
-// come straight from the mode register flops, so the mode lines change only
-// on the latch edge, and RSTN returns them to normal mode asynchronously.
+// decoded word into the six mode flops instead of shifting. RSTN returns the
+// flops to normal mode asynchronously. Each select line passes its flop only
+// while no other select flop is set, so no flop state can open two mux gates.
 
 `timescale 1ns / 1ps
 
@@ -20,6 +20,9 @@ module nahla_ctl (
     logic       next_pd;
     logic       next_det_en;
     logic [3:0] next_sel;
+    logic       mode_pd;
+    logic       mode_det_en;
+    logic [3:0] mode_sel;
 
     // Shift register
     always_ff @(posedge SCK or negedge RSTN) begin
@@ -53,14 +56,27 @@ module nahla_ctl (
     // Mode register
     always_ff @(posedge SCK or negedge RSTN) begin
         if (!RSTN) begin
-            PD     <= 1'b0;
-            DET_EN <= 1'b0;
-            SEL    <= 4'b0000;
+            mode_pd     <= 1'b0;
+            mode_det_en <= 1'b0;
+            mode_sel    <= 4'b0000;
         end else if (SLE) begin
-            PD     <= next_pd;
-            DET_EN <= next_det_en;
-            SEL    <= next_sel;
+            mode_pd     <= next_pd;
+            mode_det_en <= next_det_en;
+            mode_sel    <= next_sel;
         end
+    end
+
+    assign PD     = mode_pd;
+    assign DET_EN = mode_det_en;
+
+    // Select guard
+    // A select line is held low while any other select flop is set. A random
+    // power-up state with two flops set then opens no gate, and on a legal
+    // change the old line drops at the first flop edge and the new one rises
+    // at the last, so the mux breaks before it makes.
+    always_comb begin
+        for (int line = 0; line < 4; line++)
+            SEL[line] = mode_sel[line] & ~|(mode_sel & ~(4'b0001 << line));
     end
 
 endmodule

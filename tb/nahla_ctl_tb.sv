@@ -7,7 +7,7 @@ module nahla_ctl_tb;
     localparam real HALF_PERIOD = 20.0;  // 25 MHz SCK
     localparam real SETUP = 10.0;
     localparam int  MAX_REPORTS = 20;
-    localparam int  EXPECTED_CHECKS = 534;
+    localparam int  EXPECTED_CHECKS = 556;
     localparam logic [11:0] STRAY_BITS = 12'b1011_0011_1110;
 
     logic       SCK = 1'b0;
@@ -20,6 +20,7 @@ module nahla_ctl_tb;
 
     int failures = 0;
     int checks = 0;
+    int double_selects = 0;
 
     nahla_ctl dut (
         .SCK(SCK), .SDI(SDI), .SLE(SLE), .RSTN(RSTN),
@@ -174,12 +175,33 @@ module nahla_ctl_tb;
         finish_latch();
         check("latch after reset, nothing shifted", mode_of(4'b0000));
 
+        // Every state of the mode flops, written in place with SCK stopped
+        // A state with at most one select flop set must reach the pins as it is.
+        for (int state = 0; state < 64; state++) begin
+            dut.mode_pd = state[5];
+            dut.mode_det_en = state[4];
+            dut.mode_sel = state[3:0];
+            #1;
+            if ($countones(SEL) > 1 || $isunknown(SEL)) begin
+                double_selects++;
+                $display("DOUBLE SELECT with mode flops %b: SEL %b", 6'(state), SEL);
+            end
+            if ($countones(state[3:0]) <= 1)
+                check($sformatf("mode flops set to %b", 6'(state)), 6'(state));
+        end
+
+        // The last state has every flop set. Reset must clear it.
+        check("all mode flops set before reset", 6'b1_1_0000);
+        pulse_reset();
+        check("reset after every flop state", mode_of(4'b0000));
+
         $display("checks run: %0d", checks);
         if (checks != EXPECTED_CHECKS) begin
             $display("MISMATCH: %0d checks ran, %0d planned", checks, EXPECTED_CHECKS);
             failures++;
         end
         $display("failures = %0d", failures);
+        $display("double_selects = %0d", double_selects);
         $finish;
     end
 

@@ -4,10 +4,10 @@
 out=build/ctl
 mkdir -p "$out" || exit 1
 
-# Compile, run, and pass on exactly one figure line
+# Compile, run, and pass on exactly one line of each figure
 run_bench() {
     bench=$1
-    figure=$2
+    shift
     log="$out/$bench.log"
 
     if ! iverilog -g2012 -o "$out/$bench.vvp" rtl/nahla_ctl.sv "tb/$bench.sv"; then
@@ -23,14 +23,16 @@ run_bench() {
         return 1
     fi
 
-    lines=$(grep -c "^$figure = [0-9][0-9]*\$" "$log")
-    if [ "$lines" -ne 1 ]; then
-        echo "run_ctl: $bench printed $lines lines of $figure, expected one" >&2
-        return 1
-    fi
+    for figure in "$@"; do
+        lines=$(grep -c "^$figure = [0-9][0-9]*\$" "$log")
+        if [ "$lines" -ne 1 ]; then
+            echo "run_ctl: $bench printed $lines lines of $figure, expected one" >&2
+            return 1
+        fi
+    done
 }
 
 result=0
-run_bench nahla_ctl_tb failures || result=1
+run_bench nahla_ctl_tb failures double_selects || result=1
 run_bench nahla_ctl_reset_tb reset_unknowns || result=1
 exit $result

@@ -360,8 +360,8 @@ C {lab_pin.sym} 2220 -780 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {on while DET_EN is high} 2300 -800 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -660 0 0 {name=MN_BD
-L=1
-W=2
+L=0.18
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -377,7 +377,7 @@ C {lab_pin.sym} 2220 -690 0 1 {name=l79 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2180 -660 0 0 {name=l80 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2220 -630 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 -660 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {the detector's mirror diode, W 2 L 1 at 10 uA} 2300 -680 0 0 0.2 0.2 {layer=4}
+T {the detector's mirror diode, the same size as M1 of rf_detector} 2300 -680 0 0 0.2 0.2 {layer=4}
 
 T {power-down and enable switches} -200 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -320 0 0 {name=MN_PDREF

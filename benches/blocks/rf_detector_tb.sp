@@ -20,7 +20,22 @@ vdd_mux vdd_mux 0 {vdd}
 
 * VBD from the lna_bias diode and its 10 uA
 ibias 0 vbd 10u
-xdiode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* fT fixtures: copies of the square-law device (drain at mir) and of its
+* diode twin (drain at VBD), gate fed from VBD through 1 Gohm. The drain
+* sources are set to the operating point before the AC run. xdiode, xft and
+* xtwin must keep the size of M1 in rf_detector and MN_BD in lna_bias.
+rft_bias vbd gft_bias 1g
+ift 0 gft_bias dc 0 ac 0
+vft_gate gft_bias gft 0
+vft_drain dft 0 1
+xft dft gft 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+rtwin_bias vbd gtwin_bias 1g
+itwin 0 gtwin_bias dc 0 ac 0
+vtwin_gate gtwin_bias gtwin 0
+vtwin_drain dtwin 0 1
+xtwin dtwin gtwin 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Tone at RFOUT, 50 ohm source and 50 ohm receiver
 vtone_low tone_low 0 sin(0 {emf_low} {f_rf}) ac 1
@@ -47,15 +62,17 @@ rvb2 bias_drv vb2 1k
 xdet rfout_det det vbd det_en vdd_det 0 rf_detector
 xmux det vb1 vb2 vbd atest sel3 sel2 sel1 sel0 vdd_mux 0 atest_mux
 
-* Tester
+* Tester, and a probe current for the output resistance
 rtester atest 0 1meg
 ctester atest 0 10p
+iout 0 atest dc 0 ac 0
 
 .option klu
 
 .control
 set num_threads=1
-save v(rfout) i(vprobe) v(atest) v(det) i(vdd_det)
+save v(rfout) i(vprobe) v(atest) v(det) i(vdd_det) v(vbd) v(xdet.mir)
+save i(vft_gate) i(vft_drain) i(vtwin_gate) i(vtwin_drain)
 
 tran 10p 2.2u 0 10p
 meas tran atest_low avg v(atest) from=0.9u to=1u
@@ -84,6 +101,30 @@ ac lin 1 2.44g 2.44g
 let rfout_load_ff = imag(i(vprobe) / v(rfout)) / (2 * pi * 2.44g) * 1e15
 
 print rfout_load_ff
+
+* fT from the short-circuit current gain, fT = f |id/ig| well below fT
+op
+let vmir_op = v(xdet.mir)
+let vbd_op = v(vbd)
+print vmir_op vbd_op
+alter vft_drain dc = vmir_op
+alter vtwin_drain dc = vbd_op
+alter vtone_low acmag = 0
+alter ift acmag = 1
+alter itwin acmag = 1
+ac lin 1 100meg 100meg
+let ft_ghz = 0.1 * abs(i(vft_drain) / i(vft_gate))
+let ft_twin_ghz = 0.1 * abs(i(vtwin_drain) / i(vtwin_gate))
+print ft_ghz ft_twin_ghz
+
+* Output resistance into ATEST, the tester load taken off
+alter ift acmag = 0
+alter itwin acmag = 0
+alter iout acmag = 1
+ac lin 1 1k 1k
+let yout = 1 / v(atest) - 1 / 1meg - j(2 * pi * 1k * 10p)
+let rout_kohm = real(1 / yout) / 1k
+print rout_kohm
 .endc
 
 .end

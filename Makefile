@@ -80,20 +80,17 @@ signoff: all venv
 # Their results are recorded in doc/corners.rst.
 
 # The crossings of the specification's ranges (signoff/crossings.toml)
+JOBS ?= 8
 crossings: all venv
-	signoff run signoff/crossings.toml > $(BUILD)/crossings.log 2>&1; \
+	signoff run -j $(JOBS) signoff/crossings.toml > $(BUILD)/crossings.log 2>&1; \
 	    status=$$?; cat $(BUILD)/crossings.log; exit $$status
 
 # The detector's mismatch run at the two hot corners
-MISMATCH_CORNERS := ss_hot ff_hot
 mismatch: all venv
 	@mkdir -p $(BUILD)/mismatch
-	for corner in $(MISMATCH_CORNERS); do \
-	    signoff sim $(CONFIG) det --corner $$corner --samples 10 \
-	        --out $(BUILD)/mismatch/$$corner > $(BUILD)/mismatch/$$corner.log 2>&1; \
-	    status=$$?; cat $(BUILD)/mismatch/$$corner.log; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
+	signoff sim -j $(JOBS) $(CONFIG) det --corner ss_hot,ff_hot --samples 10 \
+	    --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1; \
+	    status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
 # Datasheet plots from the last sign-off run (not part of CI)
 plots: venv

@@ -64,7 +64,55 @@ includes them.
 the sigma of the gate-voltage difference of the pair grew from 5.1 mV at
 W 2, L 1 to 13.9 mV at W 1.68, L 0.18. The lower overdrive of the new
 device raises the curvature, so the rise grew about threefold and the
-det mismatch run keeps a wide margin (see the table below).
+mismatch run keeps a wide margin. Over the 10 samples at tt the det bench
+read 134.3 to 154.8 mV of rise (signoff sim, schematic). The DC level of
+ATEST moves more, 372 to 528 mV at -30 dBm, which the tester windows must
+allow.
+
+**Result.** det_block (signoff sim, schematic) at the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fT of M1
+     - fT of MN_BD
+     - RFOUT load
+     - Output resistance into ATEST
+     - det rise
+   * - tt
+     - 11.4 GHz
+     - 10.2 GHz
+     - 8.0 fF
+     - 14.8 kohm
+     - 148.7 mV
+   * - ss_hot
+     - 10.0 GHz
+     - 9.5 GHz
+     - 8.4 fF
+     - 17.2 kohm
+     - 138.5 mV
+   * - ss_cold
+     - 11.1 GHz
+     - 11.3 GHz
+     - 8.5 fF
+     - 16.1 kohm
+     - 181.8 mV
+   * - ff_cold
+     - 15.0 GHz
+     - 11.6 GHz
+     - 7.6 fF
+     - 12.3 kohm
+     - 183.1 mV
+   * - ff_hot
+     - 13.2 GHz
+     - 9.5 GHz
+     - 7.6 fF
+     - 13.1 kohm
+     - 123.7 mV
+
+The det rise is that of the det bench on the whole circuit (signoff sim,
+schematic). Before the change it was 43.1 mV at tt and 29.9 mV at ff_hot.
 
 **Resistor width.** The detector load R2 was 1 um wide, a width the kit
 cannot draw. At W 1.41 um the model gives 15.0 kohm at L 64 um (14.997 kohm

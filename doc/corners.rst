@@ -1,0 +1,137 @@
+Crossings and detector mismatch
+===============================
+
+The CI sign-off runs the five locked corners, where the passives follow the
+transistors (high resistance and capacitance at ss, low at ff). Two sweeps
+outside CI check what lies between them. Both were run on the design of
+commit 5f1ee9e, which the later commits up to this note leave unchanged, and
+every figure below is from the schematic.
+
+Crossings
+---------
+
+``make crossings`` runs signoff/crossings.toml, in which slow transistors
+meet fast passives and fast transistors meet slow passives, each at the low
+supply of 1.7 V and at both ends of the temperature range. It runs the sp,
+noise and det benches and the block benches of the detector, the mux and the
+rail clamp, and restates the specification's rows with the blocks' own
+budgets beside them. The run (``make crossings JOBS=3``) ended SIGNOFF PASS,
+with every row met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, fast RC, -40 C
+     - ss, fast RC, 85 C
+     - ff, slow RC, -40 C
+     - ff, slow RC, 85 C
+   * - S21 (dB)
+     - at least 11
+     - 19.56
+     - 17.92
+     - 20.25
+     - 17.67
+   * - NF (dB)
+     - at most 5.0
+     - 2.83
+     - 4.34
+     - 2.40
+     - 3.89
+   * - S11, worst in band (dB)
+     - at most -10
+     - -12.88
+     - -13.56
+     - -13.92
+     - -12.16
+   * - S22, worst in band (dB)
+     - at most -10
+     - -13.46
+     - -13.82
+     - -16.22
+     - -15.04
+   * - mu, least
+     - above 1
+     - 1.275
+     - 1.261
+     - 1.200
+     - 1.190
+   * - Detector rise, -30 to -20 dBm (mV)
+     - at least 15
+     - 119.9
+     - 86.4
+     - 322.9
+     - 206.3
+   * - Detector block rise, -15 to -5 dBm at RFOUT (mV)
+     - at least 15
+     - 236.9
+     - 174.6
+     - 357.6
+     - 254.2
+   * - fT of the detector device, and of its bias twin (GHz)
+     - at least 7.32
+     - 11.1, 11.3
+     - 10.0, 9.5
+     - 13.2, 11.6
+     - 12.0, 9.5
+   * - Mux, largest ATEST error (mV)
+     - at most 5
+     - 1.24
+     - 0.81
+     - 0.52
+     - 0.59
+   * - Mux settling to 1 mV (ns)
+     - at most 1000
+     - 294
+     - 296
+     - 292
+     - 294
+   * - Rail clamp current, steady supply (uA)
+     - at most 5
+     - 0.00005
+     - 0.0056
+     - 0.0023
+     - 0.0067
+
+The fT figures are printed by the det_block bench of that run; the
+crossings configuration holds no row on them. The detector rise varies far
+more across the crossings than across the locked corners. It scales with
+the load R2 and with the square of the level at RFOUT, so slow resistors
+with cold, fast transistors give the most (S21 is 20.25 dB there) and fast
+resistors with hot, slow transistors the least. The smallest rise, 86.4 mV,
+is still more than five times the limit.
+
+Detector mismatch at the hot corners
+------------------------------------
+
+The det_delta_mismatch row runs ten fixed-seed samples at tt in CI. ``make
+mismatch`` runs the same ten seeds at ss_hot and ff_hot (``signoff sim
+signoff/nahla.toml det --corner ss_hot,ff_hot --samples 10``), where the
+conversion gain is lowest. The design target is 20 mV at ss_hot on the worst
+sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal rise (mV)
+     - Worst sample (mV)
+     - Best sample (mV)
+     - Sigma (mV)
+   * - ss_hot
+     - 161.0
+     - 136.1
+     - 170.6
+     - 12.7
+   * - ff_hot
+     - 140.0
+     - 121.2
+     - 149.9
+     - 10.7
+
+Every sample holds the row with a wide margin. ATEST itself moves far more
+than the rise: at -30 dBm it spans 279 to 593 mV over the ss_hot samples,
+because the offset between the square-law device and its bias twin sets the
+standing current into R2. The datasheet's tester windows on the absolute
+level are set from this spread.

@@ -7,9 +7,9 @@ match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 8.3 mA.
 A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
-Every figure here is from the schematic, in the sign-off run named in the
-README, unless a line says otherwise. No layout has been drawn or extracted
-yet.
+Every figure here is from the schematic, in the fresh-clone run of .ci/run
+named in the README, unless a line names another run. No layout has been
+drawn or extracted yet.
 
 Pins
 ----
@@ -44,9 +44,28 @@ Pins
      - input
      - active-low asynchronous reset to normal mode
 
+Integration
+-----------
+
 The five coils (L_ESD 2.2 nH, L_G 2.0 nH, L_S 0.45 nH, L_D1 8 nH, L_D2 7 nH)
 are outside the drawn core. Each is a lumped model with the series resistance
-that gives Q = 12 at 2.44 GHz.
+that gives Q = 12 at 2.44 GHz. The hand estimates of resistance that an
+extraction cannot see (R_WIRE_IN 0.3 ohm, R_GPOLY 0.67 ohm, R_SBUS 0.05 ohm)
+sit beside them in nahla_top.
+
+The macro has one VSS pin, and the figures below hold with 0.2 nH and
+0.1 ohm between it and ground, as a few parallel down-bonds give. The return
+sweep (doc/return_sweep.rst) holds every row with any return from 0 to 2 nH.
+This needs VDD decoupled to ground right at the macro's pin, because C_DEC
+(147 pF on chip) ties VDD and VSS together at RF and the chip's ground then
+returns through both pins. Keep the connection from the VDD pin to its
+decoupling under 0.1 nH. With 0.2 nH there, S11 at ss_hot reads -9.3 dB,
+which misses the specification (doc/failures/10-vdd-bond-with-return.rst).
+
+Hold RSTN low while VDD ramps. The select lines cannot open two mux gates in
+any state of the mode flops, but PD and DET_EN power up at random. RFOUT must
+see 50 ohm in every mode, on the tester too, because the detector rise and
+the match are specified into that load.
 
 Electrical characteristics
 --------------------------
@@ -65,48 +84,53 @@ worst of tt, ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V,
      - Limit
    * - S21
      - 2.44 GHz
-     - 19.8 dB
-     - 17.6 dB
+     - 19.7 dB
+     - 17.6 dB (ff_hot)
      - at least 11 dB
    * - Noise figure
      - 2.44 GHz, source at 290 K
-     - 3.34 dB
-     - 4.21 dB
+     - 3.35 dB
+     - 4.23 dB (ss_hot)
      - at most 5.0 dB
    * - S11
      - 2.40 to 2.48 GHz
-     - -21.8 dB
-     - -14.2 dB
+     - -24.5 dB
+     - -12.9 dB (ff_cold)
      - at most -10 dB
    * - S22
      - 2.40 to 2.48 GHz
-     - -20.0 dB
-     - -13.2 dB
+     - -20.6 dB
+     - -13.2 dB (ff_cold)
      - at most -10 dB
    * - Stability factor mu
      - 0.1 to 10 GHz
      - 1.23
-     - 1.19
+     - 1.19 (ss_hot)
      - above 1
    * - Supply current
      - normal mode
-     - 8.34 mA
-     -
+     - 8.32 mA
+     - 9.10 mA (ff_hot, pd bench before its latch edge)
      - at most 11 mA at tt
    * - Supply current
      - power-down
      -
-     - 0.10 uA (ff_hot)
+     - 0.12 uA (ff_hot)
      - at most 10 uA at ff_hot (stretch)
    * - HBM gate-source peak
      - 2 kV, either polarity, unpowered
      - 1.41 V
-     - 1.49 V
+     - 1.49 V (ss_hot)
      - at most 3.5 V
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
-     - 43.1 mV
-     - 29.9 mV
+     - 176.5 mV
+     - 140.0 mV (ff_hot)
+     - at least 15 mV
+   * - Detector rise, 10 mismatch samples
+     - as above
+     - 149.4 mV (worst)
+     - 121.2 mV (ff_hot, make mismatch)
      - at least 15 mV
 
 Test modes
@@ -115,6 +139,8 @@ Test modes
 A 4-bit word is shifted in MSB first on rising SCK while SLE is low. A rising
 SCK with SLE high loads its decode into the mode register and does not shift,
 so the mode lines change on that edge alone. RSTN low returns to normal mode.
+SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD,
+and a SEL line is held low while any other select flop is set.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +199,9 @@ Tester procedure
 
 The tester drives the part at DC and with one CW tone. Set it up as follows:
 
-- VDD at 1.8 V, IREF sourcing 10 uA, RFIN from a 50 ohm source, RFOUT into
-  50 ohm, ATEST into the tester's DC input (1 Mohm and 10 pF at most).
+- VDD at 1.8 V, decoupled at the pin, IREF sourcing 10 uA, RFIN from a
+  50 ohm source, RFOUT into 50 ohm, ATEST into the tester's DC input
+  (1 Mohm and 10 pF at most).
 - Serial port at 25 MHz or slower, SDI and SLE changing at least 10 ns away
   from the rising SCK edges.
 
@@ -182,7 +209,8 @@ Then run the modes in this order, each entered by shifting its word and one
 latch edge, and read each value once it has settled (1.1 us after the latch
 edge or after a change of the tone is enough for ATEST).
 
-1. Pulse RSTN low. The part is in normal mode: check the supply current.
+1. Ramp VDD with RSTN held low, then release RSTN. The part is in normal
+   mode: check the supply current.
 2. Detector mode (0001). Apply 2.44 GHz at -30 dBm, read ATEST, then raise
    the tone to -20 dBm and read ATEST again. The rise must be at least
    15 mV.
@@ -190,9 +218,10 @@ edge or after a change of the tone is enough for ATEST).
    ATEST in each.
 4. Power-down (0011): check the supply current.
 
-The DC windows below are the corner spread of the schematic runs with a
-margin of 10 % of the value on each side. They are a first set and will be
-narrowed on extracted figures.
+The DC windows below are the spread of the five corners and, for the
+detector, of the thirty mismatch samples (ten each at tt in CI, and at ss_hot
+and ff_hot by make mismatch, doc/corners.rst), with a margin of 10 % of the
+value on each side. They will be narrowed on extracted figures.
 
 .. list-table::
    :header-rows: 1
@@ -200,40 +229,46 @@ narrowed on extracted figures.
    * - Step
      - Quantity
      - tt
-     - Corner spread
+     - Spread
      - Window
    * - 1
      - supply current, normal
-     - 8.34 mA
-     - 9.12 mA at ff_hot, other corners not run
+     - 8.32 mA
+     - 9.10 mA at ff_hot, other corners not run
      - 7.5 to 10.0 mA
    * - 2
      - ATEST at -30 dBm
-     - 306 mV
-     - 274 to 336 mV
-     - 247 to 370 mV
+     - 440 mV
+     - 424 to 476 mV over the corners, 273 to 626 mV over the samples
+     - 245 to 690 mV
    * - 2
      - ATEST rise, -30 to -20 dBm
-     - 43.1 mV
-     - 29.9 to 55.6 mV
+     - 176.5 mV
+     - 121.2 to 220.4 mV
      - at least 15 mV
    * - 3
      - VB1
-     - 0.738 V
-     - 0.681 to 0.801 V
+     - 0.739 V
+     - 0.682 to 0.802 V
      - 0.61 to 0.88 V
    * - 3
      - VB2
-     - 1.064 V
-     - 1.008 to 1.131 V
+     - 1.065 V
+     - 1.009 to 1.131 V
      - 0.91 to 1.24 V
    * - 3
      - VBD
-     - 0.778 V
-     - 0.748 to 0.813 V
-     - 0.67 to 0.89 V
+     - 0.749 V
+     - 0.678 to 0.819 V
+     - 0.61 to 0.90 V
    * - 4
      - supply current, power-down
-     - 0.01 uA
-     - up to 0.10 uA (ff_hot)
+     -
+     - 0.12 uA at ff_hot
      - at most 10 uA
+
+ATEST at -30 dBm spreads widely over the samples because the offset between
+the detector device and its bias twin sets the standing current into the
+load; the rise, which the tester judges, moves far less. VBD was not run over
+the mismatch samples, so its window has only the 10 % margin for the
+offset of its mirror.

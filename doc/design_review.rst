@@ -1,13 +1,16 @@
 Design review of the NAHLA plan
 ===============================
 
-The plan was read by reviewers who had only the specification and the plan,
-and who worked concrete cases through it. Their findings R1 to R7 were folded
-into the plan before the first circuit was drawn. A second reading of the plan
-later gave the cases S1 to S4. This table keeps each finding with its failing
-case, what was done about it, the test or run that covers it, and where it
-stands. Figures are from the schematic at tt unless a corner is named, and
-come from the sign-off run recorded in the README.
+The plan was read against the specification before the first circuit was
+drawn, with concrete cases worked through it (R1 to R7), and their fixes were
+folded into the plan. A second reading of the plan gave the cases S1 to S4.
+The first whole circuit (commit 267a86f) was then read with its netlists,
+benches and documents, with single benches simulated where a doubt needed
+it and a fresh-clone run of .ci/run beside it (T1 to T7). The cases marked
+P are the project's own, met while those were mended. This table keeps each
+one with its failing case, what was done about it, the test or run that
+covers it, and where it stands. Figures are from the schematic, in the
+fresh-clone run of .ci/run named in the README, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +29,11 @@ come from the sign-off run recorded in the README.
      - high
      - L_ESD is 2.2 nH (about 0.5 dB) and the gate is protected by the
        divider instead: C_ESD (2.14 pF) against 1.47 pF of gate
-       capacitance, with R_B1 (5 kohm) bleeding the gate into the 1.8 pF
+       capacitance, with R_B1 (4.6 kohm) bleeding the gate into the 1.8 pF
        decoupling of VB1.
      - hbm bench at every corner, both polarities, printing pad and gate
        peaks; noise bench printing each element's share of the output noise
-     - done: gate peak 1.41 V for a 3.48 V pad at tt
+     - done: gate peak 1.41 V for a 3.48 V pad at tt, 1.49 V at ss_hot
    * - R2
      - A 5 mA input device of about 100 um has 0.1 to 0.4 pF and would need
        10 to 35 nH of L_G + L_S, whose loss exceeds the gate loop's real
@@ -50,7 +53,7 @@ come from the sign-off run recorded in the README.
        M4 over one of M3 with five R_S3 units, each cascode at the shared
        VC, so each replica's lower device sits at its stage's Vds.
      - idd bench printing each stage's current against its target
-     - done: 5.17 mA (+3.4 %) and 2.96 mA (-1.5 %)
+     - done: 5.14 mA (+2.9 %) and 2.96 mA (-1.5 %)
    * - R4
      - With the decode registered behind the mode register, one latch edge
        and a stopped SCK leave the old mode, and after RSTN the decode flops
@@ -67,18 +70,22 @@ come from the sign-off run recorded in the README.
        2 dB, so a design with 25 mV at tt gives 13 mV at ss_hot.
      - medium
      - Target of 20 mV at ss_hot on the worst sample.
-     - det bench at every corner and over 10 fixed-seed samples
-     - done: 35.9 mV at ss_hot, 29.9 mV at ff_hot, 39.6 mV on the
-       worst tt sample
+     - det bench at every corner and over 10 fixed-seed samples at tt in
+       CI; make mismatch runs the same samples at ss_hot and ff_hot
+       (doc/corners.rst)
+     - done: 140.0 mV worst corner (ff_hot), 149.4 mV on the worst tt
+       sample, 136.1 mV on the worst ss_hot sample
    * - R6
      - Every ohm in the gate loop costs 0.3 to 0.4 dB, and neither poly gate
        resistance nor wiring resistance is in the models or a C-only
        extraction.
      - medium
-     - R_GPOLY (0.67 ohm, 200 fingers contacted at both ends) in lna_stage1
-       and R_WIRE_IN (0.3 ohm) in nahla_core, as lumped estimates.
+     - R_GPOLY (0.67 ohm, 200 fingers contacted at both ends), R_WIRE_IN
+       (0.3 ohm) and R_SBUS (0.05 ohm, M1's source bus) as lumped estimates
+       in nahla_top, on the coil side of the core's pins (see T3).
      - noise bench prints nf_db with the estimates and nf_bare_db without
-     - done: 3.34 dB with, 3.09 dB without at tt
+     - done: 3.35 dB with, 3.09 dB without at tt; 4.23 and 3.94 dB at
+       ss_hot
    * - R7
      - DET through the mux into the 10 pF tester load must settle at two
        levels, at five corners and ten samples, which can stretch CI.
@@ -87,7 +94,8 @@ come from the sign-off run recorded in the README.
        about 1 us. The det bench averages each level over the last 150 ns
        of a 1.1 us stretch, with 20 ps steps.
      - det bench run time, printed by CI from the run logs
-     - done: 220 to 300 s of CPU a run
+     - done: 215 to 266 s of CPU a run, 12.3 to 17.2 kohm into ATEST
+       (det_block bench)
    * - S1
      - The det bench left RFOUT open. A matched output then doubles its
        voltage and the square-law detector shows about four times the rise,
@@ -110,7 +118,7 @@ come from the sign-off run recorded in the README.
        standard PMOS at 60 kohm for VB2 at ss_cold (7 mV); the PMOS halves
        are now LVT, at L 0.5 um.
      - monitor bench at every corner
-     - done: 2.2 mV at ss_cold, 0.7 mV at tt
+     - done: 2.34 mV at ss_cold, 0.66 mV at tt
    * - S3
      - The one configuration is of kind models, which never runs DRC or LVS
        and accepts the schematic for rows marked extracted.
@@ -118,8 +126,9 @@ come from the sign-off run recorded in the README.
      - When the core is drawn it gets its own configuration of kind analog
        (nahla_core, with DRC, LVS and the extracted rows); the models
        configuration keeps what stays schematic.
-     - not built yet: the layout row in signoff/pending
-     - open
+     - signoff/nahla_core.toml, kind analog, lists nahla_core with no
+       layout yet; its nf row stands on the pending list
+     - open until the core is drawn
    * - S4
      - RFOUT must be matched to 50 ohm, but no figure covered S22. An output
        with S22 = -2 dB still passes S21 on the gain margin.
@@ -130,3 +139,101 @@ come from the sign-off run recorded in the README.
        7 nH and C_OUT from 0.46 to 0.59 pF.
      - sp bench, row s22
      - done: -13.2 dB worst (ff_cold)
+   * - T1
+     - The controller's co-simulation is not repeatable. The fresh-clone CI
+       run of 267a86f read bias_monitor 427.7 mV at ss_cold, and the same
+       deck run again read 2.16 mV, because the Icarus shim of d_cosim runs
+       vvp on a second thread.
+     - high
+     - The controller runs in d_cosim through Verilator, built by make
+       (rtl/nahla_ctl_cosim.v wraps it in one input and one output
+       vector). Every transient bench that runs it reads each mode line at
+       the inverters inside the blocks and prints mode_errors. Icarus keeps
+       the RTL testbenches and the reset test.
+     - rows det_modes, pd_modes, chain_modes, idd_modes and monitor_modes
+       at every corner their benches run; four monitor runs at ss_cold
+       started together (doc/failures/07-cosim-repeatability.rst)
+     - done: every mode row 0; the four runs read 2.186 mV each, with
+       identical logs
+   * - T2
+     - Match and stability lean on an ideal VSS. A shared return of 0.2 nH
+       and 0.1 ohm took S11 at tt from -21.8 to -12.2 dB, to -9.3 dB at
+       ss_hot and to -8.6 dB at ss_cold.
+     - high
+     - C_DEC (147 pF of MIM from VDD to VSS in lna_stage2) closes the
+       stages' RF current on chip. Every RF bench now carries 0.2 nH and
+       0.1 ohm of VSS return. A retuned L_S was tried first and made S11
+       worse (doc/failures/09-shared-vss-return.rst).
+     - sp and noise benches at every corner with the return; make
+       return-sweep from 0 to 0.5 nH at every corner (doc/return_sweep.rst)
+     - met in the benches, which drive VDD from an ideal source, for any
+       return from 0 to 2 nH. Open for a real VDD bond: see P1
+   * - T3
+     - R_GPOLY and R_WIRE_IN were ideal resistors inside the drawn views,
+       which LVS refuses and a C-only extraction drops (0.25 dB of NF), and
+       M1's source bus was not estimated at all.
+     - high
+     - All three estimates sit in nahla_top, on the coil side of the core's
+       pins; nahla_core holds kit devices and the leaves' wire-load
+       capacitors only.
+     - noise bench with (nf_db) and without (nf_bare_db) the estimates;
+       LVS once the core is drawn
+     - done on the schematic; LVS not built yet
+   * - T4
+     - The mode flops power up at random, and with RSTN held high two SEL
+       bits could join two bias nodes through the mux.
+     - medium
+     - A select guard after the flops passes a SEL line only while no other
+       select flop is set, so no state opens two gates and a legal change
+       breaks before it makes. The datasheet asks for RSTN low while VDD
+       ramps, since PD and DET_EN still power up at random.
+     - ctl bench sets all 64 states of the mode flops and prints
+       double_selects (row logic_one_hot); the logic fault still fails
+       logic_bench
+     - done: 0 states open two gates
+   * - T5
+     - The detector device (W 2, L 1 um at 10 uA) had an fT near 1.2 GHz
+       at ss_hot, below the 2.44 GHz tone, and the kit's models are
+       quasi-static.
+     - medium
+     - The square-law device and its bias twin MN_BD are W 1.68, L 0.18 um,
+       and the detector's PMOS mirror is LVT at W 4 um so that the device
+       keeps its drain above its gate (doc/failures/08-detector-ft.rst).
+     - rows det_ft and det_ft_twin on the det_block bench at every corner;
+       det rows re-run
+     - done: 10.0 GHz and 9.5 GHz at ss_hot, the least of the corners
+   * - T6
+     - README and datasheet gave figures of an older run than the one that
+       failed, mismatch had run at tt only, and a pending row blamed signoff
+       for the hbm row's missing reason.
+     - low
+     - README and datasheet are re-made from one fresh-clone run, which
+       they name. make mismatch runs the detector samples at ss_hot and
+       ff_hot, and the hbm row runs in the sign-off at every corner.
+     - the README and datasheet against the run they name;
+       doc/corners.rst
+     - done
+   * - T7
+     - Twelve res_high_po were 1, 2 or 4 um wide, widths the kit cannot
+       draw.
+     - medium
+     - Each is at 0.69, 1.41, 2.85 or 5.73 um, its length taken from the
+       kit's model so that its value holds within 0.1 % at tt. R_S3 and
+       its replica string share one unit (W 1.41, L 2.85 um).
+     - the schematics' widths; LVS once the core is drawn
+     - done on the schematic; LVS not built yet
+   * - P1
+     - C_DEC ties VDD to VSS at RF, so the chip's ground returns through
+       both pins. With 0.2 nH of VSS return, 0.2 nH of VDD bond takes S11
+       at ss_hot to -9.3 dB and S22 at ff_cold to -9.4 dB. Without C_DEC
+       the same case fails too (-7.9 dB at ss_hot with 1 nH of VDD bond).
+     - high
+     - None yet. The output current into the 50 ohm load returns through
+       the one ground pin that the input network also uses. A return pin
+       of its own for the input loop (L_ESD, L_S) would remove the
+       coupling, and changes the macro's pins, so it needs a review of its
+       own. Until then the datasheet asks for VDD decoupled at the pin with
+       under 0.1 nH to it.
+     - exploration decks with a VDD bond, recorded in
+       doc/failures/10-vdd-bond-with-return.rst
+     - open, on the pending list (vdd_bond)

@@ -28,7 +28,10 @@ Results
 
 All figures are from the schematic. S11 and S22 are the worst over 2.40 to
 2.48 GHz, and mu is the least from 0.1 to 10 GHz. The table below is the
-output of ``make return-sweep``.
+output of ``make return-sweep`` on commit 0e50c4e, before the detector's
+resize (doc/failures/08-detector-ft.rst) lightened RFOUT by about 8 fF. At
+0.2 nH it agrees with the sign-off run named in the README to within
+0.05 dB.
 
 =======  ===========  ========  =======  ========  ========  ====  ===========
 Corner   Return (nH)  S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu    Rows missed
@@ -75,7 +78,10 @@ standard steps, all at the five corners:
 
 Every row therefore holds at every corner with any return from 0 to 2 nH
 and 0.1 ohm, the largest tried, as long as VDD is decoupled to ground at
-the macro's pin, which is what the benches model with an ideal supply. A
+the macro's pin, which is what the benches model with an ideal supply. Note
+what that means: with an ideal VDD, C_DEC holds the chip's VSS at ground
+through the VDD pin, so the return carries little RF current and the sweep
+shows mostly that. A
 VDD bond in series with the supply breaks this. With 0.2 nH of VSS return,
 S11 at ss_hot reads -11.0 dB with 0.1 nH of VDD bond and -9.3 dB with
 0.2 nH (failure note 10), so the integrator must keep the VDD connection

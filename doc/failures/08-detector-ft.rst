@@ -112,7 +112,10 @@ allow.
      - 123.7 mV
 
 The det rise is that of the det bench on the whole circuit (signoff sim,
-schematic). Before the change it was 43.1 mV at tt and 29.9 mV at ff_hot.
+schematic), on the design of commit 3359a65, before C_DEC and the stages'
+resized resistors joined it. Before the change it was 43.1 mV at tt and
+29.9 mV at ff_hot. With both, the sign-off run named in the README gives
+176.5 mV at tt and 140.0 mV at ff_hot.
 
 **Resistor width.** The detector load R2 was 1 um wide, a width the kit
 cannot draw. At W 1.41 um the model gives 15.0 kohm at L 64 um (14.997 kohm

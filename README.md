@@ -14,7 +14,7 @@ DC view of the chip through ATEST, and a serial controller picks the mode.
 ```
                  VDD                          VDD             VDD
                   |                            |               |
-                 L_D1                         L_D2         rail_clamp
+                 L_D1                         L_D2      rail_clamp, C_DEC
                   |                            |
 RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
        |                    |                   |                   |
@@ -28,35 +28,47 @@ RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run `signoff run signoff/nahla.toml` that `.ci/run` made on a fresh
-clone of commit a0c2cc4 (634 s on 8 cores, SIGNOFF OPEN), except where a row
-names another run. Limits are the specification's;
-s22 and bias_monitor are the project's own rows.
+sign-off runs `signoff run signoff/nahla.toml` and `signoff run
+signoff/nahla_core.toml` that `.ci/run` made on a fresh clone of commit
+4849c65 (722 s on 8 cores, SIGNOFF OPEN for both), except where a row names
+another run. Every RF bench carries a VSS return of 0.2 nH and 0.1 ohm between
+the macro and ground. Limits are the specification's; s22, det_ft,
+bias_monitor and the mode-line rows are the project's own.
 
-| Row | Limit | tt | Worst corner | Source |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 11 dB | 19.8 dB | 17.6 dB (ff_hot) | schematic |
-| NF at 2.44 GHz | <= 5.0 dB | 3.34 dB | 4.21 dB (ss_hot) | schematic |
-| S11, 2.40 to 2.48 GHz | <= -10 dB | -21.8 dB | -14.2 dB (ff_cold) | schematic |
-| mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | schematic |
-| S22, 2.40 to 2.48 GHz | <= -10 dB | -20.0 dB | -13.2 dB (ff_cold) | schematic |
-| HBM peak Vgs, 2 kV | <= 3.5 V | 1.41 V | 1.49 V (ss_hot) | schematic, make hbm-corners |
-| Supply current, normal | <= 11 mA at tt | 8.34 mA | | schematic |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 43.1 mV | 29.9 mV (ff_hot) | schematic |
-| Detector rise, 10 samples at tt | >= 15 mV | 39.6 mV worst | | schematic |
-| Bias monitor error | <= 5 mV | 0.66 mV | 2.16 mV (ss_cold) | schematic |
-| Transient gain (function) | >= 11 dB | 18.8 dB | 17.1 dB (ff_hot) | schematic |
-| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.10 uA (ff_hot) | schematic |
-| d_cosim mode lines | 0 errors | 0 | | RTL in d_cosim |
-| IIP3 (stretch) | >= -10 dBm | not built | | model |
-| Model against transistors | <= 0.5 dB | not built | | model |
-| Controller bench, reset test | 0, 0 | 0, 0 | | RTL in Icarus |
-| Controller slack, violations | >= 0 ns, 0 | not built | | flow |
+| Row | Limit | tt | Worst corner | Margin | Source |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | >= 11 dB | 19.7 dB | 17.6 dB (ff_hot) | 6.6 dB | schematic |
+| NF at 2.44 GHz | <= 5.0 dB | 3.35 dB | 4.23 dB (ss_hot) | 0.77 dB | schematic |
+| S11, 2.40 to 2.48 GHz | <= -10 dB | -24.5 dB | -12.9 dB (ff_cold) | 2.9 dB | schematic |
+| mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | 0.19 | schematic |
+| S22, 2.40 to 2.48 GHz | <= -10 dB | -20.6 dB | -13.2 dB (ff_cold) | 3.2 dB | schematic |
+| HBM peak Vgs, 2 kV | <= 3.5 V | 1.41 V | 1.49 V (ss_hot) | 2.0 V | schematic |
+| Supply current, normal | <= 11 mA at tt | 8.32 mA | | 2.7 mA | schematic |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 176.5 mV | 140.0 mV (ff_hot) | 125 mV | schematic |
+| Detector rise, 10 samples at tt | >= 15 mV | 149.4 mV worst | | 134 mV | schematic |
+| Detector rise, 10 samples at ss_hot, ff_hot | >= 15 mV | | 121.2 mV (ff_hot) | 106 mV | schematic, make mismatch |
+| Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic |
+| Bias monitor error | <= 5 mV | 0.66 mV | 2.34 mV (ss_cold) | 2.7 mV | schematic |
+| Transient gain (function) | >= 11 dB | 18.7 dB | 17.1 dB (ff_hot) | 6.1 dB | schematic |
+| Wrong mode lines, five transient benches | 0 | 0 | 0 | | schematic, RTL in d_cosim |
+| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.12 uA (ff_hot) | 9.9 uA | schematic |
+| IIP3 (stretch) | >= -10 dBm | not built | | | model |
+| Model against transistors | <= 0.5 dB | not built | | | model |
+| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus |
+| Controller slack, violations | >= 0 ns, 0 | not built | | | flow |
+| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.35 dB | 4.23 dB (ss_hot) | | schematic, not yet extracted |
 
-The noise figure without the hand estimates of gate poly and input wiring
-resistance (R6) is 3.09 dB at tt and 3.94 dB at ss_hot. The stage currents are
-5.17 mA and 2.96 mA against targets of 5.0 and 3.0 mA. The plot below, made by
-`make plots` from the same run, shows the match and mu over the five corners.
+The noise figure without the hand estimates of gate poly, input wiring and
+source bus resistance is 3.09 dB at tt and 3.94 dB at ss_hot. The stage
+currents are 5.14 mA and 2.96 mA against targets of 5.0 and 3.0 mA. The
+crossings of slow transistors with fast passives and fast transistors with
+slow passives, at 1.7 V and both temperature ends, hold every row
+(`make crossings`, doc/corners.rst), and so does every VSS return from 0 to
+2 nH (`make return-sweep`, doc/return_sweep.rst). That holds while VDD is
+decoupled to ground at the macro's pin, as the benches model it: with a VDD
+bond of 0.2 nH as well, S11 misses at ss_hot (case P1 of the design review,
+on the pending list). The plot below, made by `make plots` from the CI run,
+shows the match and mu over the five corners.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
 
@@ -69,10 +81,11 @@ procedure in [doc/datasheet.rst](doc/datasheet.rst).
 ## Running it
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which
-judges every row), ngspice 45 with its d_cosim Icarus bridge, xschem, Icarus
-Verilog 13, GNU make, and Python 3.11 with venv. The PDK is sky130A under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed is on the pending list.
+judges every row), ngspice 45 with its d_cosim bridge and vlnggen, Verilator
+5, a C++ compiler, xschem, Icarus Verilog 13, GNU make, and Python 3.11 with
+venv. The PDK is sky130A under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+on the pending list.
 
 On a fresh machine, set up and run the tests, then the whole sign-off:
 
@@ -82,16 +95,21 @@ make signoff
 ```
 
 `make test` is the test command: the pytest suite of rf/ and the controller's
-Icarus benches. `.ci/run` does all of it, then runs `make hbm-corners` and
-prints the pending list. `make bench BENCH=det CORNER=ss_hot` runs one bench
-at one corner.
+Icarus benches. `.ci/run` does all of it, runs `signoff run` on
+signoff/nahla.toml and signoff/nahla_core.toml, and prints the pending list.
+`make bench BENCH=det CORNER=ss_hot` runs one bench at one corner. Three
+sweeps stay outside CI, and their results are recorded in doc/:
+`make crossings`, `make mismatch` and `make return-sweep`.
 
 ## Test modes
 
 A 4-bit word is shifted in MSB first on rising SCK while SLE is low. A rising
-SCK with SLE high loads its decode into the six output flops (PD, DET_EN,
-SEL[3:0]), which are the mode register. RSTN low clears the shift register
-and returns the outputs to normal mode.
+SCK with SLE high loads its decode into the six mode flops (PD, DET_EN and
+four select flops), so the mode lines change on that edge alone. RSTN low
+clears the shift register and returns the outputs to normal mode. Each SEL
+line passes its flop only while no other select flop is set, so no state of
+the flops, a random one at power-up included, opens two mux gates. PD and
+DET_EN do power up at random, so RSTN must be held low while VDD ramps.
 
 | Word [3:0] | Mode | PD | DET_EN | SEL[3:0] | ATEST carries |
 |---|---|---|---|---|---|
@@ -111,13 +129,13 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 |---|---|
 | xschem/ | leaf schematics: lna_stage1, lna_stage2, lna_bias, rf_detector, atest_mux, rail_clamp |
 | spice/ | nahla_core, nahla_top, the coil and pad models |
-| rtl/, tb/ | the controller and its Icarus benches |
-| benches/ | the sign-off decks, the controller's d_cosim hook, and block benches |
+| rtl/, tb/ | the controller, its d_cosim wrapper and its Icarus benches |
+| benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the return sweep |
 | rf/ | S-parameter, stability and noise-figure code on scikit-rf, with tests |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (nahla, nahla_core, crossings), the locked limits and the pending list |
 | tests/ | test inputs (cases) and planted faults |
-| doc/ | design review, datasheet, failure notes |
+| doc/ | design review, datasheet, corner and return sweeps, failure notes |
 
 Schematics are netlisted by xschem into build/xschem, and the controller is
-compiled by Icarus into build/ctl for d_cosim; nothing under build/ is
-committed.
+compiled by Verilator (through ngspice's vlnggen) into
+build/ctl/nahla_ctl_cosim.so for d_cosim; nothing under build/ is committed.

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import os
 import sys
 
@@ -9,6 +10,7 @@ FIGURES = [("sp", "s21", "S21 (dB)"), ("noise", "nf", "NF (dB)"), ("sp", "s11", 
            ("sp", "s22", "S22 (dB)"), ("sp", "mu", "mu")]
 
 
+@functools.lru_cache(maxsize=None)
 def read_run(folder):
     """Rows of one run: name -> (value, status), the status as signoff's table gives it."""
     spec = os.path.join(folder, "spec")

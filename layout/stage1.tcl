@@ -1,0 +1,323 @@
+# stage1_block: first LNA stage, C_ESD and the first-stage bias replicas
+
+# Paint one rectangle, coordinates in um
+proc stage1_rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Rectangle with its vias: metal layers from first to last with the cut areas between
+proc stage1_stack {first last x1 y1 x2 y2} {
+    set metals {locali metal1 metal2 metal3 metal4 metal5}
+    set cuts {mcon via1 via2 via3 via4}
+    set lo [lsearch $metals $first]
+    set hi [lsearch $metals $last]
+    for {set i $lo} {$i <= $hi} {incr i} {
+        stage1_rect [lindex $metals $i] $x1 $y1 $x2 $y2
+    }
+    # cut areas sit inside the metal by the largest enclosure of either side
+    for {set i $lo} {$i < $hi} {incr i} {
+        set inset [lindex {0.06 0.06 0.065 0.065 0.19} $i]
+        stage1_rect [lindex $cuts $i] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# Place a generated device with its origin at (x, y) um
+proc stage1_device {gencell name x y {orient 0} args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gencell $name {*}$args
+    select cell $name
+    if {$orient != 0} {
+        rotate $orient
+    }
+    set bb [box values]
+    set w [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]]
+    set h [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+    move to [format %.3fum [expr {$x - $w / 2.0}]] [format %.3fum [expr {$y - $h / 2.0}]]
+    select clear
+}
+
+# Pin label over a rectangle
+proc stage1_pin {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+}
+
+# One row of the M1/M2 array: 50 fingers of 5 um, gate contacted at both finger ends
+proc stage1_row {name x y} {
+    stage1_device sky130_fd_pr__nfet_01v8 $name $x $y 0 w 5 l 0.15 nf 50 min_allc 0
+
+    # Gate bars, top and bottom. The generator's pads of neighbouring fingers
+    # sit 0.15 um apart, so poly and li are filled in between them.
+    foreach s {1 -1} {
+        set p1 [expr {$y + $s * 2.61}]
+        set p2 [expr {$y + $s * 2.94}]
+        stage1_rect poly [expr {$x - 11.925}] [expr {min($p1, $p2)}] [expr {$x + 11.925}] [expr {max($p1, $p2)}]
+        set l1 [expr {$y + $s * 2.69}]
+        set l2 [expr {$y + $s * 2.86}]
+        stage1_rect locali [expr {$x - 11.925}] [expr {min($l1, $l2)}] [expr {$x + 11.925}] [expr {max($l1, $l2)}]
+        set m1 [expr {$y + $s * 2.64}]
+        set m2 [expr {$y + $s * 2.96}]
+        stage1_rect metal1 [expr {$x - 13.6}] [expr {min($m1, $m2)}] [expr {$x + 13.6}] [expr {max($m1, $m2)}]
+        stage1_rect metal2 [expr {$x - 13.6}] [expr {min($m1, $m2)}] [expr {$x + 13.6}] [expr {max($m1, $m2)}]
+        set v1 [expr {$y + $s * 2.67}]
+        set v2 [expr {$y + $s * 2.93}]
+        stage1_rect via1 [expr {$x - 13.57}] [expr {min($v1, $v2)}] [expr {$x + 13.57}] [expr {max($v1, $v2)}]
+    }
+
+    # Source and drain stripes doubled on metal2
+    for {set i 0} {$i <= 50} {incr i} {
+        set sx [expr {$x - 12.0 + 0.48 * $i}]
+        stage1_rect metal1 [expr {$sx - 0.13}] [expr {$y - 2.48}] [expr {$sx + 0.13}] [expr {$y + 2.48}]
+        stage1_rect metal2 [expr {$sx - 0.14}] [expr {$y - 2.48}] [expr {$sx + 0.14}] [expr {$y + 2.48}]
+        stage1_rect via1 [expr {$sx - 0.13}] [expr {$y - 2.45}] [expr {$sx + 0.13}] [expr {$y + 2.45}]
+    }
+}
+
+# Via2 from a stripe of a row into the band above (1) or below (-1) its centre
+proc stage1_tap {x y i side} {
+    set sx [expr {$x - 12.0 + 0.48 * $i}]
+    if {$side > 0} {
+        stage1_rect via2 [expr {$sx - 0.14}] [expr {$y + 0.35}] [expr {$sx + 0.14}] [expr {$y + 2.40}]
+    } else {
+        stage1_rect via2 [expr {$sx - 0.14}] [expr {$y - 2.40}] [expr {$sx + 0.14}] [expr {$y - 0.35}]
+    }
+}
+
+# Substrate strap on a shared ring line of the array
+proc stage1_ring_tap {x y} {
+    stage1_rect metal1 [expr {$x - 15.6}] [expr {$y - 0.145}] [expr {$x + 15.6}] [expr {$y + 0.145}]
+    stage1_rect mcon [expr {$x - 12.1}] [expr {$y - 0.085}] [expr {$x + 12.1}] [expr {$y + 0.085}]
+}
+
+proc stage1_block {} {
+    cellname create stage1_block
+    load stage1_block
+
+    # Array: four M1 rows under two M2 rows, all on a 6.57 um row pitch so
+    # that the rings of neighbouring rows coincide
+    set xa 44.0
+    set pitch 6.57
+    for {set k 1} {$k <= 6} {incr k} {
+        set y($k) [expr {12.0 + ($k - 1) * $pitch}]
+    }
+    for {set k 1} {$k <= 4} {incr k} {
+        stage1_row M1_$k $xa $y($k)
+    }
+    for {set k 5} {$k <= 6} {incr k} {
+        stage1_row M2_$k $xa $y($k)
+    }
+
+    # Band taps: even stripes are d0, odd stripes S1 in M1 rows and D1 in M2
+    # rows. Each stripe lands on the band of its net above or below the row
+    # centre, so that bands alternate d0, S1, d0, S1, d0, D1, d0 upwards.
+    for {set k 1} {$k <= 6} {incr k} {
+        set evenside [expr {($k % 2) ? -1 : 1}]
+        for {set i 0} {$i <= 50} {incr i} {
+            if {$i % 2 == 0} {
+                stage1_tap $xa $y($k) $i $evenside
+            } else {
+                stage1_tap $xa $y($k) $i [expr {-$evenside}]
+            }
+        }
+    }
+
+    # Bands on metal3 and metal4
+    set band(0) [list [expr {$y(1) - 3.0}] [expr {$y(1) - 0.2}]]
+    for {set k 1} {$k <= 5} {incr k} {
+        set band($k) [list [expr {$y($k) + 0.2}] [expr {$y([expr {$k + 1}]) - 0.2}]]
+    }
+    set band(6) [list [expr {$y(6) + 0.2}] [expr {$y(6) + 3.0}]]
+    for {set b 0} {$b <= 6} {incr b} {
+        lassign $band($b) b1 b2
+        set x1 [expr {$xa - 12.4}]
+        set x2 [expr {$xa + 12.4}]
+        if {$b == 1 || $b == 3} {set x1 [expr {$xa - 17.5}]}
+        if {$b % 2 == 0} {set x2 [expr {$xa + 17.5}]}
+        stage1_rect metal3 $x1 $b1 $x2 $b2
+        if {$b != 6} {
+            stage1_rect metal4 $x1 $b1 $x2 $b2
+            stage1_rect via3 [expr {$xa - 12.2}] [expr {$b1 + 0.1}] [expr {$xa + 12.2}] [expr {$b2 - 0.1}]
+        }
+    }
+
+    # S1 spine on the left, d0 spine on the right
+    stage1_rect metal3 [expr {$xa - 17.5}] [lindex $band(1) 0] [expr {$xa - 12.8}] [lindex $band(3) 1]
+    stage1_rect metal4 [expr {$xa - 17.5}] [lindex $band(1) 0] [expr {$xa - 12.8}] [lindex $band(3) 1]
+    stage1_rect metal3 [expr {$xa + 12.8}] [lindex $band(0) 0] [expr {$xa + 17.5}] [lindex $band(6) 1]
+    # the d0 spine stays off metal4 above band 4, where D1 rises
+    stage1_rect metal4 [expr {$xa + 12.8}] [lindex $band(0) 0] [expr {$xa + 17.5}] [lindex $band(4) 1]
+    stage1_rect via3 [expr {$xa + 13.0}] [expr {[lindex $band(0) 0] + 0.1}] [expr {$xa + 17.3}] [expr {[lindex $band(4) 1] - 0.1}]
+    stage1_rect via3 [expr {$xa - 17.3}] [expr {[lindex $band(1) 0] + 0.1}] [expr {$xa - 13.0}] [expr {[lindex $band(3) 1] - 0.1}]
+
+    # Gate spines on metal2 at both row ends, tied below the array (G1) and
+    # above it (VC) so that every gate bar is fed from both ends
+    set g1lo [expr {$y(1) - 4.3}]
+    set g1hi [expr {$y(4) + 2.96}]
+    set vclo [expr {$y(5) - 2.96}]
+    set vchi [expr {$y(6) + 4.3}]
+    foreach s {-1 1} {
+        set x1 [expr {$xa + $s * 13.0}]
+        set x2 [expr {$xa + $s * 13.6}]
+        stage1_rect metal2 [expr {min($x1, $x2)}] $g1lo [expr {max($x1, $x2)}] $g1hi
+        stage1_rect metal2 [expr {min($x1, $x2)}] $vclo [expr {max($x1, $x2)}] $vchi
+    }
+    stage1_rect metal2 [expr {$xa - 13.6}] $g1lo [expr {$xa + 13.6}] [expr {$g1lo + 0.6}]
+    stage1_rect metal2 [expr {$xa - 13.6}] [expr {$vchi - 0.6}] [expr {$xa + 13.6}] $vchi
+
+    # Substrate straps on every ring line, joined by metal1 spines outside
+    # the gate spines
+    for {set k 1} {$k <= 6} {incr k} {
+        stage1_ring_tap $xa [expr {$y($k) - 3.285}]
+    }
+    stage1_ring_tap $xa [expr {$y(6) + 3.285}]
+    foreach s {-1 1} {
+        set x1 [expr {$xa + $s * 14.6}]
+        set x2 [expr {$xa + $s * 15.6}]
+        stage1_rect metal1 [expr {min($x1, $x2)}] 0.6 [expr {max($x1, $x2)}] [expr {$y(6) + 3.43}]
+        stage1_stack metal1 metal3 [expr {min($x1, $x2)}] 0.6 [expr {max($x1, $x2)}] 3.4
+    }
+
+    # S1 strap to the left edge on metal3, metal4 and metal5. From the pin to
+    # the spine it is 26.5 um long and 10.8 um wide, 2.5 squares; with 0.047
+    # ohm/sq on metal3 and metal4 and 0.029 on metal5 in parallel (0.013
+    # ohm/sq) that is 0.033 ohm. The spine and the two bands add about
+    # 0.02 ohm, since their current is spread along them.
+    stage1_rect metal3 0 8.6 26.5 18.6
+    stage1_rect metal4 0 8.6 26.5 19.4
+    stage1_rect via3 0.2 8.8 26.3 18.4
+    stage1_rect metal5 0 8.6 26.3 19.4
+    stage1_rect via4 0.3 8.8 26.1 19.2
+
+    # C_GS between the S1 strap and the G1 feed; its bottom-plate strip is
+    # turned down onto the S1 strap
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_GS 11.0 30.0 90 w 20 l 20
+
+    # G1: top plate of C_GS to the pin and down to the left gate spine
+    stage1_rect metal4 0 26.0 2.0 34.0
+    stage1_rect metal4 20.0 24.14 26.0 26.14
+    stage1_stack metal2 metal4 24.5 24.14 26.0 26.14
+    stage1_rect metal2 24.5 24.64 [expr {$xa - 13.0}] 25.64
+
+    # C_ESD, two caps stacked beside the RFIN and ESD_OUT pins
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_1 12.9 53.8 0 w 23 l 23
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_2 12.9 78.8 0 w 23 l 23
+    stage1_rect metal4 0 42.495 1.2 90.105
+    stage1_rect metal4 24.8 42.16 26.8 96.0
+    stage1_rect metal4 0 91.2 26.8 96.0
+
+    # VC from the array's right gate spine and from MN_2R out to its route
+    stage1_rect metal2 [expr {$xa + 13.0}] [expr {$y(5) - 0.5}] 63.8 [expr {$y(5) + 0.5}]
+    stage1_stack metal2 metal4 62.2 [expr {$y(5) - 0.78}] 63.8 [expr {$y(5) + 3.02}]
+    stage1_rect metal4 62.0 0 64.0 44.0
+    stage1_rect metal4 63.0 40.0 77.6 44.0
+
+    # C_VB1 below C_VC1 at the right edge, bottom plates on a VSS bar
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_VB1 93.0 21.0 0 w 30 l 30
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_VC1 93.0 52.8 0 w 30 l 30
+    stage1_rect metal4 108.4 0.6 110.0 67.7
+    stage1_stack metal3 metal4 108.4 0.6 110.0 3.4
+    stage1_rect metal4 80.0 0 84.0 6.5
+    stage1_rect metal4 67.9 10.0 77.6 14.0
+    stage1_stack metal2 metal4 67.9 11.0 69.2 13.0
+
+    # VSS bus along the bottom edge
+    stage1_rect metal3 27.5 0 110.0 4.0
+
+    # XR_B1 under the array, from the G1 link to the VB1 route
+    stage1_device sky130_fd_pr__res_high_po_0p69 XR_B1 44.0 5.4 90 l 8.66
+    stage1_rect via1 37.8 5.135 39.5 5.665
+    stage1_rect metal2 37.7 5.0 39.6 8.3
+    stage1_rect via1 48.45 5.135 50.2 5.665
+    stage1_rect metal2 48.35 4.9 68.69 5.9
+
+    # Replicas beside their stage devices, same 5 um fingers, a dummy at each end
+    set yr1 $y(2)
+    set yr2 $y(5)
+    stage1_device sky130_fd_pr__nfet_01v8 MN_1R 69.0 $yr1 0 w 5 l 0.15 nf 2 min_allc 0
+    stage1_device sky130_fd_pr__nfet_01v8 MN_1R_DL 67.16 $yr1 0 w 5 l 0.15 nf 1
+    stage1_device sky130_fd_pr__nfet_01v8 MN_1R_DR 70.84 $yr1 0 w 5 l 0.15 nf 1
+    stage1_device sky130_fd_pr__nfet_01v8 MN_2R 68.78 $yr2 0 w 5 l 0.15 nf 1
+    stage1_device sky130_fd_pr__nfet_01v8 MN_2R_DL 67.2 $yr2 0 w 5 l 0.15 nf 1
+    stage1_device sky130_fd_pr__nfet_01v8 MN_2R_DR 70.36 $yr2 0 w 5 l 0.15 nf 1
+
+    # dummies: everything on VSS, tied to the ring on both sides
+    foreach {cx cy} [list 67.16 $yr1 70.84 $yr1 67.2 $yr2 70.36 $yr2] {
+        stage1_rect metal1 [expr {$cx - 0.34}] [expr {$cy - 2.96}] [expr {$cx + 0.34}] [expr {$cy + 2.96}]
+        stage1_rect metal1 [expr {$cx - 0.905}] [expr {$cy - 0.5}] [expr {$cx + 0.905}] [expr {$cy + 0.5}]
+        foreach s {-1 1} {
+            set r1 [expr {$cx + $s * 0.705}]
+            set r2 [expr {$cx + $s * 0.875}]
+            stage1_rect metal1 [expr {min($r1, $r2) - 0.03}] [expr {$cy - 1.56}] [expr {max($r1, $r2) + 0.03}] [expr {$cy + 1.56}]
+            stage1_rect mcon [expr {min($r1, $r2)}] [expr {$cy - 1.5}] [expr {max($r1, $r2)}] [expr {$cy + 1.5}]
+        }
+    }
+    # replica rings to the array's VSS spine
+    stage1_rect metal1 [expr {$xa + 14.6}] [expr {$yr1 - 0.5}] 66.5 [expr {$yr1 + 0.5}]
+    stage1_rect metal1 [expr {$xa + 14.6}] [expr {$yr2 - 0.5}] 66.5 [expr {$yr2 + 0.5}]
+
+    # MN_1R: outer stripes to the ring, middle stripe (mid1) and gate bars
+    stage1_rect metal1 67.835 [expr {$yr1 - 0.5}] 68.635 [expr {$yr1 + 0.5}]
+    stage1_rect metal1 69.365 [expr {$yr1 - 0.5}] 70.165 [expr {$yr1 + 0.5}]
+    foreach s {1 -1} {
+        set p1 [expr {$yr1 + $s * 2.61}]
+        set p2 [expr {$yr1 + $s * 2.94}]
+        stage1_rect poly 68.595 [expr {min($p1, $p2)}] 69.405 [expr {max($p1, $p2)}]
+        set l1 [expr {$yr1 + $s * 2.69}]
+        set l2 [expr {$yr1 + $s * 2.86}]
+        stage1_rect locali 68.595 [expr {min($l1, $l2)}] 69.405 [expr {max($l1, $l2)}]
+        set m1 [expr {$yr1 + $s * 2.64}]
+        set m2 [expr {$yr1 + $s * 2.96}]
+        stage1_rect metal1 68.37 [expr {min($m1, $m2)}] 69.405 [expr {max($m1, $m2)}]
+        set v1 [expr {$yr1 + $s * 2.67}]
+        set v2 [expr {$yr1 + $s * 2.93}]
+        stage1_rect via1 68.4 [expr {min($v1, $v2)}] 68.69 [expr {max($v1, $v2)}]
+    }
+    stage1_rect metal1 68.87 [expr {$yr1 - 2.48}] 69.13 [expr {$yr1 + 2.48}]
+    stage1_rect via1 68.87 [expr {$yr1 - 2.45}] 69.13 [expr {$yr1 + 2.45}]
+
+    # MN_2R: drain (VB1) on the left stripe, source (mid1) on the right
+    foreach sx {68.56 69.0} {
+        stage1_rect metal1 [expr {$sx - 0.13}] [expr {$yr2 - 2.48}] [expr {$sx + 0.13}] [expr {$yr2 + 2.48}]
+        stage1_rect via1 [expr {$sx - 0.13}] [expr {$yr2 - 2.45}] [expr {$sx + 0.13}] [expr {$yr2 + 2.45}]
+    }
+    stage1_rect metal1 68.6 [expr {$yr2 + 2.64}] 68.96 [expr {$yr2 + 2.96}]
+    stage1_rect metal1 68.6 [expr {$yr2 - 2.96}] 68.96 [expr {$yr2 - 2.64}]
+    stage1_rect via1 68.63 [expr {$yr2 + 2.67}] 68.93 [expr {$yr2 + 2.93}]
+    stage1_rect metal2 63.0 [expr {$yr2 + 2.64}] 68.96 [expr {$yr2 + 2.96}]
+
+    # VB1 and mid1 verticals on metal2
+    stage1_rect metal2 68.4 4.9 68.69 [expr {$yr2 + 2.48}]
+    stage1_rect metal2 68.87 [expr {$yr1 - 2.48}] 69.13 [expr {$yr2 + 2.48}]
+
+    # D1 from band 5 up over band 6 and across to its pin
+    stage1_rect metal4 [expr {$xa - 12.4}] [lindex $band(5) 0] [expr {$xa + 12.4}] 50.0
+    stage1_rect metal4 46.4 50.0 56.4 79.0
+    stage1_rect metal4 46.4 69.0 105.0 79.0
+    stage1_rect metal5 46.4 69.0 105.0 79.0
+    stage1_rect via4 46.6 69.2 104.8 78.8
+    stage1_rect metal5 89.0 69.0 105.0 96.0
+
+    # XR_SH1 above the D1 bar
+    stage1_device sky130_fd_pr__res_high_po_1p41 XR_SH1 70.0 87.0 0 l 2.91
+    stage1_rect via1 69.5 83.7 70.5 85.4
+    stage1_rect metal2 69.4 76.0 70.6 85.5
+    stage1_stack metal2 metal4 69.4 76.0 70.6 78.5
+    stage1_rect via1 69.5 88.6 70.5 90.3
+    stage1_rect metal2 69.4 88.5 70.6 93.0
+    stage1_stack metal2 metal4 69.0 92.0 71.0 94.0
+    stage1_rect metal4 69.0 92.0 71.0 96.0
+
+    # Pins
+    stage1_pin RFIN metal4 0 91.2 2.0 96.0
+    stage1_pin ESD_OUT metal4 0 44.0 1.2 89.0
+    stage1_pin G1 metal4 0 26.0 2.0 34.0
+    stage1_pin S1 metal4 0 8.6 2.0 19.4
+    stage1_pin D1 metal5 89.0 94.0 105.0 96.0
+    stage1_pin VDD metal4 69.0 94.0 71.0 96.0
+    stage1_pin VB1 metal4 80.0 0 84.0 2.0
+    stage1_pin VC metal4 62.0 0 64.0 2.0
+    stage1_pin VSS metal3 28.0 0 58.0 4.0
+    select clear
+}

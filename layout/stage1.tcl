@@ -46,6 +46,8 @@ proc stage1_pin {name layer x1 y1 x2 y2} {
 
 # One row of the M1/M2 array: 50 fingers of 5 um, gate contacted at both finger ends
 proc stage1_row {name x y} {
+    # Below an L of min_allc (0.26 um) the generator puts the gate contact on
+    # one end of each finger only, alternating; min_allc 0 keeps both ends.
     stage1_device sky130_fd_pr__nfet_01v8 $name $x $y 0 w 5 l 0.15 nf 50 min_allc 0
 
     # Gate bars, top and bottom. The generator's pads of neighbouring fingers
@@ -65,24 +67,22 @@ proc stage1_row {name x y} {
         set v2 [expr {$y + $s * 2.93}]
         stage1_rect via1 [expr {$x - 13.57}] [expr {min($v1, $v2)}] [expr {$x + 13.57}] [expr {max($v1, $v2)}]
     }
-
-    # Source and drain stripes doubled on metal2
-    for {set i 0} {$i <= 50} {incr i} {
-        set sx [expr {$x - 12.0 + 0.48 * $i}]
-        stage1_rect metal1 [expr {$sx - 0.13}] [expr {$y - 2.48}] [expr {$sx + 0.13}] [expr {$y + 2.48}]
-        stage1_rect metal2 [expr {$sx - 0.14}] [expr {$y - 2.48}] [expr {$sx + 0.14}] [expr {$y + 2.48}]
-        stage1_rect via1 [expr {$sx - 0.13}] [expr {$y - 2.45}] [expr {$sx + 0.13}] [expr {$y + 2.45}]
-    }
 }
 
-# Via2 from a stripe of a row into the band above (1) or below (-1) its centre
+# Via stack from a stripe of a row into the band above (1) or below (-1) the
+# row centre. Metal2 covers only that half of the stripe and stops short of
+# the gate bar: neighbouring metal2 then belongs to one net, which keeps the
+# drain-source and gate-drain coupling of the stripes low.
 proc stage1_tap {x y i side} {
     set sx [expr {$x - 12.0 + 0.48 * $i}]
-    if {$side > 0} {
-        stage1_rect via2 [expr {$sx - 0.14}] [expr {$y + 0.35}] [expr {$sx + 0.14}] [expr {$y + 2.40}]
-    } else {
-        stage1_rect via2 [expr {$sx - 0.14}] [expr {$y - 2.40}] [expr {$sx + 0.14}] [expr {$y - 0.35}]
-    }
+    set a [expr {$y + $side * 0.27}]
+    set b [expr {$y + $side * 2.33}]
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    stage1_rect metal1 [expr {$sx - 0.13}] $lo [expr {$sx + 0.13}] $hi
+    stage1_rect metal2 [expr {$sx - 0.14}] $lo [expr {$sx + 0.14}] $hi
+    stage1_rect via1 [expr {$sx - 0.13}] [expr {$lo + 0.03}] [expr {$sx + 0.13}] [expr {$hi - 0.03}]
+    stage1_rect via2 [expr {$sx - 0.14}] [expr {$lo + 0.08}] [expr {$sx + 0.14}] [expr {$hi - 0.08}]
 }
 
 # Substrate strap on a shared ring line of the array
@@ -152,18 +152,20 @@ proc stage1_block {} {
     stage1_rect via3 [expr {$xa - 17.3}] [expr {[lindex $band(1) 0] + 0.1}] [expr {$xa - 13.0}] [expr {[lindex $band(3) 1] - 0.1}]
 
     # Gate spines on metal2 at both row ends, tied below the array (G1) and
-    # above it (VC) so that every gate bar is fed from both ends
-    set g1lo [expr {$y(1) - 4.3}]
+    # above it (VC) so that every gate bar is fed from both ends. The G1
+    # spines and link are wide, since their resistance adds to the gate's.
+    set g1lo [expr {$y(1) - 5.6}]
     set g1hi [expr {$y(4) + 2.96}]
     set vclo [expr {$y(5) - 2.96}]
     set vchi [expr {$y(6) + 4.3}]
+    stage1_rect metal2 24.5 $g1lo [expr {$xa - 13.0}] $g1hi
+    stage1_rect metal2 [expr {$xa + 13.0}] $g1lo [expr {$xa + 17.0}] $g1hi
+    stage1_rect metal2 [expr {$xa - 13.6}] $g1lo [expr {$xa + 13.6}] [expr {$g1lo + 1.9}]
     foreach s {-1 1} {
         set x1 [expr {$xa + $s * 13.0}]
         set x2 [expr {$xa + $s * 13.6}]
-        stage1_rect metal2 [expr {min($x1, $x2)}] $g1lo [expr {max($x1, $x2)}] $g1hi
         stage1_rect metal2 [expr {min($x1, $x2)}] $vclo [expr {max($x1, $x2)}] $vchi
     }
-    stage1_rect metal2 [expr {$xa - 13.6}] $g1lo [expr {$xa + 13.6}] [expr {$g1lo + 0.6}]
     stage1_rect metal2 [expr {$xa - 13.6}] [expr {$vchi - 0.6}] [expr {$xa + 13.6}] $vchi
 
     # Substrate straps on every ring line, joined by metal1 spines outside
@@ -180,10 +182,14 @@ proc stage1_block {} {
     }
 
     # S1 strap to the left edge on metal3, metal4 and metal5. From the pin to
-    # the spine it is 26.5 um long and 10.8 um wide, 2.5 squares; with 0.047
-    # ohm/sq on metal3 and metal4 and 0.029 on metal5 in parallel (0.013
-    # ohm/sq) that is 0.033 ohm. The spine and the two bands add about
-    # 0.02 ohm, since their current is spread along them.
+    # the spine it is 26.5 um long and 10.8 um wide, 2.45 squares. Metal3 and
+    # metal4 at 0.047 ohm/sq and metal5 at 0.0285 ohm/sq in parallel give
+    # 0.0129 ohm/sq, so the strap is 0.032 ohm. Band 1 runs straight on from
+    # the strap and band 3 comes in through 2.6 squares of spine (0.061 ohm
+    # on metal3 and metal4). Each band is 4 squares with its current spread
+    # along it, so bands and spine add about 0.025 ohm. The via1 and via2
+    # stacks of the 100 source stripes, near 2.3 ohm each, add 0.023 ohm.
+    # The source bus is thus about 0.08 ohm from pin to contacts.
     stage1_rect metal3 0 8.6 26.5 18.6
     stage1_rect metal4 0 8.6 26.5 19.4
     stage1_rect via3 0.2 8.8 26.3 18.4
@@ -196,9 +202,8 @@ proc stage1_block {} {
 
     # G1: top plate of C_GS to the pin and down to the left gate spine
     stage1_rect metal4 0 26.0 2.0 34.0
-    stage1_rect metal4 20.0 24.14 26.0 26.14
-    stage1_stack metal2 metal4 24.5 24.14 26.0 26.14
-    stage1_rect metal2 24.5 24.64 [expr {$xa - 13.0}] 25.64
+    stage1_rect metal4 20.0 21.0 26.0 34.0
+    stage1_stack metal2 metal4 24.5 19.9 26.0 34.0
 
     # C_ESD, two caps stacked beside the RFIN and ESD_OUT pins
     stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_1 12.9 53.8 0 w 23 l 23
@@ -242,7 +247,7 @@ proc stage1_block {} {
     stage1_device sky130_fd_pr__nfet_01v8 MN_2R_DL 67.2 $yr2 0 w 5 l 0.15 nf 1
     stage1_device sky130_fd_pr__nfet_01v8 MN_2R_DR 70.36 $yr2 0 w 5 l 0.15 nf 1
 
-    # dummies: everything on VSS, tied to the ring on both sides
+    # Dummies, every terminal on VSS
     foreach {cx cy} [list 67.16 $yr1 70.84 $yr1 67.2 $yr2 70.36 $yr2] {
         stage1_rect metal1 [expr {$cx - 0.34}] [expr {$cy - 2.96}] [expr {$cx + 0.34}] [expr {$cy + 2.96}]
         stage1_rect metal1 [expr {$cx - 0.905}] [expr {$cy - 0.5}] [expr {$cx + 0.905}] [expr {$cy + 0.5}]
@@ -253,7 +258,7 @@ proc stage1_block {} {
             stage1_rect mcon [expr {min($r1, $r2)}] [expr {$cy - 1.5}] [expr {max($r1, $r2)}] [expr {$cy + 1.5}]
         }
     }
-    # replica rings to the array's VSS spine
+    # Replica rings to the VSS spine
     stage1_rect metal1 [expr {$xa + 14.6}] [expr {$yr1 - 0.5}] 66.5 [expr {$yr1 + 0.5}]
     stage1_rect metal1 [expr {$xa + 14.6}] [expr {$yr2 - 0.5}] 66.5 [expr {$yr2 + 0.5}]
 

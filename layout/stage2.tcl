@@ -1,0 +1,352 @@
+# stage2_block: second stage (M3, M4, R_S3, C12, C_OUT) with its bias replicas
+
+# Coordinates are in um and snapped to the 5 nm grid.
+proc stage2_um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc stage2_box {x1 y1 x2 y2} {
+    box [stage2_um $x1] [stage2_um $y1] [stage2_um $x2] [stage2_um $y2]
+}
+
+proc stage2_rect {layer x1 y1 x2 y2} {
+    stage2_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# One via with both metals grown around it, so every enclosure rule holds
+proc stage2_via {via x1 y1 x2 y2} {
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    set grow [dict get {via1 0.06 via2 0.06 via3 0.07 via4 0.14} $via]
+    foreach metal [dict get $metals $via] {
+        stage2_rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    stage2_rect $via $x1 $y1 $x2 $y2
+}
+
+# Vias from metal1 up to the named top via, all on one footprint
+proc stage2_stack {top x1 y1 x2 y2} {
+    foreach via {via1 via2 via3 via4} {
+        stage2_via $via $x1 $y1 $x2 $y2
+        if {$via eq $top} {
+            break
+        }
+    }
+}
+
+proc stage2_pin {name layer x1 y1 x2 y2} {
+    stage2_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Kit device with the lower left of its bounding box at x, y
+proc stage2_device {name device x y args} {
+    stage2_box $x $y $x $y
+    magic::gencell sky130::$device $name {*}$args
+}
+
+# MIM cap turned over, so its bottom-plate strip is on the left
+proc stage2_cap_flipped {name x y size} {
+    stage2_device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $size
+    select cell $name
+    sideways
+    select clear
+}
+
+# Metal on one row of 5 um nfet fingers: widened stripes, via1 and metal2
+# down or up to the given levels (low, high), for stripes from first by step
+proc stage2_stripes {left ycenter first count step low high} {
+    for {set index $first} {$index < $count} {incr index $step} {
+        set x [expr {$left + 0.57 + 0.48 * $index}]
+        stage2_rect metal1 [expr {$x - 0.13}] [expr {$ycenter - 2.5}] \
+            [expr {$x + 0.13}] [expr {$ycenter + 2.5}]
+        stage2_rect metal2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+        stage2_rect via1 [expr {$x - 0.13}] [expr {$ycenter - 2.4}] \
+            [expr {$x + 0.13}] [expr {$ycenter + 2.4}]
+    }
+}
+
+# Gate bars above and below a 60-finger row, joined by a strap on the left
+proc stage2_gates {left ycenter} {
+    stage2_rect metal1 [expr {$left - 1.4}] [expr {$ycenter + 2.66}] \
+        [expr {$left + 29.3}] [expr {$ycenter + 3.5}]
+    stage2_rect metal1 [expr {$left - 1.4}] [expr {$ycenter - 3.0}] \
+        [expr {$left + 29.3}] [expr {$ycenter - 2.66}]
+    stage2_rect metal1 [expr {$left - 1.4}] [expr {$ycenter - 3.0}] \
+        [expr {$left - 0.3}] [expr {$ycenter + 3.5}]
+}
+
+# Dummy nfet: gate, drain and source strapped to the ring's VSS metal1
+proc stage2_dummy {xcenter ycenter} {
+    stage2_rect metal1 [expr {$xcenter - 0.335}] [expr {$ycenter - 3.4}] \
+        [expr {$xcenter + 0.335}] [expr {$ycenter + 2.89}]
+}
+
+proc stage2_block {} {
+    load stage2_block
+    box 0 0 0 0
+
+    # Floorplan
+    set left 34.0
+    set row3 50.0
+    set row4 60.57
+    set array_x [expr {$left + 23.0}]
+    set array_y 42.07
+    set replica [expr {$left + 32.31}]
+    set dummy_a [expr {$left + 30.73}]
+    set dummy_b [expr {$left + 33.89}]
+
+    # Bias decoupling caps, bottom plates on the VSS bus
+    stage2_device XC_VB2 sky130_fd_pr__cap_mim_m3_1 2 5 w 30 l 30
+    stage2_device XC_VC2 sky130_fd_pr__cap_mim_m3_1 37 5 w 30 l 30
+
+    # Interstage cap, two units with their bottom plates towards D1
+    stage2_cap_flipped XC12a 4 38 22
+    stage2_cap_flipped XC12b 4 62.0 22
+
+    # Output cap, bottom plate towards D2
+    stage2_cap_flipped XC_OUT 79 66 17
+
+    # Source resistor array: dummy, R_S3 (12), R_S3R (5), dummy
+    stage2_device XR_S3 sky130_fd_pr__res_high_po_1p41 \
+        [expr {$array_x - 18.28}] [expr {$array_y - 4.07}] \
+        w 1.41 l 2.85 nx 19 viagb 100
+
+    # M3 row: M3, dummy, MN_3R, dummy in one shared ring
+    stage2_device XM3 sky130_fd_pr__nfet_01v8 $left [expr {$row3 - 3.285}] \
+        w 5 l 0.15 nf 60 viagb 100
+    stage2_device XD3a sky130_fd_pr__nfet_01v8 [expr {$dummy_a - 0.79}] \
+        [expr {$row3 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+    stage2_device XMN_3R sky130_fd_pr__nfet_01v8 [expr {$replica - 0.79}] \
+        [expr {$row3 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+    stage2_device XD3b sky130_fd_pr__nfet_01v8 [expr {$dummy_b - 0.79}] \
+        [expr {$row3 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+
+    # M4 row: M4, dummy, MN_4R, dummy
+    stage2_device XM4 sky130_fd_pr__nfet_01v8 $left [expr {$row4 - 3.285}] \
+        w 5 l 0.15 nf 60 viagb 100
+    stage2_device XD4a sky130_fd_pr__nfet_01v8 [expr {$dummy_a - 0.79}] \
+        [expr {$row4 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+    stage2_device XMN_4R sky130_fd_pr__nfet_01v8 [expr {$replica - 0.79}] \
+        [expr {$row4 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+    stage2_device XD4b sky130_fd_pr__nfet_01v8 [expr {$dummy_b - 0.79}] \
+        [expr {$row4 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+
+    # Single resistors, no rings (the substrate is tied at the rows)
+    stage2_device XR_B2 sky130_fd_pr__res_high_po_0p69 30.155 39.09 \
+        w 0.69 l 8.66 guard 0
+    stage2_device XR_SH2 sky130_fd_pr__res_high_po_5p73 68.135 69.61 \
+        w 5.73 l 3.62 guard 0
+    stage2_device XR_O sky130_fd_pr__res_high_po_2p85 99.875 71.07 \
+        w 2.85 l 3.1 guard 0
+
+    # VSS bus along the bottom edge
+    stage2_rect metal3 0 0 103 5
+
+    # Ring bottoms of both rows as one VSS strip each
+    foreach row [list $row3 $row4] {
+        stage2_rect metal1 [expr {$left - 0.085}] [expr {$row - 3.4}] 76.2 [expr {$row - 3.17}]
+        stage2_dummy $dummy_a $row
+        stage2_dummy $dummy_b $row
+    }
+
+    # Lower gate pads of the replicas, grown to the minimum metal1 area
+    foreach row [list $row3 $row4] {
+        stage2_rect metal1 [expr {$replica - 0.145}] [expr {$row - 3.0}] \
+            [expr {$replica + 0.145}] [expr {$row - 2.66}]
+    }
+
+    # Rows and array rings tied together at the right end
+    stage2_rect metal1 75.6 35.8 76.2 [expr {$row4 - 3.17}]
+
+    # M3: sources down to s3, drains up to d3
+    stage2_gates $left $row3
+    stage2_stripes $left $row3 0 61 2 43.5 [expr {$row3 + 2.47}]
+    stage2_stripes $left $row3 1 61 2 [expr {$row3 - 2.47}] [expr {$row3 + 2.9}]
+
+    # M4: sources down to d3, drains up to D2
+    stage2_gates $left $row4
+    stage2_stripes $left $row4 0 61 2 [expr {$row4 - 2.9}] [expr {$row4 + 2.47}]
+    stage2_stripes $left $row4 1 61 2 [expr {$row4 - 2.47}] [expr {$row4 + 2.9}]
+
+    # s3, d3 and D2 bars
+    stage2_rect metal2 [expr {$left + 0.44}] 43.5 [expr {$left + 29.5}] [expr {$row3 - 2.9}]
+    stage2_rect metal2 [expr {$left + 0.44}] [expr {$row3 + 2.9}] \
+        [expr {$left + 29.5}] [expr {$row4 - 2.9}]
+    stage2_rect metal2 [expr {$left + 0.44}] [expr {$row4 + 2.9}] \
+        [expr {$left + 29.5}] [expr {$row4 + 7.0}]
+
+    # Resistor units: centre of unit 0 and pitch
+    set unit0 [expr {$array_x - 17.01}]
+    set pad_bottom_low [expr {$array_y - 3.475}]
+    set pad_bottom_high [expr {$array_y - 1.37}]
+    set pad_top_low [expr {$array_y + 1.37}]
+    set pad_top_high [expr {$array_y + 3.475}]
+
+    # R_S3 tops to the s3 bar, short and wide
+    for {set unit 1} {$unit <= 12} {incr unit} {
+        set x [expr {$unit0 + 1.89 * $unit}]
+        stage2_rect via1 [expr {$x - 0.5}] [expr {$pad_top_low + 0.16}] \
+            [expr {$x + 0.5}] [expr {$pad_top_high - 0.145}]
+    }
+
+    # VSS ends: R_S3 bottoms, R_S3R5 bottom and both dummies, down to the strip
+    foreach unit {0 1 2 3 4 5 6 7 8 9 10 11 12 17 18} {
+        set x [expr {$unit0 + 1.89 * $unit}]
+        stage2_rect metal1 [expr {$x - 0.655}] 37.9 [expr {$x + 0.655}] $pad_bottom_high
+    }
+    foreach unit {0 18} {
+        set x [expr {$unit0 + 1.89 * $unit}]
+        stage2_rect metal1 [expr {$x - 0.655}] 37.9 [expr {$x + 0.655}] $pad_top_high
+    }
+    stage2_rect metal1 [expr {$array_x - 18.36}] 35.8 76.2 38.1
+
+    # VSS strip down to the plate of C_VC2
+    # The stage's VSS return runs through that bottom plate to the bus below.
+    stage2_via via1 39.0 36.0 63.0 37.6
+    stage2_via via2 39.0 36.0 63.0 37.6
+    stage2_rect metal3 38.6 35.4 68.5 37.8
+
+    # R_S3R string: src2 - r1 - r2 - r3 - r4 - VSS, alternating ends
+    foreach {first second low high} [list \
+        13 14 $pad_bottom_low $pad_bottom_high \
+        14 15 $pad_top_low $pad_top_high \
+        15 16 $pad_bottom_low $pad_bottom_high \
+        16 17 $pad_top_low $pad_top_high] {
+        set x1 [expr {$unit0 + 1.89 * $first - 0.655}]
+        set x2 [expr {$unit0 + 1.89 * $second + 0.655}]
+        stage2_rect metal1 $x1 [expr {$low + 0.2}] $x2 [expr {$high - 0.2}]
+    }
+
+    # src2: MN_3R source down to the top of R_S3R1
+    set src2_x [expr {$replica + 0.22}]
+    set unit13 [expr {$unit0 + 1.89 * 13}]
+    stage2_rect metal1 [expr {$replica - 0.35}] [expr {$row3 - 2.5}] \
+        [expr {$replica - 0.09}] [expr {$row3 + 2.5}]
+    stage2_rect metal1 [expr {$replica + 0.09}] [expr {$row3 - 2.5}] \
+        [expr {$replica + 0.35}] [expr {$row3 + 2.5}]
+    stage2_rect via1 [expr {$src2_x - 0.13}] [expr {$row3 - 2.4}] \
+        [expr {$src2_x + 0.13}] [expr {$row3 + 2.4}]
+    stage2_rect metal2 [expr {$src2_x - 0.13}] 43.5 [expr {$src2_x + 0.13}] [expr {$row3 + 2.47}]
+    stage2_rect metal2 [expr {$unit13 - 0.6}] 43.5 [expr {$src2_x + 0.13}] 45.45
+    stage2_rect via1 [expr {$unit13 - 0.5}] [expr {$pad_top_low + 0.16}] \
+        [expr {$unit13 + 0.5}] [expr {$pad_top_high - 0.145}]
+
+    # mid2: MN_3R drain up, MN_4R source down, through the channel
+    set drain_x [expr {$replica - 0.22}]
+    stage2_rect via1 [expr {$drain_x - 0.13}] [expr {$row3 - 2.4}] \
+        [expr {$drain_x + 0.13}] [expr {$row3 + 2.4}]
+    stage2_rect metal2 [expr {$drain_x - 0.13}] [expr {$row3 - 2.47}] \
+        [expr {$drain_x + 0.13}] [expr {$row3 + 2.7}]
+    stage2_rect metal2 [expr {$drain_x - 0.13}] [expr {$row3 + 2.7}] \
+        [expr {$src2_x + 0.13}] [expr {$row4 - 2.7}]
+    stage2_rect metal1 [expr {$replica - 0.35}] [expr {$row4 - 2.5}] \
+        [expr {$replica - 0.09}] [expr {$row4 + 2.5}]
+    stage2_rect metal1 [expr {$replica + 0.09}] [expr {$row4 - 2.5}] \
+        [expr {$replica + 0.35}] [expr {$row4 + 2.5}]
+    stage2_rect via1 [expr {$src2_x - 0.13}] [expr {$row4 - 2.4}] \
+        [expr {$src2_x + 0.13}] [expr {$row4 + 2.4}]
+    stage2_rect metal2 [expr {$src2_x - 0.13}] [expr {$row4 - 2.7}] \
+        [expr {$src2_x + 0.13}] [expr {$row4 + 2.47}]
+
+    # VB2: MN_4R drain and MN_3R gate on one metal2 line past the rows
+    set vb2_x1 [expr {$left + 32.86}]
+    set vb2_x2 [expr {$left + 33.3}]
+    stage2_rect via1 [expr {$drain_x - 0.13}] [expr {$row4 - 2.4}] \
+        [expr {$drain_x + 0.13}] [expr {$row4 + 2.4}]
+    stage2_rect metal2 [expr {$drain_x - 0.13}] [expr {$row4 - 2.47}] \
+        [expr {$drain_x + 0.13}] [expr {$row4 + 4.0}]
+    stage2_rect metal2 [expr {$drain_x - 0.13}] [expr {$row4 + 3.3}] $vb2_x2 [expr {$row4 + 4.0}]
+    stage2_rect metal2 $vb2_x1 39.0 $vb2_x2 [expr {$row4 + 4.0}]
+    stage2_rect metal1 [expr {$replica - 0.145}] [expr {$row3 + 2.66}] \
+        $vb2_x2 [expr {$row3 + 2.89}]
+    stage2_rect metal1 $vb2_x1 [expr {$row3 + 2.66}] $vb2_x2 [expr {$row3 + 3.3}]
+    stage2_rect via1 [expr {$vb2_x1 + 0.06}] [expr {$row3 + 2.72}] \
+        [expr {$vb2_x2 - 0.06}] [expr {$row3 + 3.24}]
+    stage2_via via2 [expr {$vb2_x1 + 0.06}] 39.15 [expr {$vb2_x2 - 0.06}] 40.35
+
+    # VB2 along the array to R_B2, then down to C_VB2
+    stage2_rect metal3 30.0 39.0 $vb2_x2 40.5
+    stage2_stack via2 30.25 39.25 30.75 40.35
+    stage2_via via3 31.0 39.15 31.6 40.35
+    stage2_rect metal4 30.0 34.5 31.8 40.5
+
+    # g3: C12 top plates, R_B2 and the M3 gate strap
+    stage2_rect metal4 27.0 38.395 29.5 84.005
+    stage2_rect metal4 27.0 47.5 [expr {$left - 0.3}] 52.5
+    stage2_stack via3 30.25 49.9 30.75 51.75
+    stage2_stack via3 [expr {$left - 1.3}] [expr {$row3 - 2.4}] \
+        [expr {$left - 0.4}] [expr {$row3 + 2.4}]
+
+    # VC: M4 gate strap and MN_4R gate on metal3 over the row
+    stage2_stack via2 [expr {$left - 1.3}] [expr {$row4 - 2.4}] \
+        [expr {$left - 0.4}] [expr {$row4 + 2.4}]
+    stage2_rect metal3 [expr {$left - 1.4}] [expr {$row4 - 2.5}] \
+        [expr {$left + 31.0}] [expr {$row4 + 2.0}]
+    stage2_rect metal3 [expr {$left + 31.0}] [expr {$row4 - 2.5}] 78.5 [expr {$row4 + 3.5}]
+    stage2_rect metal1 [expr {$left + 31.27}] [expr {$row4 + 2.66}] \
+        [expr {$replica + 0.145}] [expr {$row4 + 2.89}]
+    stage2_rect metal1 [expr {$left + 31.27}] [expr {$row4 + 2.66}] \
+        [expr {$left + 31.71}] [expr {$row4 + 3.3}]
+    stage2_via via1 [expr {$left + 31.33}] [expr {$row4 + 2.72}] \
+        [expr {$left + 31.65}] [expr {$row4 + 3.24}]
+    stage2_via via2 [expr {$left + 31.33}] [expr {$row4 + 2.72}] \
+        [expr {$left + 31.65}] [expr {$row4 + 3.24}]
+
+    # VC down the right side to C_VC2
+    stage2_via via3 76.7 [expr {$row4 - 2.2}] 78.3 [expr {$row4 + 3.2}]
+    stage2_rect metal4 76.5 36.0 78.5 [expr {$row4 + 3.5}]
+    stage2_rect metal4 60.0 36.0 78.5 38.0
+    stage2_rect metal4 60.0 34.5 66.0 38.0
+
+    # D2: drain bar up to metal5, across to C_OUT and R_SH2
+    stage2_via via2 [expr {$left + 0.6}] [expr {$row4 + 3.1}] \
+        [expr {$left + 29.3}] [expr {$row4 + 6.8}]
+    stage2_via via3 [expr {$left + 0.6}] [expr {$row4 + 3.1}] \
+        [expr {$left + 29.3}] [expr {$row4 + 6.8}]
+    stage2_rect metal4 [expr {$left + 0.44}] [expr {$row4 + 3.0}] [expr {$left + 29.5}] 71.8
+    stage2_rect metal4 [expr {$left + 29.5}] 66.06 79.52 71.8
+    stage2_via via4 36.0 65.0 62.0 71.0
+    stage2_rect metal5 35.0 64.0 63.0 86.0
+    stage2_stack via3 68.5 69.9 73.5 71.5
+
+    # VDD: top of R_SH2 up to the top edge
+    stage2_stack via3 68.5 75.5 73.5 77.1
+    stage2_rect metal4 68.3 75.3 73.7 86.0
+    stage2_via via4 68.8 79.0 73.2 85.0
+    stage2_rect metal5 67.5 78.5 74.5 86.0
+
+    # RFOUT: C_OUT top plate to R_O and the top edge
+    stage2_rect metal4 96.0 76.0 103.0 78.6
+    stage2_stack via3 100.1 76.4 102.5 78.1
+    stage2_rect metal4 84.0 82.8 96.0 86.0
+    stage2_via via4 85.0 84.2 95.0 85.6
+    stage2_rect metal5 84.0 83.6 103.0 86.0
+
+    # R_O to the VSS bus
+    stage2_stack via2 100.1 71.35 102.5 72.95
+    stage2_rect metal3 100.2 0 102.8 73.1
+
+    # D1: bottom plates of C12 to metal5 on the left edge
+    stage2_rect metal4 0 38.06 4.52 84.34
+    stage2_via via4 0.4 39.0 3.6 83.4
+    stage2_rect metal5 0 38.06 4.52 84.34
+
+    # Pins of the outer VB2 and VC plates
+    stage2_rect metal4 12.0 0 18.0 5.6
+    stage2_rect metal4 47.0 0 53.0 5.6
+
+    # Ports
+    stage2_pin D1 metal5 0 38.06 4.52 84.34
+    stage2_pin D2 metal5 35.0 64.0 63.0 86.0
+    stage2_pin RFOUT metal5 84.0 83.6 103.0 86.0
+    stage2_pin VB2 metal4 12.0 0 18.0 5.6
+    stage2_pin VC metal4 47.0 0 53.0 5.6
+    stage2_pin VDD metal5 67.5 78.5 74.5 86.0
+    stage2_pin VSS metal3 0 0 103 5
+
+    select clear
+    box 0 0 0 0
+}

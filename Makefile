@@ -14,10 +14,15 @@ CONFIG   := signoff/nahla.toml
 
 LEAVES   := lna_stage1 lna_stage2 lna_bias rf_detector atest_mux rail_clamp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+CORE     := lna_stage1 lna_stage2 lna_bias rf_detector atest_mux
+LVS_NETLISTS := $(CORE:%=$(BUILD)/lvs/%.spice)
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT   := $(BUILD)/layout/nahla_core.gds
+EXTRACTED := $(BUILD)/layout/nahla_core.spice
 
-.PHONY: all netlists rtl venv test test-rf test-ctl bench signoff crossings mismatch plots clean
+.PHONY: all netlists layout picture rtl venv test test-rf test-ctl bench signoff crossings mismatch plots clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # Leaf schematics
 netlists: $(NETLISTS)
@@ -29,6 +34,34 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# The leaves inside the core once more, for LVS: the wire-load estimates
+# (ideal capacitors named CW_ or Cw) are left out, because the extraction
+# replaces them and LVS refuses ideal elements
+$(BUILD)/lvs/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	sed '/^C[Ww]/d' $< > $@
+
+# The drawn core. Magic may leave cells of its own in its working folder,
+# so it runs in build/layout, and a script error leaves no GDS behind.
+layout: $(LAYOUT) $(EXTRACTED) $(LVS_NETLISTS)
+
+$(LAYOUT): layout/nahla_core.tcl layout/stage1.tcl layout/stage2.tcl layout/bias.tcl layout/decap.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/nahla_core.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; echo "error: Magic wrote no $@" >&2; exit 1; }
+
+$(EXTRACTED): $(LAYOUT) layout/extract.tcl
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
+	    < /dev/null > extract.log 2>&1 || { cat extract.log; exit 1; }
+	@grep -q '^.subckt nahla_core ' $@ || { cat $(@D)/extract.log; echo "error: Magic wrote no $@" >&2; exit 1; }
+
+# Picture of the drawn core for the documents (not part of CI)
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/layout.png
 
 # Controller for d_cosim, through Verilator
 # vlnggen names the library after the first .v file and exits 0 even when

@@ -41,20 +41,20 @@ Bquadrature quadrature 0 V = v(rfout) * cos(2 * pi * freq * time)
 .control
 set num_threads=1
 save v(rfout) v(in_phase) v(quadrature)
-+ v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
++ v(vdd) v(xdut.xcore.pd_b) v(xdut.xcore.det_b) v(xdut.xcore.en_b) v(xdut.xcore.sel3_b) v(xdut.xcore.sel2_b) v(xdut.xcore.sel1_b) v(xdut.xcore.sel0_b)
 tran 2p 340n 0 10p
 
 * Mode lines at the inverters inside the blocks, DET_EN at both of its
 * blocks. Each inverter output is low when its line is high.
 * Normal mode, 100 ns after reset
 meas tran normal_supply find v(vdd) at=200n
-meas tran normal_pd find v(xdut.xcore.xbias.pd_b) at=200n
-meas tran normal_det_en_bias find v(xdut.xcore.xbias.det_b) at=200n
-meas tran normal_det_en_det find v(xdut.xcore.xdet.en_b) at=200n
-meas tran normal_sel3 find v(xdut.xcore.xmux.sel3_b) at=200n
-meas tran normal_sel2 find v(xdut.xcore.xmux.sel2_b) at=200n
-meas tran normal_sel1 find v(xdut.xcore.xmux.sel1_b) at=200n
-meas tran normal_sel0 find v(xdut.xcore.xmux.sel0_b) at=200n
+meas tran normal_pd find v(xdut.xcore.pd_b) at=200n
+meas tran normal_det_en_bias find v(xdut.xcore.det_b) at=200n
+meas tran normal_det_en_det find v(xdut.xcore.en_b) at=200n
+meas tran normal_sel3 find v(xdut.xcore.sel3_b) at=200n
+meas tran normal_sel2 find v(xdut.xcore.sel2_b) at=200n
+meas tran normal_sel1 find v(xdut.xcore.sel1_b) at=200n
+meas tran normal_sel0 find v(xdut.xcore.sel0_b) at=200n
 let normal_errors = (normal_pd lt 0.9 * normal_supply)
 + + (normal_det_en_bias lt 0.9 * normal_supply)
 + + (normal_det_en_det lt 0.9 * normal_supply)

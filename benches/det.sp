@@ -44,7 +44,7 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-save v(atest) v(rfout) v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
+save v(atest) v(rfout) v(vdd) v(xdut.xcore.pd_b) v(xdut.xcore.det_b) v(xdut.xcore.en_b) v(xdut.xcore.sel3_b) v(xdut.xcore.sel2_b) v(xdut.xcore.sel1_b) v(xdut.xcore.sel0_b)
 tran 10p 2.7u 0 20p
 meas tran atest_low avg v(atest) from=1.2u to=1.35u
 meas tran atest_high avg v(atest) from=2.55u to=2.7u
@@ -58,13 +58,13 @@ print delta_mv atest_low_mv atest_high_mv
 * blocks. Each inverter output is low when its line is high.
 * Detector mode, 80 ns after the latch edge
 meas tran detector_supply find v(vdd) at=300n
-meas tran detector_pd find v(xdut.xcore.xbias.pd_b) at=300n
-meas tran detector_det_en_bias find v(xdut.xcore.xbias.det_b) at=300n
-meas tran detector_det_en_det find v(xdut.xcore.xdet.en_b) at=300n
-meas tran detector_sel3 find v(xdut.xcore.xmux.sel3_b) at=300n
-meas tran detector_sel2 find v(xdut.xcore.xmux.sel2_b) at=300n
-meas tran detector_sel1 find v(xdut.xcore.xmux.sel1_b) at=300n
-meas tran detector_sel0 find v(xdut.xcore.xmux.sel0_b) at=300n
+meas tran detector_pd find v(xdut.xcore.pd_b) at=300n
+meas tran detector_det_en_bias find v(xdut.xcore.det_b) at=300n
+meas tran detector_det_en_det find v(xdut.xcore.en_b) at=300n
+meas tran detector_sel3 find v(xdut.xcore.sel3_b) at=300n
+meas tran detector_sel2 find v(xdut.xcore.sel2_b) at=300n
+meas tran detector_sel1 find v(xdut.xcore.sel1_b) at=300n
+meas tran detector_sel0 find v(xdut.xcore.sel0_b) at=300n
 let detector_errors = (detector_pd lt 0.9 * detector_supply)
 + + (detector_det_en_bias gt 0.1 * detector_supply)
 + + (detector_det_en_det gt 0.1 * detector_supply)

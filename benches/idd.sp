@@ -32,7 +32,7 @@ Catest atest 0 10p
 .control
 set num_threads=1
 save i(vdd) l.xdut.xl_s.l1#branch l.xdut.xl_d2.l1#branch v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vc)
-+ v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
++ v(vdd) v(xdut.xcore.pd_b) v(xdut.xcore.det_b) v(xdut.xcore.en_b) v(xdut.xcore.sel3_b) v(xdut.xcore.sel2_b) v(xdut.xcore.sel1_b) v(xdut.xcore.sel0_b)
 tran 1n 20u 0 20n
 
 * Supply and stage currents once settled, against the stage targets of
@@ -59,13 +59,13 @@ print idd_ma stage1_ma stage2_ma rest_ma stage1_error_pct stage2_error_pct idd_p
 * blocks. Each inverter output is low when its line is high.
 * Normal mode, 1 us after reset
 meas tran normal_supply find v(vdd) at=13u
-meas tran normal_pd find v(xdut.xcore.xbias.pd_b) at=13u
-meas tran normal_det_en_bias find v(xdut.xcore.xbias.det_b) at=13u
-meas tran normal_det_en_det find v(xdut.xcore.xdet.en_b) at=13u
-meas tran normal_sel3 find v(xdut.xcore.xmux.sel3_b) at=13u
-meas tran normal_sel2 find v(xdut.xcore.xmux.sel2_b) at=13u
-meas tran normal_sel1 find v(xdut.xcore.xmux.sel1_b) at=13u
-meas tran normal_sel0 find v(xdut.xcore.xmux.sel0_b) at=13u
+meas tran normal_pd find v(xdut.xcore.pd_b) at=13u
+meas tran normal_det_en_bias find v(xdut.xcore.det_b) at=13u
+meas tran normal_det_en_det find v(xdut.xcore.en_b) at=13u
+meas tran normal_sel3 find v(xdut.xcore.sel3_b) at=13u
+meas tran normal_sel2 find v(xdut.xcore.sel2_b) at=13u
+meas tran normal_sel1 find v(xdut.xcore.sel1_b) at=13u
+meas tran normal_sel0 find v(xdut.xcore.sel0_b) at=13u
 let normal_errors = (normal_pd lt 0.9 * normal_supply)
 + + (normal_det_en_bias lt 0.9 * normal_supply)
 + + (normal_det_en_det lt 0.9 * normal_supply)

@@ -45,7 +45,7 @@ Catest atest 0 10p
 .control
 set num_threads=1
 save v(atest) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbd)
-+ v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
++ v(vdd) v(xdut.xcore.pd_b) v(xdut.xcore.det_b) v(xdut.xcore.en_b) v(xdut.xcore.sel3_b) v(xdut.xcore.sel2_b) v(xdut.xcore.sel1_b) v(xdut.xcore.sel0_b)
 tran 1n 4.5u 0 5n
 
 * Each node and ATEST over the last 200 ns of its select
@@ -66,13 +66,13 @@ print error_mv
 * blocks. Each inverter output is low when its line is high.
 * Bias monitor VB1, 80 ns after its latch edge
 meas tran vb1_supply find v(vdd) at=300n
-meas tran vb1_pd find v(xdut.xcore.xbias.pd_b) at=300n
-meas tran vb1_det_en_bias find v(xdut.xcore.xbias.det_b) at=300n
-meas tran vb1_det_en_det find v(xdut.xcore.xdet.en_b) at=300n
-meas tran vb1_sel3 find v(xdut.xcore.xmux.sel3_b) at=300n
-meas tran vb1_sel2 find v(xdut.xcore.xmux.sel2_b) at=300n
-meas tran vb1_sel1 find v(xdut.xcore.xmux.sel1_b) at=300n
-meas tran vb1_sel0 find v(xdut.xcore.xmux.sel0_b) at=300n
+meas tran vb1_pd find v(xdut.xcore.pd_b) at=300n
+meas tran vb1_det_en_bias find v(xdut.xcore.det_b) at=300n
+meas tran vb1_det_en_det find v(xdut.xcore.en_b) at=300n
+meas tran vb1_sel3 find v(xdut.xcore.sel3_b) at=300n
+meas tran vb1_sel2 find v(xdut.xcore.sel2_b) at=300n
+meas tran vb1_sel1 find v(xdut.xcore.sel1_b) at=300n
+meas tran vb1_sel0 find v(xdut.xcore.sel0_b) at=300n
 let vb1_errors = (vb1_pd lt 0.9 * vb1_supply)
 + + (vb1_det_en_bias lt 0.9 * vb1_supply)
 + + (vb1_det_en_det lt 0.9 * vb1_supply)
@@ -83,13 +83,13 @@ let vb1_errors = (vb1_pd lt 0.9 * vb1_supply)
 
 * Bias monitor VB2
 meas tran vb2_supply find v(vdd) at=1800n
-meas tran vb2_pd find v(xdut.xcore.xbias.pd_b) at=1800n
-meas tran vb2_det_en_bias find v(xdut.xcore.xbias.det_b) at=1800n
-meas tran vb2_det_en_det find v(xdut.xcore.xdet.en_b) at=1800n
-meas tran vb2_sel3 find v(xdut.xcore.xmux.sel3_b) at=1800n
-meas tran vb2_sel2 find v(xdut.xcore.xmux.sel2_b) at=1800n
-meas tran vb2_sel1 find v(xdut.xcore.xmux.sel1_b) at=1800n
-meas tran vb2_sel0 find v(xdut.xcore.xmux.sel0_b) at=1800n
+meas tran vb2_pd find v(xdut.xcore.pd_b) at=1800n
+meas tran vb2_det_en_bias find v(xdut.xcore.det_b) at=1800n
+meas tran vb2_det_en_det find v(xdut.xcore.en_b) at=1800n
+meas tran vb2_sel3 find v(xdut.xcore.sel3_b) at=1800n
+meas tran vb2_sel2 find v(xdut.xcore.sel2_b) at=1800n
+meas tran vb2_sel1 find v(xdut.xcore.sel1_b) at=1800n
+meas tran vb2_sel0 find v(xdut.xcore.sel0_b) at=1800n
 let vb2_errors = (vb2_pd lt 0.9 * vb2_supply)
 + + (vb2_det_en_bias lt 0.9 * vb2_supply)
 + + (vb2_det_en_det lt 0.9 * vb2_supply)
@@ -100,13 +100,13 @@ let vb2_errors = (vb2_pd lt 0.9 * vb2_supply)
 
 * Bias monitor VBD
 meas tran vbd_supply find v(vdd) at=3300n
-meas tran vbd_pd find v(xdut.xcore.xbias.pd_b) at=3300n
-meas tran vbd_det_en_bias find v(xdut.xcore.xbias.det_b) at=3300n
-meas tran vbd_det_en_det find v(xdut.xcore.xdet.en_b) at=3300n
-meas tran vbd_sel3 find v(xdut.xcore.xmux.sel3_b) at=3300n
-meas tran vbd_sel2 find v(xdut.xcore.xmux.sel2_b) at=3300n
-meas tran vbd_sel1 find v(xdut.xcore.xmux.sel1_b) at=3300n
-meas tran vbd_sel0 find v(xdut.xcore.xmux.sel0_b) at=3300n
+meas tran vbd_pd find v(xdut.xcore.pd_b) at=3300n
+meas tran vbd_det_en_bias find v(xdut.xcore.det_b) at=3300n
+meas tran vbd_det_en_det find v(xdut.xcore.en_b) at=3300n
+meas tran vbd_sel3 find v(xdut.xcore.sel3_b) at=3300n
+meas tran vbd_sel2 find v(xdut.xcore.sel2_b) at=3300n
+meas tran vbd_sel1 find v(xdut.xcore.sel1_b) at=3300n
+meas tran vbd_sel0 find v(xdut.xcore.sel0_b) at=3300n
 let vbd_errors = (vbd_pd lt 0.9 * vbd_supply)
 + + (vbd_det_en_bias gt 0.1 * vbd_supply)
 + + (vbd_det_en_det gt 0.1 * vbd_supply)

@@ -34,7 +34,7 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.det_b) v(xdut.xcore.xdet.en_b) v(xdut.xcore.xmux.sel3_b) v(xdut.xcore.xmux.sel2_b) v(xdut.xcore.xmux.sel1_b) v(xdut.xcore.xmux.sel0_b)
+save i(vdd) v(vdd) v(xdut.xcore.pd_b) v(xdut.xcore.det_b) v(xdut.xcore.en_b) v(xdut.xcore.sel3_b) v(xdut.xcore.sel2_b) v(xdut.xcore.sel1_b) v(xdut.xcore.sel0_b)
 tran 1n 10u 0 20n
 meas tran idd_normal avg i(vdd) from=150n to=200n
 meas tran supply avg i(vdd) from=8u to=10u
@@ -46,13 +46,13 @@ print idd_ua idd_normal_ma
 * blocks. Each inverter output is low when its line is high.
 * Power-down mode, 80 ns after the latch edge
 meas tran power_down_supply find v(vdd) at=300n
-meas tran power_down_pd find v(xdut.xcore.xbias.pd_b) at=300n
-meas tran power_down_det_en_bias find v(xdut.xcore.xbias.det_b) at=300n
-meas tran power_down_det_en_det find v(xdut.xcore.xdet.en_b) at=300n
-meas tran power_down_sel3 find v(xdut.xcore.xmux.sel3_b) at=300n
-meas tran power_down_sel2 find v(xdut.xcore.xmux.sel2_b) at=300n
-meas tran power_down_sel1 find v(xdut.xcore.xmux.sel1_b) at=300n
-meas tran power_down_sel0 find v(xdut.xcore.xmux.sel0_b) at=300n
+meas tran power_down_pd find v(xdut.xcore.pd_b) at=300n
+meas tran power_down_det_en_bias find v(xdut.xcore.det_b) at=300n
+meas tran power_down_det_en_det find v(xdut.xcore.en_b) at=300n
+meas tran power_down_sel3 find v(xdut.xcore.sel3_b) at=300n
+meas tran power_down_sel2 find v(xdut.xcore.sel2_b) at=300n
+meas tran power_down_sel1 find v(xdut.xcore.sel1_b) at=300n
+meas tran power_down_sel0 find v(xdut.xcore.sel0_b) at=300n
 let power_down_errors = (power_down_pd gt 0.1 * power_down_supply)
 + + (power_down_det_en_bias lt 0.9 * power_down_supply)
 + + (power_down_det_en_det lt 0.9 * power_down_supply)

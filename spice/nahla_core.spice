@@ -1,9 +1,11 @@
 * nahla_core: the drawn core, both stages, bias, detector, mux and C_ESD
-.include ../build/xschem/lna_stage1.spice
-.include ../build/xschem/lna_stage2.spice
-.include ../build/xschem/lna_bias.spice
-.include ../build/xschem/rf_detector.spice
-.include ../build/xschem/atest_mux.spice
+* The leaves come from build/lvs, built without their wire-load estimates:
+* the extraction of the drawn core carries the wiring instead.
+.include ../build/lvs/lna_stage1.spice
+.include ../build/lvs/lna_stage2.spice
+.include ../build/lvs/lna_bias.spice
+.include ../build/lvs/rf_detector.spice
+.include ../build/lvs/atest_mux.spice
 
 .subckt nahla_core RFIN ESD_OUT G1 S1 D1 D2 RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS
 

@@ -5,30 +5,36 @@
 .include ../build/xschem/rail_clamp.spice
 
 .subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS
++ l_esd=2.2n l_g=1.7n l_s=0.45n l_d1=8n l_d2=6n
 XPAD RFIN VSS pad
 
 * Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S.
 * L_ESD and L_S return on their own strap to the VSS pad, apart from the core.
-XL_ESD RFIN VSS coil ind=2.2n
-XL_G lg_in lg_out coil ind=2.0n
-XL_S ls_top VSS coil ind=0.45n
+XL_ESD RFIN VSS coil ind={l_esd}
+XL_G lg_in lg_out coil ind={l_g}
+XL_S ls_top VSS coil ind={l_s}
 
-* Resistance a C-only extraction cannot see, estimated by hand and kept on
-* the coil side of the core's pins. The models leave out poly gate
-* resistance, so it sits here too, in series with G1 as the gate loop sees it.
-* R_WIRE_IN: C_ESD to the L_G pad, about 6 squares of metal 4 and 5
-* in parallel (18 mohm/sq) and the via stacks.
-* R_GPOLY: 48 ohm/sq over 5 um by 0.15 um, contacted at both ends
-* (a twelfth of 1.6 kohm, 133 ohm a finger), 200 fingers in parallel.
-* R_SBUS: M1's source straps to the L_S pad, 2 squares of metal 4 and 5
-* in parallel (35 mohm), and 100 metal 1 source stripes of 5 um (12 mohm).
-R_WIRE_IN ESD_OUT lg_in 0.3
-R_GPOLY lg_out G1 0.67
-R_SBUS S1 ls_top 0.05
+* Resistance a C-only extraction cannot see, worked out by hand from the
+* drawn core and kept on the coil side of its pins. The models leave out
+* poly gate resistance, so it sits here too, in series with G1.
+* R_WIRE_IN: C_ESD's top plates meet the ESD_OUT pin's metal4 bar (47
+* mohm/sq) along 47 um at the core's edge, and the bar is 1.2 um across,
+* well under 0.01 ohm; 0.01 ohm is kept.
+* R_GPOLY: 48 ohm/sq over 5 um by 0.15 um, contacted at both ends (a
+* twelfth of 1.6 kohm, 133 ohm a finger), 200 fingers in parallel, 0.67 ohm;
+* then the metal1 and metal2 gate bars, eight of 85 squares fed from both
+* ends (0.06 ohm), and the metal2 spines and link from the G1 pin (about
+* 0.24 ohm), 0.97 ohm in all.
+* R_SBUS: the S1 strap to the pin, 2.45 squares of metal3, metal4 and
+* metal5 in parallel (0.032 ohm), the bands and spine (0.025 ohm) and the
+* via stacks of the 100 source stripes (0.023 ohm), 0.08 ohm.
+R_WIRE_IN ESD_OUT lg_in 0.01
+R_GPOLY lg_out G1 0.97
+R_SBUS S1 ls_top 0.08
 
 * Stage loads
-XL_D1 VDD D1 coil ind=8n
-XL_D2 VDD D2 coil ind=7n
+XL_D1 VDD D1 coil ind={l_d1}
+XL_D2 VDD D2 coil ind={l_d2}
 
 XCORE RFIN ESD_OUT G1 S1 D1 D2 RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS nahla_core
 XCLAMP VDD VSS rail_clamp

@@ -7,9 +7,10 @@ folded into the plan. A second reading of the plan gave the cases S1 to S4.
 The first whole circuit (commit 267a86f) was then read with its netlists,
 benches and documents, with single benches simulated where a doubt needed
 it and a fresh-clone run of .ci/run beside it (T1 to T7). The cases marked
-P are the project's own, met while those were mended. This table keeps each
-one with its failing case, what was done about it, the test or run that
-covers it, and where it stands. Figures are from the schematic, in the
+P are the project's own, met while those were mended and while the core was
+drawn. This table keeps each one with its failing case, what was done about
+it, the test or run that covers it, and where it stands. Figures are from the
+extracted core (with the rail clamp's schematic beside it), in the
 fresh-clone run of .ci/run named in the README, unless another run is named.
 
 .. list-table::
@@ -126,9 +127,11 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
      - When the core is drawn it gets its own configuration of kind analog
        (nahla_core, with DRC, LVS and the extracted rows); the models
        configuration keeps what stays schematic.
-     - signoff/nahla_core.toml, kind analog, lists nahla_core with no
-       layout yet; its nf row stands on the pending list
-     - open until the core is drawn
+     - signoff/nahla_core.toml, kind analog: the drawn core's DRC (KLayout
+       deck and Magic's full rules), LVS, extraction and the nf row at
+       every corner, with the planted layout fault replica_gate_via
+     - done: DRC zero, LVS matched, nf 4.34 dB at ss_hot on the
+       extraction; the fault fails lvs
    * - S4
      - RFOUT must be matched to 50 ohm, but no figure covered S22. An output
        with S22 = -2 dB still passes S21 on the gain margin.
@@ -177,8 +180,10 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        pins; nahla_core holds kit devices and the leaves' wire-load
        capacitors only.
      - noise bench with (nf_db) and without (nf_bare_db) the estimates;
-       LVS once the core is drawn
-     - done on the schematic; LVS not built yet
+       LVS of the drawn core
+     - done: LVS matches on kit devices only; the estimates are now worked
+       out from the drawn geometry (R_GPOLY 0.97, R_SBUS 0.08, R_WIRE_IN
+       0.01 ohm)
    * - T4
      - The mode flops power up at random, and with RSTN held high two SEL
        bits could join two bias nodes through the mux.
@@ -220,8 +225,9 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
      - Each is at 0.69, 1.41, 2.85 or 5.73 um, its length taken from the
        kit's model so that its value holds within 0.1 % at tt. R_S3 and
        its replica string share one unit (W 1.41, L 2.85 um).
-     - the schematics' widths; LVS once the core is drawn
-     - done on the schematic; LVS not built yet
+     - LVS of the drawn core, whose resistors come from the kit's
+       generators at those widths
+     - done
    * - P1
      - C_DEC ties VDD to VSS at RF, so the chip's ground returns through
        both pins. With 0.2 nH of VSS return, 0.2 nH of VDD bond takes S11
@@ -237,3 +243,25 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
      - exploration decks with a VDD bond, recorded in
        doc/failures/10-vdd-bond-with-return.rst
      - open, on the pending list (vdd_bond)
+   * - P2
+     - On the first extraction of the drawn core both matches sat low in
+       frequency (S11 at 2.30 GHz, S22 at 2.24 GHz at tt), and S22 missed
+       at ss_hot (-9.2 dB) and ss_cold (-9.6 dB).
+     - high
+     - The coils outside the core were retuned on the extraction: L_G 1.7
+       instead of 2.0 nH, L_D2 6 instead of 7 nH
+       (doc/failures/13-match-after-extraction.rst).
+     - sp and noise benches at every corner on the extraction
+     - done: S11 -15.1 dB (ff_cold), S22 -13.6 dB (ss_hot) worst
+   * - P3
+     - Magic's extraction lists each finger as a device (633 in the core),
+       and a transient bench ran more than four times as long as on the
+       schematic, which would have taken CI far past 30 minutes.
+     - medium
+     - The core is simulated from the project's own C-only extraction
+       (layout/extract.tcl), with equal parallel fingers merged by
+       ext2spice (187 devices, the same 9124 fF of wiring). signoff matches
+       it against the schematic
+       (doc/failures/14-finger-by-finger-extraction.rst).
+     - the pex check of both configurations; the CI time
+     - done

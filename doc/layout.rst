@@ -1,0 +1,139 @@
+The drawn core
+==============
+
+nahla_core (both stages, the bias generator, the detector, the ATEST mux and
+C_ESD) is drawn in Magic by layout/nahla_core.tcl, which places the kit's
+devices through the kit's own generators and draws every wire at fixed
+coordinates. ``make layout`` runs it in build/layout and writes the GDS
+there, then extracts it (layout/extract.tcl). The coils, the pad and the
+rail clamp stay outside the core, in nahla_top.
+
+.. image:: layout.png
+
+The picture is made from the built GDS by ``make picture``
+(layout/picture.py, KLayout's Python module).
+
+Floorplan
+---------
+
+The core is 584 um by 269 um (157,087 um\ :sup:`2`, as signoff measures it).
+It is made of four cells, each in a file of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - File
+     - Contents
+     - Place
+   * - stage1_block
+     - layout/stage1.tcl
+     - M1, M2, C_GS, R_B1, C_VB1, C_VC1, R_SH1, C_ESD and the replicas
+       MN_1R and MN_2R
+     - top left
+   * - stage2_block
+     - layout/stage2.tcl
+     - M3, M4, R_S3, C12, R_B2, C_VB2, C_VC2, R_SH2, C_OUT, R_O, the
+       replicas MN_3R and MN_4R and the replica string R_S3R
+     - top middle
+   * - bias_block
+     - layout/bias.tcl
+     - the rest of lna_bias, rf_detector and atest_mux with their kit
+       inverters
+     - under the stages
+   * - decap_array
+     - layout/decap.tcl
+     - C_DEC, 80 MIM units of 30 um in 10 columns
+     - right
+
+The RF path runs left to right along the top: RFIN, ESD_OUT, G1 and S1 leave
+stage 1 at the core's left edge, and D1, D2 and RFOUT go up to the top edge
+on metal5. RFOUT also runs down the right side of stage 2 on metal4 to the
+detector's coupling cap C1, which sits at the bias block's RFOUT pin. The
+bias lines VB1, VB2 and VC cross the 50 um channel between the bias block
+and the stages on metal2 tracks. VDD is a metal4 rail along the top edge
+that meets C_DEC's top-plate bar; VSS comes up the free left side of the
+bias block on metal3 to metal5, joins the stage buses, and runs under the
+bias block on metal5 to C_DEC's bottom-plate bar, with a second metal5 strap
+across the channel and down over C_DEC's first column.
+
+Matching and RF practice
+------------------------
+
+- M1 is four rows of 50 fingers of 5 um, M2 two rows, all on one row pitch
+  so that the generators' substrate rings of neighbouring rows coincide and
+  M1 sits in a ring mesh tied to VSS. Each gate finger is contacted at both
+  ends (the generator's ``min_allc 0``), and metal1 and metal2 gate bars
+  along both ends of each row are fed from spines at both row ends.
+- Source and drain stripes rise into alternating metal3 and metal4 bands
+  (d0, S1, d0, S1, d0, D1, d0), and the S1 bands leave through a strap
+  10.8 um wide on metal3 to metal5 to the S1 pin.
+- Every replica sits beside its stage device, with the same 5 um finger and
+  orientation and a dummy at each end: MN_1R beside M1, MN_2R beside M2,
+  MN_3R in the M3 row and MN_4R in the M4 row, each row in one ring.
+- R_S3 (12 units in parallel) and its replica string R_S3R (5 in series) are
+  one array of 19 units of 1.41 by 2.85 um with a dummy unit at each end,
+  right under M3.
+- The detector's square-law device XM1 and its bias twin MN_BD share one
+  row, one orientation and a dummy at each end. The bias PMOS mirror is one
+  row of 13 units interleaved around MP_REF (centroids 6.8 and 7.2 for the
+  five MP_1 and five MP_2 units), and the detector's mirror puts its diode
+  XM3 between the two output halves. Both rows have dummies at both ends.
+- C_ESD sits beside RFIN, C_GS between the S1 strap and the G1 feed, and C1
+  at the RFOUT pin of the bias block.
+
+Dummies have every terminal on VSS (VDD for a PMOS); LVS drops them as
+shorted devices.
+
+Ports
+-----
+
+Every port is labelled in the top cell on the metal named here. The names
+and order are those of spice/nahla_core.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Layer
+   * - RFIN, ESD_OUT, G1, S1
+     - left
+     - metal4
+   * - D1, D2, RFOUT
+     - top
+     - metal5
+   * - VDD
+     - top left
+     - metal4
+   * - VSS
+     - bottom left
+     - metal4
+   * - IREF, ATEST, PD, DET_EN, SEL3 to SEL0
+     - bottom
+     - metal3
+
+The mode-line nets that the transient benches read (pd_b, det_b, en_b and
+sel3_b to sel0_b), the bias lines (VB1, VB2, VC, VBD) are also labelled in
+the top cell, so that the extraction names them.
+
+Extraction
+----------
+
+Magic lists every finger of a drawn device as a device of its own, 633 in
+the core, and ngspice then spends most of a transient on M1's 200 fingers
+(doc/failures/14-finger-by-finger-extraction.rst). layout/extract.tcl
+therefore flattens the core, extracts it with capacitance only as signoff
+does, and lets ext2spice merge fingers whose terminals and sizes are equal
+into one device with M. The result, build/layout/nahla_core.spice, has 187
+devices and the same 9124 fF of wiring capacitance as Magic's
+finger-by-finger netlist. Both configurations name it as the core's
+extraction; signoff matches it against the schematic and simulates it in
+every row. The leaves' wire-load estimates are used only in the block
+benches, which still simulate the detector, the mux and the clamp from
+their schematics.
+
+The resistances that a C-only extraction cannot see are worked out from the
+drawn geometry in spice/nahla_top.spice: R_GPOLY 0.97 ohm (poly fingers,
+gate bars and spines), R_SBUS 0.08 ohm (M1's source strap, bands and via
+stacks) and R_WIRE_IN 0.01 ohm (C_ESD's top plates to the ESD_OUT pin).

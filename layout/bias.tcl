@@ -1,6 +1,6 @@
 # bias_block: bias generator, RF detector and ATEST mux of the NAHLA core
 
-# Geometry helpers (microns)
+# Geometry procs (microns)
 
 proc bias_rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {set t $x0; set x0 $x1; set x1 $t}

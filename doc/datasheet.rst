@@ -7,9 +7,11 @@ match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 8.3 mA.
 A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
-Every figure here is from the schematic, in the fresh-clone run of .ci/run
-named in the README, unless a line names another run. No layout has been
-drawn or extracted yet.
+Every figure here is from the extracted core, with the pad, the coils and the
+rail clamp (still a schematic) around it, in the fresh-clone run of .ci/run
+of commit 05df856 named in the README, unless a line names another run. The
+schematic's figures beside them come from the run of 4849c65, before the
+core was drawn and L_G and L_D2 were retuned.
 
 Pins
 ----
@@ -47,20 +49,23 @@ Pins
 Integration
 -----------
 
-The five coils (L_ESD 2.2 nH, L_G 2.0 nH, L_S 0.45 nH, L_D1 8 nH, L_D2 7 nH)
-are outside the drawn core. Each is a lumped model with the series resistance
-that gives Q = 12 at 2.44 GHz. The hand estimates of resistance that an
-extraction cannot see (R_WIRE_IN 0.3 ohm, R_GPOLY 0.67 ohm, R_SBUS 0.05 ohm)
-sit beside them in nahla_top.
+The five coils (L_ESD 2.2 nH, L_G 1.7 nH, L_S 0.45 nH, L_D1 8 nH, L_D2 6 nH)
+are outside the drawn core and connect to its pins ESD_OUT, G1, S1, D1 and
+D2. Each is a lumped model with the series resistance that gives Q = 12 at
+2.44 GHz. The resistances that a C-only extraction cannot see, worked out
+from the drawn geometry (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm, R_SBUS
+0.08 ohm), sit beside them in nahla_top. The core is 584 by 269 um.
 
 The macro has one VSS pin, and the figures below hold with 0.2 nH and
 0.1 ohm between it and ground, as a few parallel down-bonds give. The return
-sweep (doc/return_sweep.rst) holds every row with any return from 0 to 2 nH.
+sweep on the schematic (doc/return_sweep.rst) held every row with any return
+from 0 to 2 nH; it has not been rerun on the extraction.
 This needs VDD decoupled to ground right at the macro's pin, because C_DEC
 (147 pF on chip) ties VDD and VSS together at RF and the chip's ground then
 returns through both pins. Keep the connection from the VDD pin to its
-decoupling under 0.1 nH. With 0.2 nH there, S11 at ss_hot reads -9.3 dB,
-which misses the specification (doc/failures/10-vdd-bond-with-return.rst).
+decoupling under 0.1 nH. With 0.2 nH there, S11 at ss_hot read -9.3 dB on
+the schematic, which misses the specification
+(doc/failures/10-vdd-bond-with-return.rst; not rerun on the extraction).
 
 Hold RSTN low while VDD ramps. The select lines cannot open two mux gates in
 any state of the mode flops, but PD and DET_EN power up at random. RFOUT must
@@ -82,56 +87,67 @@ worst of tt, ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V,
      - tt
      - Worst corner
      - Limit
+     - Schematic, tt / worst
    * - S21
      - 2.44 GHz
-     - 19.7 dB
-     - 17.6 dB (ff_hot)
+     - 18.9 dB
+     - 16.8 dB (ff_hot)
      - at least 11 dB
+     - 19.7 / 17.6 dB
    * - Noise figure
      - 2.44 GHz, source at 290 K
-     - 3.35 dB
-     - 4.23 dB (ss_hot)
+     - 3.39 dB
+     - 4.34 dB (ss_hot)
      - at most 5.0 dB
+     - 3.35 / 4.23 dB
    * - S11
      - 2.40 to 2.48 GHz
-     - -24.5 dB
-     - -12.9 dB (ff_cold)
+     - -26.0 dB
+     - -15.1 dB (ff_cold)
      - at most -10 dB
+     - -24.5 / -12.9 dB
    * - S22
      - 2.40 to 2.48 GHz
-     - -20.6 dB
-     - -13.2 dB (ff_cold)
+     - -20.1 dB
+     - -13.6 dB (ss_hot)
      - at most -10 dB
+     - -20.6 / -13.2 dB
    * - Stability factor mu
      - 0.1 to 10 GHz
      - 1.23
      - 1.19 (ss_hot)
      - above 1
+     - 1.23 / 1.19
    * - Supply current
      - normal mode
-     - 8.32 mA
-     - 9.10 mA (ff_hot, pd bench before its latch edge)
+     - 8.30 mA
+     - 9.21 mA (ff_hot, pd bench before its latch edge)
      - at most 11 mA at tt
+     - 8.32 / 9.10 mA
    * - Supply current
      - power-down
      -
      - 0.12 uA (ff_hot)
      - at most 10 uA at ff_hot (stretch)
+     - 0.12 uA
    * - HBM gate-source peak
      - 2 kV, either polarity, unpowered
-     - 1.41 V
-     - 1.49 V (ss_hot)
+     - 1.38 V
+     - 1.46 V (ss_hot)
      - at most 3.5 V
+     - 1.41 / 1.49 V
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
-     - 176.5 mV
-     - 140.0 mV (ff_hot)
+     - 147.9 mV
+     - 116.5 mV (ff_hot)
      - at least 15 mV
-   * - Detector rise, 10 mismatch samples
+     - 176.5 / 140.0 mV
+   * - Detector rise, 10 mismatch samples at tt
      - as above
-     - 149.4 mV (worst)
-     - 121.2 mV (ff_hot, make mismatch)
+     - 131.4 mV (worst)
+     -
      - at least 15 mV
+     - 149.4 mV
 
 Test modes
 ----------
@@ -219,9 +235,10 @@ edge or after a change of the tone is enough for ATEST).
 4. Power-down (0011): check the supply current.
 
 The DC windows below are the spread of the five corners and, for the
-detector, of the thirty mismatch samples (ten each at tt in CI, and at ss_hot
-and ff_hot by make mismatch, doc/corners.rst), with a margin of 10 % of the
-value on each side. They will be narrowed on extracted figures.
+detector, of the ten mismatch samples at tt, all on the extracted core in the
+CI run, with a margin of 10 % of the value on each side. The mismatch runs
+at ss_hot and ff_hot (make mismatch, doc/corners.rst) were made on the
+schematic and have not been rerun on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -233,33 +250,33 @@ value on each side. They will be narrowed on extracted figures.
      - Window
    * - 1
      - supply current, normal
-     - 8.32 mA
-     - 9.10 mA at ff_hot, other corners not run
-     - 7.5 to 10.0 mA
+     - 8.30 mA
+     - 9.21 mA at ff_hot, other corners not run
+     - 7.5 to 10.2 mA
    * - 2
      - ATEST at -30 dBm
-     - 440 mV
-     - 424 to 476 mV over the corners, 273 to 626 mV over the samples
-     - 245 to 690 mV
+     - 420 mV
+     - 392 to 467 mV over the corners, 326 to 593 mV over the samples
+     - 293 to 653 mV
    * - 2
      - ATEST rise, -30 to -20 dBm
-     - 176.5 mV
-     - 121.2 to 220.4 mV
+     - 147.9 mV
+     - 116.5 to 197.4 mV
      - at least 15 mV
    * - 3
      - VB1
-     - 0.739 V
-     - 0.682 to 0.802 V
+     - 0.738 V
+     - 0.680 to 0.801 V
      - 0.61 to 0.88 V
    * - 3
      - VB2
-     - 1.065 V
-     - 1.009 to 1.131 V
+     - 1.064 V
+     - 1.007 to 1.130 V
      - 0.91 to 1.24 V
    * - 3
      - VBD
      - 0.749 V
-     - 0.678 to 0.819 V
+     - 0.677 to 0.816 V
      - 0.61 to 0.90 V
    * - 4
      - supply current, power-down

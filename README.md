@@ -27,50 +27,66 @@ RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off runs `signoff run signoff/nahla.toml` and `signoff run
+The core (both stages, the bias, the detector, the mux and C_ESD) is drawn
+in Magic (doc/layout.rst) and every row below runs on its C-only extraction,
+with the rail clamp, the pad and the coils around it as SPICE. The figures
+come from the sign-off runs `signoff run signoff/nahla.toml` and `signoff run
 signoff/nahla_core.toml` that `.ci/run` made on a fresh clone of commit
-4849c65 (722 s on 8 cores, SIGNOFF OPEN for both), except where a row names
-another run. Every RF bench carries a VSS return of 0.2 nH and 0.1 ohm between
+05df856 (630 s on 8 cores, SIGNOFF OPEN for nahla and SIGNOFF PASS for
+nahla_core), except where a row names another run. signoff's table calls
+every row "met on the schematic" because the rail clamp is still a
+schematic. Every RF bench carries a VSS return of 0.2 nH and 0.1 ohm between
 the macro and ground. Limits are the specification's; s22, det_ft,
-bias_monitor and the mode-line rows are the project's own.
+bias_monitor and the mode-line rows are the project's own. The last column
+gives the schematic's figure from the run of 4849c65, before the core was
+drawn and the coils L_G and L_D2 were retuned on the extraction
+(doc/failures/13-match-after-extraction.rst).
 
-| Row | Limit | tt | Worst corner | Margin | Source |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 11 dB | 19.7 dB | 17.6 dB (ff_hot) | 6.6 dB | schematic |
-| NF at 2.44 GHz | <= 5.0 dB | 3.35 dB | 4.23 dB (ss_hot) | 0.77 dB | schematic |
-| S11, 2.40 to 2.48 GHz | <= -10 dB | -24.5 dB | -12.9 dB (ff_cold) | 2.9 dB | schematic |
-| mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | 0.19 | schematic |
-| S22, 2.40 to 2.48 GHz | <= -10 dB | -20.6 dB | -13.2 dB (ff_cold) | 3.2 dB | schematic |
-| HBM peak Vgs, 2 kV | <= 3.5 V | 1.41 V | 1.49 V (ss_hot) | 2.0 V | schematic |
-| Supply current, normal | <= 11 mA at tt | 8.32 mA | | 2.7 mA | schematic |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 176.5 mV | 140.0 mV (ff_hot) | 125 mV | schematic |
-| Detector rise, 10 samples at tt | >= 15 mV | 149.4 mV worst | | 134 mV | schematic |
-| Detector rise, 10 samples at ss_hot, ff_hot | >= 15 mV | | 121.2 mV (ff_hot) | 106 mV | schematic, make mismatch |
-| Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic |
-| Bias monitor error | <= 5 mV | 0.66 mV | 2.34 mV (ss_cold) | 2.7 mV | schematic |
-| Transient gain (function) | >= 11 dB | 18.7 dB | 17.1 dB (ff_hot) | 6.1 dB | schematic |
-| Wrong mode lines, five transient benches | 0 | 0 | 0 | | schematic, RTL in d_cosim |
-| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.12 uA (ff_hot) | 9.9 uA | schematic |
-| IIP3 (stretch) | >= -10 dBm | not built | | | model |
-| Model against transistors | <= 0.5 dB | not built | | | model |
-| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus |
-| Controller slack, violations | >= 0 ns, 0 | not built | | | flow |
-| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.35 dB | 4.23 dB (ss_hot) | | schematic, not yet extracted |
+| Row | Limit | tt | Worst corner | Margin | Source | Schematic, tt / worst |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz | >= 11 dB | 18.9 dB | 16.8 dB (ff_hot) | 5.8 dB | extracted | 19.7 / 17.6 dB |
+| NF at 2.44 GHz | <= 5.0 dB | 3.39 dB | 4.34 dB (ss_hot) | 0.66 dB | extracted | 3.35 / 4.23 dB |
+| S11, 2.40 to 2.48 GHz | <= -10 dB | -26.0 dB | -15.1 dB (ff_cold) | 5.1 dB | extracted | -24.5 / -12.9 dB |
+| mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | 0.19 | extracted | 1.23 / 1.19 |
+| S22, 2.40 to 2.48 GHz | <= -10 dB | -20.1 dB | -13.6 dB (ss_hot) | 3.6 dB | extracted | -20.6 / -13.2 dB |
+| HBM peak Vgs, 2 kV | <= 3.5 V | 1.38 V | 1.46 V (ss_hot) | 2.0 V | extracted | 1.41 / 1.49 V |
+| Supply current, normal | <= 11 mA at tt | 8.30 mA | | 2.7 mA | extracted | 8.32 mA |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 147.9 mV | 116.5 mV (ff_hot) | 101 mV | extracted | 176.5 / 140.0 mV |
+| Detector rise, 10 samples at tt | >= 15 mV | 131.4 mV worst | | 116 mV | extracted | 149.4 mV |
+| Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic (det_block bench) | same |
+| Bias monitor error | <= 5 mV | 0.64 mV | 2.38 mV (ss_cold) | 2.6 mV | extracted | 0.66 / 2.34 mV |
+| Transient gain (function) | >= 11 dB | 17.8 dB | 16.4 dB (ff_hot) | 5.4 dB | extracted | 18.7 / 17.1 dB |
+| Wrong mode lines, five transient benches | 0 | 0 | 0 | | extracted, RTL in d_cosim | 0 |
+| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.12 uA (ff_hot) | 9.9 uA | extracted | 0.12 uA |
+| IIP3 (stretch) | >= -10 dBm | not built | | | model | |
+| Model against transistors | <= 0.5 dB | not built | | | model | |
+| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus | |
+| Controller slack, violations | >= 0 ns, 0 | not built | | | flow | |
+| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.39 dB | 4.34 dB (ss_hot) | 0.66 dB | extracted | 3.35 / 4.23 dB |
 
-The noise figure without the hand estimates of gate poly, input wiring and
-source bus resistance is 3.09 dB at tt and 3.94 dB at ss_hot. The stage
-currents are 5.14 mA and 2.96 mA against targets of 5.0 and 3.0 mA. The
-crossings of slow transistors with fast passives and fast transistors with
-slow passives, at 1.7 V and both temperature ends, hold every row
-(`make crossings`, doc/corners.rst), and so does every VSS return from 0 to
-2 nH (`make return-sweep`, doc/return_sweep.rst). That holds while VDD is
-decoupled to ground at the macro's pin, as the benches model it: with a VDD
-bond of 0.2 nH as well, S11 misses at ss_hot (case P1 of the design review,
-on the pending list). The plot below, made by `make plots` from the CI run,
-shows the match and mu over the five corners.
+The drawn core is 157,087 um^2 (584 by 269 um, most of it the 147 pF of
+C_DEC) and its extraction holds 9,124 fF of wiring capacitance
+(nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints them). DRC
+(KLayout's deck and Magic's full rules) finds nothing, and LVS matches. The
+detector's fT rows are taken on the det_block bench, which still simulates
+the detector and its twin from their schematics, because the extraction
+merges and renumbers devices.
+
+The noise figure without the hand estimates of gate, input wiring and source
+bus resistance is 3.12 dB at tt and 4.03 dB at ss_hot. The stage currents
+are 5.14 mA and 2.96 mA against targets of 5.0 and 3.0 mA. The crossings of
+slow transistors with fast passives and the VSS return sweep
+(doc/corners.rst, doc/return_sweep.rst) were run on the schematic before the
+core was drawn, and have not been rerun on the extraction. Every RF row holds
+while VDD is decoupled to ground at the macro's pin, as the benches model it:
+with a VDD bond of 0.2 nH as well, S11 missed at ss_hot on the schematic
+(case P1 of the design review, on the pending list). The plots below, made
+by `make plots` and `make picture` from the CI run, show the match and mu
+over the five corners and the drawn core.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
+
+![The drawn core](doc/layout.png)
 
 What is not met or not built yet stands in [signoff/pending](signoff/pending),
 which CI prints. The design review and its cases are in
@@ -81,9 +97,10 @@ procedure in [doc/datasheet.rst](doc/datasheet.rst).
 ## Running it
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which
-judges every row), ngspice 45 with its d_cosim bridge and vlnggen, Verilator
-5, a C++ compiler, xschem, Icarus Verilog 13, GNU make, and Python 3.11 with
-venv. The PDK is sky130A under `$PDK_ROOT`. Only a run whose last line is
+judges every row and runs DRC, LVS and extraction), ngspice 45 with its
+d_cosim bridge and vlnggen, Verilator 5, a C++ compiler, xschem, Magic 8.3,
+Icarus Verilog 13, GNU make, and Python 3.11 with venv; `make picture` also
+needs KLayout's Python module in `$PYTHON_EXE`. The PDK is sky130A under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -129,6 +146,7 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 |---|---|
 | xschem/ | leaf schematics: lna_stage1, lna_stage2, lna_bias, rf_detector, atest_mux, rail_clamp |
 | spice/ | nahla_core, nahla_top, the coil and pad models |
+| layout/ | the core in Magic Tcl (three pieces and C_DEC), its extraction, the picture script |
 | rtl/, tb/ | the controller, its d_cosim wrapper and its Icarus benches |
 | benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the return sweep |
 | rf/ | S-parameter, stability and noise-figure code on scikit-rf, with tests |
@@ -136,6 +154,8 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 | tests/ | test inputs (cases) and planted faults |
 | doc/ | design review, datasheet, corner and return sweeps, failure notes |
 
-Schematics are netlisted by xschem into build/xschem, and the controller is
-compiled by Verilator (through ngspice's vlnggen) into
-build/ctl/nahla_ctl_cosim.so for d_cosim; nothing under build/ is committed.
+Schematics are netlisted by xschem into build/xschem (and once more without
+their wire-load estimates into build/lvs, for LVS), the core is drawn and
+extracted into build/layout, and the controller is compiled by Verilator
+(through ngspice's vlnggen) into build/ctl/nahla_ctl_cosim.so for d_cosim;
+nothing under build/ is committed.

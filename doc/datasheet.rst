@@ -63,9 +63,10 @@ from 0 to 2 nH; it has not been rerun on the extraction.
 This needs VDD decoupled to ground right at the macro's pin, because C_DEC
 (147 pF on chip) ties VDD and VSS together at RF and the chip's ground then
 returns through both pins. Keep the connection from the VDD pin to its
-decoupling under 0.1 nH. With 0.2 nH there, S11 at ss_hot read -9.3 dB on
-the schematic, which misses the specification
-(doc/failures/10-vdd-bond-with-return.rst; not rerun on the extraction).
+decoupling under 0.1 nH. With 0.2 nH there, S11 at ss_cold reads -9.4 dB
+and S22 at ff_cold -9.9 dB on the extracted core, which misses the
+specification (doc/failures/10-vdd-bond-with-return.rst, an exploration run
+outside CI).
 
 Hold RSTN low while VDD ramps. The select lines cannot open two mux gates in
 any state of the mode flops, but PD and DET_EN power up at random. RFOUT must

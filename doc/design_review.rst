@@ -241,7 +241,9 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        own. Until then the datasheet asks for VDD decoupled at the pin with
        under 0.1 nH to it.
      - exploration decks with a VDD bond, recorded in
-       doc/failures/10-vdd-bond-with-return.rst
+       doc/failures/10-vdd-bond-with-return.rst, on the schematic and on
+       the extracted core (0.2 nH: S11 -9.4 dB at ss_cold, S22 -9.9 dB at
+       ff_cold; 0.1 nH holds)
      - open, on the pending list (vdd_bond)
    * - P2
      - On the first extraction of the drawn core both matches sat low in

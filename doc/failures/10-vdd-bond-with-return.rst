@@ -37,3 +37,26 @@ coupling, and the macro's pin list has a single VSS.
 0.2 nH return and VDD decoupled at the pin. The integrator must keep the VDD
 connection below about 0.1 nH (with its own decoupling at the pin) while the
 VSS return is 0.2 nH, or the macro needs a separate input-loop return pin.
+
+**On the extracted core.** The same exploration, repeated on the drawn core
+with the retuned coils (a copy of the sp bench with L_VDD and 0.1 ohm in
+series with VDD, not kept; signoff sim on commit 17eb7a1, all five corners),
+gave the worst of the band:
+
+=======  ==========  ============  ============
+Corner   L_VDD (nH)  S11 (dB)      S22 (dB)
+=======  ==========  ============  ============
+tt       0.1         -15.9         -21.2
+tt       0.2         -13.1         -17.1
+ss_hot   0.1         -12.5         -13.9
+ss_hot   0.2         -10.7         -13.7
+ss_cold  0.1         -11.5         -15.4
+ss_cold  0.2         -9.4          -15.1
+ff_cold  0.1         -20.3         -11.3
+ff_cold  0.2         -21.0         -9.9
+ff_hot   0.1         -20.4         -13.0
+ff_hot   0.2         -21.2         -11.8
+=======  ==========  ============  ============
+
+With 0.1 nH every corner holds, and with 0.2 nH S11 misses at ss_cold and
+S22 at ff_cold, so the integration rule (VDD connection under 0.1 nH) stands.

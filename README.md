@@ -79,8 +79,9 @@ slow transistors with fast passives and the VSS return sweep
 (doc/corners.rst, doc/return_sweep.rst) were run on the schematic before the
 core was drawn, and have not been rerun on the extraction. Every RF row holds
 while VDD is decoupled to ground at the macro's pin, as the benches model it:
-with a VDD bond of 0.2 nH as well, S11 missed at ss_hot on the schematic
-(case P1 of the design review, on the pending list). The plots below, made
+with a VDD bond of 0.2 nH as well, S11 misses at ss_cold and S22 at ff_cold
+on the extracted core, while 0.1 nH holds (case P1 of the design review, on
+the pending list). The plots below, made
 by `make plots` and `make picture` from the CI run, show the match and mu
 over the five corners and the drawn core.
 

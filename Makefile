@@ -20,7 +20,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT   := $(BUILD)/layout/nahla_core.gds
 EXTRACTED := $(BUILD)/layout/nahla_core.spice
 
-.PHONY: all netlists layout picture rtl venv test test-rf test-ctl bench signoff crossings mismatch plots clean
+.PHONY: all netlists layout picture rtl venv test test-rf test-ctl test-flow flow bench signoff crossings mismatch plots clean
 
 all: netlists layout rtl
 
@@ -59,6 +59,10 @@ $(EXTRACTED): $(LAYOUT) layout/extract.tcl
 	    < /dev/null > extract.log 2>&1 || { cat extract.log; exit 1; }
 	@grep -q '^.subckt nahla_core ' $@ || { cat $(@D)/extract.log; echo "error: Magic wrote no $@" >&2; exit 1; }
 
+# The controller through the OpenROAD flow, as the flow bench runs it
+flow:
+	sh flow/run.sh
+
 # Picture of the drawn core for the documents (not part of CI)
 picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/layout.png
@@ -90,10 +94,13 @@ $(VENV)/.done: rf/requirements.txt
 	touch $@
 
 # Tests
-test: test-rf test-ctl
+test: test-rf test-ctl test-flow
 
 test-rf: venv
 	$(PYTHON) -m pytest -q rf/tests
+
+test-flow: venv
+	$(PYTHON) -m pytest -q flow/tests
 
 test-ctl:
 	sh tb/run_ctl.sh

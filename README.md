@@ -100,6 +100,7 @@ procedure in [doc/datasheet.rst](doc/datasheet.rst).
 The project needs these tools on PATH: `signoff` (the sign-off command, which
 judges every row and runs DRC, LVS and extraction), ngspice 45 with its
 d_cosim bridge and vlnggen, Verilator 5, a C++ compiler, xschem, Magic 8.3,
+KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`,
 Icarus Verilog 13, GNU make, and Python 3.11 with venv; `make picture` also
 needs KLayout's Python module in `$PYTHON_EXE`. The PDK is sky130A under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
@@ -112,8 +113,8 @@ make all venv test
 make signoff
 ```
 
-`make test` is the test command: the pytest suite of rf/ and the controller's
-Icarus benches. `.ci/run` does all of it, runs `signoff run` on
+`make test` is the test command: the pytest suites of rf/ and flow/ and the
+controller's Icarus benches. `.ci/run` does all of it, runs `signoff run` on
 signoff/nahla.toml and signoff/nahla_core.toml, and prints the pending list.
 `make bench BENCH=det CORNER=ss_hot` runs one bench at one corner. Three
 sweeps stay outside CI, and their results are recorded in doc/:
@@ -149,6 +150,7 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 | spice/ | nahla_core, nahla_top, the coil and pad models |
 | layout/ | the core in Magic Tcl (three pieces and C_DEC), its extraction, the picture script |
 | rtl/, tb/ | the controller, its d_cosim wrapper and its Icarus benches |
+| flow/ | the controller through the OpenROAD flow on sky130hd, and the flow bench's reader with its tests |
 | benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the return sweep |
 | rf/ | S-parameter, stability and noise-figure code on scikit-rf, with tests |
 | signoff/ | the configurations (nahla, nahla_core, crossings), the locked limits and the pending list |

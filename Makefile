@@ -20,7 +20,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT   := $(BUILD)/layout/nahla_core.gds
 EXTRACTED := $(BUILD)/layout/nahla_core.spice
 
-.PHONY: all netlists layout picture rtl venv test test-rf test-ctl bench signoff crossings mismatch plots clean
+.PHONY: all netlists layout picture rtl venv test test-rf test-ctl test-model bench signoff crossings mismatch plots clean
 
 all: netlists layout rtl
 
@@ -90,13 +90,17 @@ $(VENV)/.done: rf/requirements.txt
 	touch $@
 
 # Tests
-test: test-rf test-ctl
+test: test-rf test-ctl test-model
 
 test-rf: venv
 	$(PYTHON) -m pytest -q rf/tests
 
 test-ctl:
 	sh tb/run_ctl.sh
+
+# The chain model and the fits that feed it, in Icarus and pytest
+test-model: venv
+	$(PYTHON) -m pytest -q model/tests
 
 # One bench at one corner: make bench BENCH=sp CORNER=tt
 BENCH  ?= sp

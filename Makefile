@@ -20,7 +20,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT   := $(BUILD)/layout/nahla_core.gds
 EXTRACTED := $(BUILD)/layout/nahla_core.spice
 
-.PHONY: all netlists layout picture rtl venv test test-rf test-ctl bench signoff crossings mismatch plots clean
+.PHONY: all netlists layout picture rtl venv test test-rf test-ctl bench signoff crossings mismatch plots nf-sweep det-sweep clean
 
 all: netlists layout rtl
 
@@ -129,6 +129,35 @@ mismatch: all venv
 plots: venv
 	$(VENV)/bin/pip install -q -r doc/requirements.txt
 	$(PYTHON) doc/plots.py
+
+# Datasheet curves (not part of CI), run through signoff/curves.toml: each
+# leaves its run folder and its table under build/curves and its plot in
+# doc/. Their results are recorded in doc/curves.rst.
+CURVES_DIR    := $(BUILD)/curves
+CURVE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+DET_LEVELS    := -40,-38,-36,-34,-32,-30,-28,-26,-24,-22,-20,-18,-16,-14,-12,-10
+comma := ,
+space := $(empty) $(empty)
+
+# Noise figure from 2.0 to 2.9 GHz at the five corners
+nf-sweep: all venv
+	@mkdir -p $(CURVES_DIR)
+	signoff sim -j $(JOBS) signoff/curves.toml nf_sweep --corner $(subst $(space),$(comma),$(CURVE_CORNERS)) \
+	    --out $(CURVES_DIR)/nf > $(CURVES_DIR)/nf.log 2>&1; \
+	    status=$$?; cat $(CURVES_DIR)/nf.log; exit $$status
+	$(PYTHON) benches/curves.py nf $(CURVES_DIR)/nf $(CURVES_DIR)/nf_sweep.csv --corners $(CURVE_CORNERS)
+	$(VENV)/bin/pip install -q -r doc/requirements.txt
+	$(PYTHON) doc/plots.py --nf $(CURVES_DIR)/nf_sweep.csv
+
+# ATEST in detector mode against RF input power at 2.44 GHz, one run a level
+det-sweep: all venv
+	@mkdir -p $(CURVES_DIR)
+	signoff sim -j $(JOBS) signoff/curves.toml det_sweep --corner tt --at pin_dbm=$(DET_LEVELS) \
+	    --out $(CURVES_DIR)/det > $(CURVES_DIR)/det.log 2>&1; \
+	    status=$$?; cat $(CURVES_DIR)/det.log; exit $$status
+	$(PYTHON) benches/curves.py det $(CURVES_DIR)/det $(CURVES_DIR)/det_sweep.csv
+	$(VENV)/bin/pip install -q -r doc/requirements.txt
+	$(PYTHON) doc/plots.py --det $(CURVES_DIR)/det_sweep.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -84,26 +84,40 @@ def display_name(element):
     return element
 
 
-def noise_figure(ac_path, noise_path, node="rfout", frequency=2.44e9, source_ohms=50.0):
-    """Noise figure at 290 K from the gain of the source EMF and the output noise of the circuit."""
-    ac_plots = read_raw(ac_path)
-    noise_plots = read_raw(noise_path)
-
+def _ac_vector(ac_path, node):
+    plots = read_raw(ac_path)
     vector = f"v({node})"
-    if not any(plot.find(vector) for plot in ac_plots) and any(plot.find(node) for plot in ac_plots):
+    if not any(plot.find(vector) for plot in plots) and any(plot.find(node) for plot in plots):
         vector = node
-    ac = find_plot(ac_path, ac_plots, vector)
+    ac = find_plot(ac_path, plots, vector)
     if not ac.complex:
         raise RfError(f"{ac_path}: {vector} is real, an .ac analysis writes complex vectors")
-    gain = complex(ac.vectors[ac.find(vector)][_point(ac_path, ac, frequency)])
+    return ac, ac.find(vector)
+
+
+def _gain(ac_path, ac, vector, frequency):
+    gain = complex(ac.vectors[vector][_point(ac_path, ac, frequency)])
     if not abs(gain) > 0 or not math.isfinite(abs(gain)):
         raise RfError(f"{ac_path}: {vector} is {gain} at {frequency / 1e9:.6f} GHz")
+    return gain
 
-    noise = find_plot(noise_path, noise_plots, "onoise_spectrum")
-    index = _point(noise_path, noise, frequency)
+
+def _output_psd(noise_path, noise, index):
     output_psd = _psd(noise_path, noise, noise.find("onoise_spectrum"), index)
     if not output_psd > 0 or not math.isfinite(output_psd):
+        frequency = float(np.real(noise.scale[index]))
         raise RfError(f"{noise_path}: onoise_spectrum is {output_psd} at {frequency / 1e9:.6f} GHz")
+    return output_psd
+
+
+def noise_figure(ac_path, noise_path, node="rfout", frequency=2.44e9, source_ohms=50.0):
+    """Noise figure at 290 K from the gain of the source EMF and the output noise of the circuit."""
+    ac, vector = _ac_vector(ac_path, node)
+    gain = _gain(ac_path, ac, vector, frequency)
+
+    noise = find_plot(noise_path, read_raw(noise_path), "onoise_spectrum")
+    index = _point(noise_path, noise, frequency)
+    output_psd = _output_psd(noise_path, noise, index)
 
     # Shares of the circuit's own output noise, which leaves out the
     # noiseless source resistor.
@@ -120,3 +134,18 @@ def noise_figure(ac_path, noise_path, node="rfout", frequency=2.44e9, source_ohm
 
     source_psd = abs(gain) ** 2 * 4 * BOLTZMANN * T0 * source_ohms
     return NoiseResult(frequency, gain, output_psd, source_psd, shares)
+
+
+def noise_figure_curve(ac_path, noise_path, node="rfout", source_ohms=50.0):
+    """Noise figure at every frequency of the .noise plot, each with the gain at that frequency."""
+    ac, vector = _ac_vector(ac_path, node)
+    noise = find_plot(noise_path, read_raw(noise_path), "onoise_spectrum")
+    results = []
+    for index, frequency in enumerate(np.real(noise.scale)):
+        frequency = float(frequency)
+        gain = _gain(ac_path, ac, vector, frequency)
+        source_psd = abs(gain) ** 2 * 4 * BOLTZMANN * T0 * source_ohms
+        results.append(NoiseResult(frequency, gain, _output_psd(noise_path, noise, index), source_psd, []))
+    if len(results) < 2:
+        raise RfError(f"{noise_path}: a curve needs two frequencies or more, the plot holds {len(results)}")
+    return results

@@ -1,11 +1,17 @@
 """Readers for ngspice raw files and Touchstone 1.x files."""
 
+import logging
 import re
 import warnings
 from dataclasses import dataclass, field
 
 import numpy as np
 import skrf
+from spicelib import RawRead, SpiceReadException
+
+# RawRead logs the plots it skips. read_raw turns each such case into an
+# RfError, so its log must not reach a post script's stderr.
+logging.getLogger("spicelib").addHandler(logging.NullHandler())
 
 
 class RfError(Exception):
@@ -38,20 +44,23 @@ class RawPlot:
 # Raw files
 
 def read_raw(path):
-    """Read every plot of an ngspice raw file, ASCII or binary."""
+    """Read every plot of an ngspice raw file, ASCII or binary, through spicelib's RawRead."""
     data = _read_bytes(path)
-    plots = []
-    position = 0
-    while True:
-        while position < len(data) and data[position:position + 1] in b" \t\r\n":
-            position += 1
-        if position >= len(data):
-            break
-        plot, position = _read_plot(path, data, position)
-        plots.append(plot)
-    if not plots:
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+    except KeyError as error:
+        raise RfError(f"{path}: a plot header has no '{error.args[0]}:' line") from None
+    except Exception as error:
+        raise RfError(f"{path}: spicelib cannot read it ({_reason(error)})") from None
+
+    # RawRead silently drops a plot whose header is cut before its data, so
+    # the plot headers are counted here as well.
+    headers = data.count(b"\nPlotname:") + data.startswith(b"Plotname:")
+    if not raw.plots:
         raise RfError(f"{path}: holds no plot")
-    return plots
+    if len(raw.plots) != headers:
+        raise RfError(f"{path}: holds {headers} plot headers and spicelib read {len(raw.plots)} plots")
+    return [_plot(path, plot) for plot in raw.plots]
 
 
 def find_plot(path, plots, vector):
@@ -78,131 +87,46 @@ def _read_bytes(path):
     return data
 
 
-def _next_line(path, data, position):
-    end = data.find(b"\n", position)
-    if end < 0:
-        end = len(data)
-    try:
-        line = data[position:end].decode("ascii")
-    except UnicodeDecodeError:
-        raise RfError(f"{path}: header holds bytes that are not text") from None
-    return line.rstrip("\r"), end + 1
+def _reason(error):
+    message = " ".join(str(error).split())
+    if isinstance(error, SpiceReadException):
+        return message
+    return f"{type(error).__name__}: {message}" if message else type(error).__name__
 
 
-def _header_int(path, header, key):
-    if key not in header:
-        raise RfError(f"{path}: header has no '{key}:' line")
-    try:
-        value = int(header[key])
-    except ValueError:
-        raise RfError(f"{path}: '{key}: {header[key]}' is not a whole number") from None
-    if value < 0:
-        raise RfError(f"{path}: '{key}: {header[key]}' is negative")
-    return value
+def _plot(path, plot):
+    """Check what spicelib made of one plot's header, then load its vectors."""
+    name = plot.get_plot_name()
+    variables = plot.get_trace_names()
+    count, points = plot.nVariables, plot.nPoints
 
-
-def _read_plot(path, data, position):
-    header = {}
-    while True:
-        if position >= len(data):
-            raise RfError(f"{path}: header ends before its 'Variables:' line")
-        line, position = _next_line(path, data, position)
-        if not line.strip():
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise RfError(f"{path}: header line {line[:60]!r} is not 'Key: value'")
-        key = key.strip()
-        if key == "Variables":
-            break
-        header[key] = value.strip()
-
-    if "Dimensions" in header:
-        raise RfError(f"{path}: multi-dimensional plots are not supported")
-    if "Title" not in header or "Plotname" not in header or "Flags" not in header:
-        raise RfError(f"{path}: header lacks a Title, Plotname or Flags line")
-    count = _header_int(path, header, "No. Variables")
-    points = _header_int(path, header, "No. Points")
-    if count < 1:
-        raise RfError(f"{path}: header promises no variables")
-    flags = header["Flags"].lower().split()
+    # spicelib takes the variable list as it finds it and ignores the count,
+    # the flags it does not know and any Dimensions line.
+    if count != len(variables):
+        raise RfError(f"{path}: plot {name!r}: header promises {count} variables and lists {len(variables)}")
+    if len(set(variable.lower() for variable in variables)) != count:
+        raise RfError(f"{path}: plot {name!r}: variable names repeat")
+    if "Dimensions" in plot.raw_params:
+        raise RfError(f"{path}: plot {name!r}: multi-dimensional plots are not supported")
+    flags = [flag.lower() for flag in plot.flags]
     is_complex = "complex" in flags
     if not is_complex and "real" not in flags:
-        raise RfError(f"{path}: unknown flags {header['Flags']!r}")
+        raise RfError(f"{path}: plot {name!r}: unknown flags {' '.join(plot.flags)!r}")
 
-    # Variable table
-    variables, types = [], []
-    for index in range(count):
-        if position >= len(data):
-            raise RfError(f"{path}: header promises {count} variables and lists {index}")
-        line, position = _next_line(path, data, position)
-        fields = line.split()
-        if len(fields) < 3 or fields[0] != str(index):
-            raise RfError(f"{path}: variable line {line[:60]!r} is not '{index} NAME TYPE'")
-        variables.append(fields[1])
-        types.append(fields[2])
-    if len(set(name.lower() for name in variables)) != count:
-        raise RfError(f"{path}: variable names repeat")
-
-    line, position = _next_line(path, data, position)
-    section = line.strip()
-    plot = RawPlot(header["Title"], header["Plotname"], is_complex, variables, types, points)
-    if section == "Binary:":
-        values, position = _binary_values(path, data, position, count, points, is_complex)
-    elif section == "Values:":
-        values, position = _ascii_values(path, data, position, count, points, is_complex)
-    else:
-        raise RfError(f"{path}: expected 'Values:' or 'Binary:' after the variables, found {section[:40]!r}")
-    for index, name in enumerate(variables):
-        plot.vectors[name] = values[:, index]
-    return plot, position
-
-
-def _binary_values(path, data, position, count, points, is_complex):
-    width = 16 if is_complex else 8
-    size = count * points * width
-    available = len(data) - position
-    if available < size:
-        held = available // (count * width)
-        raise RfError(f"{path}: header promises {points} points of {count} variables, "
-                      f"binary data holds {held} ({available} of {size} bytes)")
-    values = np.frombuffer(data, dtype="<f8", count=size // 8, offset=position)
-    if is_complex:
-        values = values[0::2] + 1j * values[1::2]
-    return values.reshape(points, count).copy(), position + size
-
-
-def _ascii_values(path, data, position, count, points, is_complex):
-    values = np.zeros((points, count), dtype=complex if is_complex else float)
-    for point in range(points):
-        for index in range(count):
-            line = ""
-            while not line.strip():
-                if position >= len(data):
-                    raise RfError(f"{path}: header promises {points} points of {count} variables, "
-                                  f"file ends in point {point}")
-                line, position = _next_line(path, data, position)
-            fields = line.split()
-            if index == 0:
-                if len(fields) != 2 or fields[0] != str(point):
-                    raise RfError(f"{path}: expected point {point} to start here, found {line[:60]!r}")
-                text = fields[1]
-            else:
-                if len(fields) != 1:
-                    raise RfError(f"{path}: point {point} has a garbled value line {line[:60]!r}")
-                text = fields[0]
-            values[point, index] = _ascii_number(path, text, is_complex, point)
-    return values, position
-
-
-def _ascii_number(path, text, is_complex, point):
     try:
-        if is_complex:
-            real, imaginary = text.split(",")
-            return complex(float(real), float(imaginary))
-        return float(text)
-    except ValueError:
-        raise RfError(f"{path}: point {point} has a value {text[:40]!r} that is not a number") from None
+        plot.read_trace_data(variables)
+        vectors = {variable: np.array(plot.get_trace(variable).data) for variable in variables}
+    except Exception as error:
+        raise RfError(f"{path}: header promises {points} points of {count} variables in plot {name!r}, "
+                      f"spicelib cannot read them ({_reason(error)})") from None
+
+    for variable, values in vectors.items():
+        if len(values) != points or np.iscomplexobj(values) != is_complex:
+            raise RfError(f"{path}: plot {name!r}: spicelib read {variable} as {len(values)} "
+                          f"{values.dtype} values, the header promises {points} "
+                          f"{'complex' if is_complex else 'real'} ones")
+    types = [plot.get_trace(variable).whattype for variable in variables]
+    return RawPlot(plot.get_raw_property("Title"), name, is_complex, variables, types, points, vectors)
 
 
 # Touchstone files

@@ -22,3 +22,10 @@ def signoff_dir(tmp_path):
     folder = tmp_path / "signoff"
     folder.mkdir()
     return folder
+
+
+@pytest.fixture(scope="package")
+def attenuator_plots(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("attenuator_plots")
+    run_ngspice("attenuator_plots.sp", folder, ["sp.raw", "sp_ascii.raw", "plots.raw", "plots_ascii.raw"])
+    return folder

@@ -1,3 +1,4 @@
+import csv
 import os
 import re
 import subprocess
@@ -5,7 +6,7 @@ import sys
 
 import pytest
 
-from rf.tests.support import ROOT, copy, run_script
+from rf.tests.support import ROOT, copy, run_ngspice, run_script
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -119,3 +120,42 @@ def test_without_signoff_dir(module):
                             capture_output=True, text=True, timeout=120)
     assert_fails(result)
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# nf_sweep bench
+
+def attenuator_sweep(text):
+    assert text.count("lin 1 2.44G 2.44G") == 2
+    return text.replace("lin 1 2.44G 2.44G", "lin 9 2.40G 2.48G")
+
+
+def test_nf_curve(signoff_dir):
+    run_ngspice("attenuator_noise.sp", signoff_dir, ["ac.raw", "noise.raw"], edit=attenuator_sweep)
+    result = run_script("rf.nf_curve", signoff_dir)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = figures(result.stdout)
+    assert list(values) == ["nf_centre_db", "gain_centre_db", "nf_min_db", "nf_min_ghz", "nf_max_db",
+                            "nf_max_ghz", "points"]
+    assert values["nf_centre_db"] == pytest.approx(6.0, abs=0.05)
+    assert values["points"] == 9
+    with open(signoff_dir / "nf_curve.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [float(row["frequency_ghz"]) for row in rows] == pytest.approx([2.40 + 0.01 * n for n in range(9)])
+    assert [float(row["nf_db"]) for row in rows] == pytest.approx([6.0] * 9, abs=0.05)
+
+
+def test_nf_curve_off_grid(signoff_dir):
+    def off_grid(text):
+        return attenuator_sweep(text).replace("lin 9 2.40G 2.48G", "lin 8 2.405G 2.475G")
+
+    run_ngspice("attenuator_noise.sp", signoff_dir, ["ac.raw", "noise.raw"], edit=off_grid)
+    result = run_script("rf.nf_curve", signoff_dir)
+    assert_fails(result)
+    assert "no point at 2.440 GHz" in result.stderr
+
+
+def test_nf_curve_one_point(attenuator_noise):
+    result = run_script("rf.nf_curve", attenuator_noise)
+    assert_fails(result)
+    assert "a curve needs two frequencies or more" in result.stderr

@@ -1,0 +1,41 @@
+NAHLA noise figure from 2.0 to 2.9 GHz with the source held at 290 K
+.include ../spice/nahla_top.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.options sparse
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Riref iref 0 10meg
+
+* mode lines held at the levels after reset
+Rpd pd 0 1k
+Rdet det_en 0 1k
+Rsel3 sel3 0 1k
+Rsel2 sel2 0 1k
+Rsel1 sel1 0 1k
+Rsel0 sel0 0 1k
+
+* Source and load are noiseless; rf.nf_curve adds the source's 4kT0R at
+* 290 K, because ngspice would give it the corner's temperature.
+Vs src 0 dc 0 ac 1
+Rs src rfin 50 noisy=0
+* VSS return of the integrator: a few parallel down-bonds
+.param lret=0.2n rret=0.1
+Lret vss vss_bond {max(lret, 1f)}
+Rret vss_bond 0 {rret}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
+Rl rfout 0 50 noisy=0
+Ratest atest 0 1meg
+Catest atest 0 10p
+
+.control
+set num_threads=1
+* 10 MHz steps put 2.44 GHz on the grid
+ac lin 91 2.0g 2.9g
+write ac.raw v(rfout)
+noise v(rfout) vs lin 91 2.0g 2.9g
+setplot noise1
+write noise.raw onoise_spectrum
+.endc
+.end

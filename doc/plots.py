@@ -12,6 +12,7 @@ nf-sweep and make det-sweep.
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -76,14 +77,16 @@ def noise_figure(table):
             raise SystemExit(f"error: {table} has no rows for {corner}")
         ghz = [float(row["frequency_ghz"]) for row in points]
         line, = noise.plot(ghz, [float(row["nf_db"]) for row in points], label=corner)
-        gain.plot(ghz, [float(row["gain_db"]) for row in points], color=line.get_color(), label=corner)
+        # With 50 ohm at both ends S21 is twice the gain from the source EMF
+        s21 = [float(row["gain_db"]) + 20 * math.log10(2) for row in points]
+        gain.plot(ghz, s21, color=line.get_color(), label=corner)
     for axes in (noise, gain):
         axes.axvspan(2.40, 2.48, color="0.9")
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7)
     noise.axhline(5.0, color="k", linewidth=0.8)
     noise.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="Noise figure, source at 290 K")
-    gain.set(xlabel="frequency (GHz)", ylabel="dB", title="Gain from the source EMF to RFOUT")
+    gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title="Gain, 50 ohm source and load")
     figure.suptitle("NAHLA, extracted core with its coils, five corners (nf_sweep bench)", fontsize=10)
     figure.tight_layout()
     save(figure, "nf.png", table)
@@ -96,10 +99,15 @@ def detector(table):
         points = [row for row in rows if row["corner"] == corner]
         dbm = [float(row["pin_dbm"]) for row in points]
         atest.plot(dbm, [float(row["atest_mv"]) for row in points], marker=".", label=corner)
-        output.plot(dbm, [float(row["rfout_dbm"]) for row in points], marker=".", label=corner)
+        rfout = [float(row["rfout_dbm"]) for row in points]
+        line, = output.plot(dbm, rfout, marker=".", label=corner)
+
+        # Small-signal line through the lowest level, to show the compression
+        output.plot(dbm, [level + rfout[0] - dbm[0] for level in dbm], color=line.get_color(),
+                    linestyle="--", linewidth=0.8)
     atest.axvspan(-30, -20, color="0.9")
     atest.set(xlabel="RF input power (dBm)", ylabel="ATEST (mV)", title="ATEST in detector mode, 2.44 GHz")
-    output.set(xlabel="RF input power (dBm)", ylabel="dBm", title="Power into the 50 ohm load at RFOUT")
+    output.set(xlabel="RF input power (dBm)", ylabel="dBm", title="RFOUT into 50 ohm, from its swing")
     for axes in (atest, output):
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7)

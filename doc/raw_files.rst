@@ -16,7 +16,8 @@ How it was checked
 
 Before the hand-written parser was removed, both readers read the same
 files, and every plot name, flag, variable name, type and value was
-compared. They agreed exactly on all of them:
+compared. They agreed exactly on all 32 files, titles and number types
+included:
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +37,12 @@ compared. They agreed exactly on all of them:
    * - several plots in one file (``write FILE sp1.all noise1.all noise2.all`` and an ac plot with two noise plots), binary and ASCII
      - two or three plots, the last an Integrated Noise plot without a scale
      - complex and real
-   * - ``ac.raw``, ``noise.raw``, ``ac_bare.raw``, ``noise_bare.raw`` of ``signoff sim signoff/nahla.toml sp noise --corner tt --samples 0``
+   * - ``ac.raw``, ``noise.raw``, ``ac_bare.raw``, ``noise_bare.raw`` of the noise bench at tt and ss_hot (``signoff sim signoff/nahla.toml noise``)
      - AC Analysis, Noise Spectral Density Curves with 1188 vectors
      - binary, extracted core
+   * - ``ac.raw``, ``noise.raw`` of the nf_sweep bench at the five corners (``make nf-sweep``)
+     - AC Analysis, Noise Spectral Density Curves
+     - binary, 91 points
 
 What rf adds
 ------------
@@ -78,3 +82,9 @@ values while it reads the header and the point count is not known yet.
 Bytes after the last complete plot that hold no plot header are ignored,
 where the hand-written parser refused them. They cannot change a vector
 that was read.
+
+spicelib reads the header a character at a time, so the noise bench's
+``noise.raw`` (1188 vectors) takes about 0.09 s against 0.005 s with the
+hand-written parser. The noise bench gives the figures it gave before
+(``signoff sim signoff/nahla.toml noise --corner tt,ss_hot``: 3.3919 dB at
+tt and 4.3384 dB at ss_hot, nf_bare_db 3.115 and 4.026).

@@ -136,10 +136,13 @@ mismatch: all venv
 	    --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1; \
 	    status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
-# Datasheet plots from the last sign-off run (not part of CI)
+# Datasheet plots from the last sign-off run (not part of CI). Each plot's
+# title names the commit that its run was made on.
+COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
 plots: venv
 	$(VENV)/bin/pip install -q -r doc/requirements.txt
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --run "sign-off run of $(COMMIT)"
 
 # Datasheet curves (not part of CI), run through signoff/curves.toml: each
 # leaves its run folder and its table under build/curves and its plot in
@@ -158,7 +161,7 @@ nf-sweep: all venv
 	    status=$$?; cat $(CURVES_DIR)/nf.log; exit $$status
 	$(PYTHON) benches/curves.py nf $(CURVES_DIR)/nf $(CURVES_DIR)/nf_sweep.csv --corners $(CURVE_CORNERS)
 	$(VENV)/bin/pip install -q -r doc/requirements.txt
-	$(PYTHON) doc/plots.py --nf $(CURVES_DIR)/nf_sweep.csv
+	$(PYTHON) doc/plots.py --run "make nf-sweep on $(COMMIT)" --nf $(CURVES_DIR)/nf_sweep.csv
 
 # ATEST in detector mode against RF input power at 2.44 GHz, one run a level
 det-sweep: all venv
@@ -168,7 +171,7 @@ det-sweep: all venv
 	    status=$$?; cat $(CURVES_DIR)/det.log; exit $$status
 	$(PYTHON) benches/curves.py det $(CURVES_DIR)/det $(CURVES_DIR)/det_sweep.csv
 	$(VENV)/bin/pip install -q -r doc/requirements.txt
-	$(PYTHON) doc/plots.py --det $(CURVES_DIR)/det_sweep.csv
+	$(PYTHON) doc/plots.py --run "make det-sweep on $(COMMIT)" --det $(CURVES_DIR)/det_sweep.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,8 @@
 """Datasheet plots.
 
-    build/venv/bin/python doc/plots.py [RUN_FOLDER]
-    build/venv/bin/python doc/plots.py --nf build/curves/nf_sweep.csv
-    build/venv/bin/python doc/plots.py --det build/curves/det_sweep.csv
+    build/venv/bin/python doc/plots.py --run "CI of abc1234" [RUN_FOLDER]
+    build/venv/bin/python doc/plots.py --run "make nf-sweep on abc1234" --nf build/curves/nf_sweep.csv
+    build/venv/bin/python doc/plots.py --run "make det-sweep on abc1234" --det build/curves/det_sweep.csv
 
 The first writes doc/sparams.png from the Touchstone files of a sign-off run
 (RUN_FOLDER defaults to build/signoff/nahla, the folder of `signoff run`).
@@ -28,12 +28,12 @@ from rf.sparams import db, mu  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 
-def sparams(run_folder):
+def sparams(run_folder, run):
     figure, (match, stability) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
     for corner in CORNERS:
         network = read_touchstone(Path(run_folder, "spec", "sp", corner, "nahla.s2p"))
         ghz = network.f / 1e9
-        band = (ghz >= 1.5) & (ghz <= 3.5)
+        band = (ghz >= 2.0) & (ghz <= 2.9)
         line, = match.plot(ghz[band], db(network.s[band, 1, 0]), label=f"S21 {corner}")
         match.plot(ghz[band], db(network.s[band, 0, 0]), color=line.get_color(), linestyle="--")
         match.plot(ghz[band], db(network.s[band, 1, 1]), color=line.get_color(), linestyle=":")
@@ -49,7 +49,7 @@ def sparams(run_folder):
     stability.set_ylim(0.8, 3.0)
     stability.grid(True, linewidth=0.3, which="both")
     stability.legend(fontsize=7)
-    figure.suptitle("NAHLA, extracted core with its coils, five corners (sp bench)", fontsize=10)
+    figure.suptitle(f"NAHLA, extracted core with its coils, five corners (sp bench, {run})", fontsize=10)
     figure.tight_layout()
     save(figure, "sparams.png", run_folder)
 
@@ -68,7 +68,7 @@ def save(figure, name, source):
     print(output)
 
 
-def noise_figure(table):
+def noise_figure(table, run):
     rows = read_table(table)
     figure, (noise, gain) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
     for corner in CORNERS:
@@ -87,12 +87,12 @@ def noise_figure(table):
     noise.axhline(5.0, color="k", linewidth=0.8)
     noise.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="Noise figure, source at 290 K")
     gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title="Gain, 50 ohm source and load")
-    figure.suptitle("NAHLA, extracted core with its coils, five corners (nf_sweep bench)", fontsize=10)
+    figure.suptitle(f"NAHLA, extracted core with its coils, five corners (nf_sweep bench, {run})", fontsize=10)
     figure.tight_layout()
     save(figure, "nf.png", table)
 
 
-def detector(table):
+def detector(table, run):
     rows = read_table(table)
     figure, (atest, output) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
     for corner in sorted(set(row["corner"] for row in rows)):
@@ -111,7 +111,7 @@ def detector(table):
     for axes in (atest, output):
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7)
-    figure.suptitle("NAHLA, extracted core, ATEST into 1 Mohm and 10 pF (det_sweep bench)", fontsize=10)
+    figure.suptitle(f"NAHLA, extracted core, ATEST into 1 Mohm and 10 pF (det_sweep bench, {run})", fontsize=10)
     figure.tight_layout()
     save(figure, "detector.png", table)
 
@@ -121,10 +121,11 @@ if __name__ == "__main__":
     parser.add_argument("run_folder", nargs="?", default="build/signoff/nahla")
     parser.add_argument("--nf", metavar="TABLE", help="plot the table of make nf-sweep into doc/nf.png")
     parser.add_argument("--det", metavar="TABLE", help="plot the table of make det-sweep into doc/detector.png")
+    parser.add_argument("--run", required=True, help="the run that made the data, for the title")
     options = parser.parse_args()
     if options.nf:
-        noise_figure(options.nf)
+        noise_figure(options.nf, options.run)
     if options.det:
-        detector(options.det)
+        detector(options.det, options.run)
     if not options.nf and not options.det:
-        sparams(options.run_folder)
+        sparams(options.run_folder, options.run)

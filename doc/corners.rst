@@ -3,9 +3,12 @@ Crossings and detector mismatch
 
 The CI sign-off runs the five locked corners, where the passives follow the
 transistors (high resistance and capacitance at ss, low at ff). Two sweeps
-outside CI check what lies between them. Both were run on the design of
-commit 5f1ee9e, which the later commits up to this note leave unchanged, and
-every figure below is from the schematic.
+outside CI check what lies between them. Both were first run on the design
+of commit 5f1ee9e, with every figure from the schematic, and those tables
+follow. Once the core was drawn, the detector mismatch was run again on the
+extraction (the last section). The crossings have not been rerun on the
+extraction: a run was started on commit c90a00d and stopped before it
+finished, to leave the machine to CI.
 
 Crossings
 ---------
@@ -135,3 +138,33 @@ than the rise: at -30 dBm it spans 279 to 593 mV over the ss_hot samples,
 because the offset between the square-law device and its bias twin sets the
 standing current into R2. The datasheet's tester windows on the absolute
 level are set from this spread.
+
+Detector mismatch on the extracted core
+---------------------------------------
+
+``make mismatch JOBS=3`` on commit c90a00d, whose core and coils are those
+of the CI runs named in the README, ran the same ten seeds at ss_hot and
+ff_hot on the extraction. The row holds at every sample; the worst is
+105.8 mV (ff_hot, sample 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal rise (mV)
+     - Worst sample (mV)
+     - Best sample (mV)
+     - Sigma of the samples (mV)
+   * - ss_hot
+     - 126.9
+     - 114.9
+     - 140.2
+     - 7.8
+   * - ff_hot
+     - 116.5
+     - 105.8
+     - 125.0
+     - 6.3
+
+ATEST at -30 dBm spans 330 to 594 mV over the ss_hot samples and 371 to
+636 mV over the ff_hot samples.

@@ -113,12 +113,14 @@ make all venv test
 make signoff
 ```
 
-`make test` is the test command: the pytest suites of rf/ and flow/ and the
-controller's Icarus benches. `.ci/run` does all of it, runs `signoff run` on
-signoff/nahla.toml and signoff/nahla_core.toml, and prints the pending list.
-`make bench BENCH=det CORNER=ss_hot` runs one bench at one corner. Three
-sweeps stay outside CI, and their results are recorded in doc/:
-`make crossings`, `make mismatch` and `make return-sweep`.
+`make test` is the test command: the pytest suites of rf/, flow/ and model/
+and the controller's Icarus benches. `.ci/run` does all of it, runs `signoff
+run` on signoff/nahla.toml and signoff/nahla_core.toml, and prints the pending
+list. `make bench BENCH=det CORNER=ss_hot` runs one bench at one corner, and
+`make layout` draws and extracts the core alone. Five sweeps stay outside CI,
+and their results are recorded in doc/: `make crossings`, `make mismatch` and
+`make return-sweep` (doc/corners.rst, doc/return_sweep.rst), and `make
+nf-sweep` and `make det-sweep`, the datasheet's curves (doc/curves.rst).
 
 ## Test modes
 
@@ -152,7 +154,8 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 | rtl/, tb/ | the controller, its d_cosim wrapper and its Icarus benches |
 | flow/ | the controller through the OpenROAD flow on sky130hd, and the flow bench's reader with its tests |
 | benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the return sweep |
-| rf/ | S-parameter, stability and noise-figure code on scikit-rf, with tests |
+| rf/ | S-parameter, stability and noise-figure code on scikit-rf, raw files through spicelib, with tests |
+| model/ | the chain's real-number model in SystemVerilog, its bench and its known-answer tests |
 | signoff/ | the configurations (nahla, nahla_core, crossings), the locked limits and the pending list |
 | tests/ | test inputs (cases) and planted faults |
 | doc/ | design review, datasheet, corner and return sweeps, failure notes |

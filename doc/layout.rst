@@ -131,7 +131,10 @@ finger-by-finger netlist. Both configurations name it as the core's
 extraction; signoff matches it against the schematic and simulates it in
 every row. The leaves' wire-load estimates are used only in the block
 benches, which still simulate the detector, the mux and the clamp from
-their schematics.
+their schematics. The transient benches read the mode lines and bias lines by
+the names of the top cell's labels (xcore.pd_b, xcore.VB1), which exist only
+in the extraction, so those benches run on the drawn core alone; ``signoff
+sim --schematic`` still serves the sp, noise, hbm and model benches.
 
 The resistances that a C-only extraction cannot see are worked out from the
 drawn geometry in spice/nahla_top.spice: R_GPOLY 0.97 ohm (poly fingers,

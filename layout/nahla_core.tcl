@@ -64,8 +64,11 @@ select clear
 # VSS: a strap up the left side joins the stage buses to the bias block's
 # metal5 strap, which runs on to C_DEC's bottom-plate bar; a metal5 strap
 # across the channel and down over C_DEC's first column ties the far end.
-core_rect metal3 28 0 58 164
-core_stack 3 5 28 0 58 158
+# The left strap is metal5 alone: Magic's full DRC crashed at random (about
+# one run in two) on the long left edge of a metal3 strap there.
+core_rect metal5 28 0 58 158
+core_rect metal3 28 148 58 164
+core_stack 3 5 28 148 58 157
 core_rect metal3 110 160 125 164
 core_rect metal5 58 0.6 76 4.6
 core_rect metal5 246 0.6 270 4.6
@@ -135,7 +138,7 @@ core_port SEL2 metal3 142.44 0 142.84 0.5
 core_port SEL1 metal3 145.2 0 145.6 0.5
 core_port SEL0 metal3 147.96 0 148.36 0.5
 core_port VDD metal4 0 264 40 268.8
-core_port VSS metal4 28 0 58 4
+core_port VSS metal5 28 0 58 4
 
 # Names for the nets that the benches probe: the bias lines on their
 # tracks, and the bias block's own labels brought up to this cell

@@ -53,7 +53,7 @@ detector's coupling cap C1, which sits at the bias block's RFOUT pin. The
 bias lines VB1, VB2 and VC cross the 50 um channel between the bias block
 and the stages on metal2 tracks. VDD is a metal4 rail along the top edge
 that meets C_DEC's top-plate bar; VSS comes up the free left side of the
-bias block on metal3 to metal5, joins the stage buses, and runs under the
+bias block on metal5, joins the stage buses, and runs under the
 bias block on metal5 to C_DEC's bottom-plate bar, with a second metal5 strap
 across the channel and down over C_DEC's first column.
 

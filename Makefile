@@ -137,8 +137,10 @@ mismatch: all venv
 	    status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
 # Datasheet plots from the last sign-off run (not part of CI). Each plot's
-# title names the commit that its run was made on.
-COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+# title names the commit that its run was made on, marked when files other
+# than the plots themselves differ from it.
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell \
+    git diff --quiet HEAD -- . ':(exclude)doc/*.png' 2>/dev/null || echo -modified)
 
 plots: venv
 	$(VENV)/bin/pip install -q -r doc/requirements.txt

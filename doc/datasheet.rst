@@ -7,11 +7,14 @@ match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 8.3 mA.
 A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
-Every figure here is from the extracted core, with the pad, the coils and the
-rail clamp (still a schematic) around it, in the fresh-clone run of .ci/run
-of commit 05df856 named in the README, unless a line names another run. The
-schematic's figures beside them come from the run of 4849c65, before the
-core was drawn and L_G and L_D2 were retuned.
+Every figure here comes from the fresh-clone run of .ci/run on commit
+ba8dce8 (1233 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
+signoff/nahla_core.toml), unless a line names another run. The RF and
+transient figures are simulated on the C-only extraction of the drawn core,
+with the pad, the coils and the rail clamp (a schematic) around it. The
+model's figures come from the chain model, whose parameters are block runs
+of that extraction at the same corner, and the controller's slack from its
+routed layout.
 
 Pins
 ----
@@ -49,36 +52,38 @@ Pins
 Integration
 -----------
 
-The five coils (L_ESD 2.2 nH, L_G 1.7 nH, L_S 0.45 nH, L_D1 8 nH, L_D2 6 nH)
-are outside the drawn core and connect to its pins ESD_OUT, G1, S1, D1 and
-D2. Each is a lumped model with the series resistance that gives Q = 12 at
-2.44 GHz. The resistances that a C-only extraction cannot see, worked out
-from the drawn geometry (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm, R_SBUS
-0.08 ohm), sit beside them in nahla_top. The core is 584 by 269 um.
+The five coils are outside the drawn core and connect to its pins: L_ESD
+(2.2 nH) from RFIN to VSS, L_G (1.7 nH) from ESD_OUT to G1, L_S (0.45 nH)
+from S1 to VSS, L_D1 (8 nH) from VDD to D1 and L_D2 (6 nH) from VDD to D2.
+Every figure assumes a Q of 12 at 2.44 GHz for each of them, modelled as a
+series resistance. L_ESD and L_S must return on a strap of their own to the
+VSS pad, apart from the core. The wiring resistance that the extraction
+leaves out (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm, R_SBUS 0.08 ohm) is
+worked out from the drawn geometry and included. The drawn core is 584 by
+269 um (doc/layout.rst).
 
-The macro has one VSS pin, and the figures below hold with 0.2 nH and
-0.1 ohm between it and ground, as a few parallel down-bonds give. The return
-sweep on the schematic (doc/return_sweep.rst) held every row with any return
-from 0 to 2 nH; it has not been rerun on the extraction.
-This needs VDD decoupled to ground right at the macro's pin, because C_DEC
-(147 pF on chip) ties VDD and VSS together at RF and the chip's ground then
-returns through both pins. Keep the connection from the VDD pin to its
-decoupling under 0.1 nH. With 0.2 nH there, S11 at ss_cold reads -9.4 dB
-and S22 at ff_cold -9.9 dB on the extracted core, which misses the
-specification (doc/failures/10-vdd-bond-with-return.rst, an exploration run
-outside CI).
+The macro has one VSS pin, and the figures hold with 0.2 nH and 0.1 ohm
+between it and ground, as a few parallel down-bonds give. VDD must be
+decoupled to ground right at the macro's pin, with under 0.1 nH from the pin
+to that decoupling, because C_DEC (147 pF on chip) ties VDD and VSS together
+at RF and the chip's ground then returns through both pins. With 0.2 nH
+there, S11 at ss_cold reads -9.4 dB and S22 at ff_cold -9.9 dB on the
+extracted core, which misses the specification
+(doc/failures/10-vdd-bond-with-return.rst, an exploration run outside CI).
 
 Hold RSTN low while VDD ramps. The select lines cannot open two mux gates in
 any state of the mode flops, but PD and DET_EN power up at random. RFOUT must
 see 50 ohm in every mode, on the tester too, because the detector rise and
-the match are specified into that load.
+the match are specified into that load. ATEST is specified into 1 Mohm and
+10 pF.
 
 Electrical characteristics
 --------------------------
 
 VDD = 1.8 V and 27 C (tt) unless the corner is named. The worst corner is the
 worst of tt, ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V,
--40 C) and ff_hot (1.9 V, 85 C).
+-40 C) and ff_hot (1.9 V, 85 C), with the kit's resistors and capacitors high
+at ss and low at ff.
 
 .. list-table::
    :header-rows: 1
@@ -88,67 +93,139 @@ worst of tt, ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V,
      - tt
      - Worst corner
      - Limit
-     - Schematic, tt / worst
+     - Margin
    * - S21
      - 2.44 GHz
      - 18.9 dB
      - 16.8 dB (ff_hot)
      - at least 11 dB
-     - 19.7 / 17.6 dB
+     - 5.8 dB
    * - Noise figure
      - 2.44 GHz, source at 290 K
      - 3.39 dB
      - 4.34 dB (ss_hot)
      - at most 5.0 dB
-     - 3.35 / 4.23 dB
+     - 0.66 dB
    * - S11
      - 2.40 to 2.48 GHz
      - -26.0 dB
      - -15.1 dB (ff_cold)
      - at most -10 dB
-     - -24.5 / -12.9 dB
+     - 5.1 dB
    * - S22
      - 2.40 to 2.48 GHz
      - -20.1 dB
      - -13.6 dB (ss_hot)
-     - at most -10 dB
-     - -20.6 / -13.2 dB
+     - at most -10 dB (the project's)
+     - 3.6 dB
    * - Stability factor mu
      - 0.1 to 10 GHz
      - 1.23
      - 1.19 (ss_hot)
      - above 1
-     - 1.23 / 1.19
+     - 0.19
+   * - Transient gain
+     - -30 dBm at 2.44 GHz, whole circuit with the controller
+     - 17.8 dB
+     - 16.4 dB (ff_hot)
+     - at least 11 dB
+     - 5.4 dB
    * - Supply current
      - normal mode
      - 8.30 mA
-     - 9.21 mA (ff_hot, pd bench before its latch edge)
+     - 9.21 mA (ff_hot)
      - at most 11 mA at tt
-     - 8.32 / 9.10 mA
+     - 2.7 mA at tt
    * - Supply current
      - power-down
      -
      - 0.12 uA (ff_hot)
      - at most 10 uA at ff_hot (stretch)
-     - 0.12 uA
+     - 9.9 uA
    * - HBM gate-source peak
      - 2 kV, either polarity, unpowered
      - 1.38 V
      - 1.46 V (ss_hot)
      - at most 3.5 V
-     - 1.41 / 1.49 V
+     - 2.0 V
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
      - 147.9 mV
      - 116.5 mV (ff_hot)
      - at least 15 mV
-     - 176.5 / 140.0 mV
-   * - Detector rise, 10 mismatch samples at tt
-     - as above
+     - 101 mV
+   * - Detector rise, 10 mismatch samples
+     - as above, at tt
      - 131.4 mV (worst)
      -
      - at least 15 mV
-     - 149.4 mV
+     - 116 mV
+   * - Detector device fT, and its bias twin
+     - at the operating point (schematic, det_block bench)
+     - 11.4, 10.2 GHz
+     - 10.0, 9.5 GHz (ss_hot)
+     - at least 7.32 GHz (the project's)
+     - 2.2 GHz
+   * - Bias monitor error
+     - ATEST against VB1, VB2 and VBD
+     - 0.64 mV
+     - 2.38 mV (ss_cold)
+     - at most 5 mV (the project's)
+     - 2.6 mV
+   * - IIP3 (model)
+     - two tones at 2.440 and 2.445 GHz
+     - -19.1 dBm
+     - -20.0 dBm (ss_cold)
+     - at least -10 dBm (stretch)
+     - not met, 10.0 dB short
+   * - Model against transistors
+     - S21 at 2.44 GHz
+     - 0.12 dB
+     - 0.29 dB (ff_cold)
+     - at most 0.5 dB
+     - 0.21 dB
+   * - Controller slack
+     - setup and hold, slow and fast corners, 5 % derate, SCK at 50 MHz
+     - 0.110 ns (hold, fast corner)
+     -
+     - at least 0 ns
+     - 0.110 ns
+   * - Controller routing
+     - DRC violations and unrouted nets
+     - 0
+     -
+     - 0
+     -
+
+Every mode line was right after every latch edge in all five transient
+benches at every corner they run, and the controller's bench, its reset test
+and its search for states that open two mux gates found nothing. IIP3 stays
+short of its stretch goal after three recorded attempts
+(doc/failures/17-iip3.rst).
+
+Curves
+------
+
+.. image:: sparams.png
+
+S21, S11 and S22 from 2.0 to 2.9 GHz and mu from 0.1 to 10 GHz at the five
+corners, from the sp bench of the CI run of ba8dce8 (make plots).
+
+.. image:: nf.png
+
+Noise figure and gain from 2.0 to 2.9 GHz at the five corners, from make
+nf-sweep on ba8dce8 (doc/curves.rst). The noise figure is specified at
+2.44 GHz; it rises above 5 dB at the slow and fast hot corners well outside
+the band.
+
+.. image:: detector.png
+
+ATEST in detector mode against RF input power at 2.44 GHz at tt, and RFOUT
+beside it, from make det-sweep on ba8dce8 (doc/curves.rst).
+
+.. image:: layout.png
+
+The drawn core (make picture on ba8dce8, doc/layout.rst).
 
 Test modes
 ----------
@@ -220,26 +297,27 @@ The tester drives the part at DC and with one CW tone. Set it up as follows:
   50 ohm source, RFOUT into 50 ohm, ATEST into the tester's DC input
   (1 Mohm and 10 pF at most).
 - Serial port at 25 MHz or slower, SDI and SLE changing at least 10 ns away
-  from the rising SCK edges.
+  from the rising SCK edges. Each word below is shifted MSB first with SLE
+  low, then loaded by one rising SCK with SLE high.
 
-Then run the modes in this order, each entered by shifting its word and one
-latch edge, and read each value once it has settled (1.1 us after the latch
-edge or after a change of the tone is enough for ATEST).
+Run the modes in this order and read each value once it has settled (1.1 us
+after the latch edge or after a change of the tone is enough for ATEST):
 
 1. Ramp VDD with RSTN held low, then release RSTN. The part is in normal
-   mode: check the supply current.
-2. Detector mode (0001). Apply 2.44 GHz at -30 dBm, read ATEST, then raise
-   the tone to -20 dBm and read ATEST again. The rise must be at least
+   mode: read the supply current.
+2. Detector mode, word 0001. Apply 2.44 GHz at -30 dBm and read ATEST, then
+   raise the tone to -20 dBm and read ATEST again. The rise must be at least
    15 mV.
-3. Tone off. Bias monitor VB1 (0010), VB2 (0110) and VBD (1010), reading
-   ATEST in each.
-4. Power-down (0011): check the supply current.
+3. Tone off. Bias monitor with the words 0010 (VB1), 0110 (VB2) and 1010
+   (VBD), reading ATEST after each.
+4. Power-down, word 0011: read the supply current.
 
-The DC windows below are the spread of the five corners and, for the
-detector, of the ten mismatch samples at tt, all on the extracted core in the
-CI run, with a margin of 10 % of the value on each side. The mismatch runs
-at ss_hot and ff_hot (make mismatch, doc/corners.rst) were made on the
-schematic and have not been rerun on the extraction.
+The DC windows below are the spread of the five corners and of the mismatch
+samples, all on the extracted core, with a margin of 10 % of the value on
+each side. The samples are the ten at tt in the CI run (the detector and the
+bias monitor) and, for the detector, the ten each at ss_hot and ff_hot of
+make mismatch on c90a00d (doc/corners.rst), whose core differs from
+ba8dce8's only in the metal of one VSS strap.
 
 .. list-table::
    :header-rows: 1
@@ -252,41 +330,39 @@ schematic and have not been rerun on the extraction.
    * - 1
      - supply current, normal
      - 8.30 mA
-     - 9.21 mA at ff_hot, other corners not run
-     - 7.5 to 10.2 mA
+     - 7.67 (ss_cold) to 9.21 mA (ff_hot)
+     - 6.9 to 10.1 mA
    * - 2
      - ATEST at -30 dBm
      - 420 mV
-     - 392 to 467 mV over the corners, 326 to 593 mV over the samples
-     - 293 to 653 mV
+     - 392 to 467 mV over the corners, 326 to 636 mV over the samples
+     - 293 to 700 mV
    * - 2
      - ATEST rise, -30 to -20 dBm
      - 147.9 mV
-     - 116.5 to 197.4 mV
+     - 105.8 (ff_hot sample) to 197.4 mV (ff_cold)
      - at least 15 mV
    * - 3
      - VB1
      - 0.738 V
-     - 0.680 to 0.801 V
+     - 0.680 to 0.801 V over the corners, 0.732 to 0.748 V over the samples
      - 0.61 to 0.88 V
    * - 3
      - VB2
      - 1.064 V
-     - 1.007 to 1.130 V
+     - 1.007 to 1.130 V over the corners, 1.043 to 1.088 V over the samples
      - 0.91 to 1.24 V
    * - 3
      - VBD
      - 0.749 V
-     - 0.677 to 0.816 V
+     - 0.677 to 0.816 V over the corners, 0.732 to 0.772 V over the samples
      - 0.61 to 0.90 V
    * - 4
      - supply current, power-down
      -
-     - 0.12 uA at ff_hot
+     - 0.12 uA at ff_hot, the leakiest corner (the only one run)
      - at most 10 uA
 
 ATEST at -30 dBm spreads widely over the samples because the offset between
 the detector device and its bias twin sets the standing current into the
-load; the rise, which the tester judges, moves far less. VBD was not run over
-the mismatch samples, so its window has only the 10 % margin for the
-offset of its mirror.
+load; the rise, which the tester judges, moves far less.

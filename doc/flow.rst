@@ -89,9 +89,11 @@ unrouted nets. flow/figures.py fails when a report is missing or a value
 cannot be read. Its tests are in flow/tests
 (``build/venv/bin/python -m pytest -q flow/tests``).
 
-The run of ``signoff sim signoff/nahla.toml flow --out build/w/flow`` gave
-these figures, from the routed block with the flow's own extraction
-(OpenRCX, one set of rules for both corners):
+The run of ``signoff sim signoff/nahla.toml flow --out build/w/flow`` on
+commit 2afea4e gave these figures, from the routed block with the flow's own
+extraction (OpenRCX, one set of rules for both corners). The flow bench of
+the fresh-clone CI run of ba8dce8 gave the same four slacks and 0
+violations:
 
 .. list-table::
    :header-rows: 1

@@ -104,8 +104,10 @@ Results
 -------
 
 From ``signoff sim signoff/nahla.toml model --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, on the extracted core. The model
-takes about 65 s of CPU a corner, 37 s of it in the detector's transient.
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on commit d90e3d6, on the extracted
+core; the model bench of the fresh-clone CI run of ba8dce8 printed the same
+figures to the last digit shown. The model takes about 65 s of CPU a corner,
+37 s of it in the detector's transient.
 
 =======  ==========  ==========  ==========  ========  ========  ==============  ==============
 Corner   S21 error   Model S21   Chain S21   Model NF  Chain NF  Model det rise  Chain det rise

@@ -28,18 +28,18 @@ RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
 ## Results
 
 The core (both stages, the bias, the detector, the mux and C_ESD) is drawn
-in Magic (doc/layout.rst) and every row below runs on its C-only extraction,
-with the rail clamp, the pad and the coils around it as SPICE. The figures
-come from the sign-off runs `signoff run signoff/nahla.toml` and `signoff run
-signoff/nahla_core.toml` that `.ci/run` made on a fresh clone of commit
-05df856 (630 s on 8 cores, SIGNOFF OPEN for nahla and SIGNOFF PASS for
-nahla_core), except where a row names another run. signoff's table calls
-every row "met on the schematic" because the rail clamp is still a
+in Magic (doc/layout.rst) and every transistor-level row below runs on its
+C-only extraction, with the rail clamp, the pad and the coils around it as
+SPICE. The figures come from the sign-off runs `signoff run
+signoff/nahla.toml` and `signoff run signoff/nahla_core.toml` that `.ci/run`
+made on a fresh clone of commit ba8dce8 (1233 s on 8 cores, SIGNOFF PASS for
+both), except where a row names another run. signoff's own table calls the
+rows of nahla.toml "met on the schematic" because the rail clamp is still a
 schematic. Every RF bench carries a VSS return of 0.2 nH and 0.1 ohm between
 the macro and ground. Limits are the specification's; s22, det_ft,
-bias_monitor and the mode-line rows are the project's own. The last column
-gives the schematic's figure from the run of 4849c65, before the core was
-drawn and the coils L_G and L_D2 were retuned on the extraction
+bias_monitor, idd_corners and the mode-line rows are the project's own. The
+last column gives the schematic's figure from the CI run of 4849c65, before
+the core was drawn and the coils L_G and L_D2 were retuned on the extraction
 (doc/failures/13-match-after-extraction.rst).
 
 | Row | Limit | tt | Worst corner | Margin | Source | Schematic, tt / worst |
@@ -50,27 +50,38 @@ drawn and the coils L_G and L_D2 were retuned on the extraction
 | mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | 0.19 | extracted | 1.23 / 1.19 |
 | S22, 2.40 to 2.48 GHz | <= -10 dB | -20.1 dB | -13.6 dB (ss_hot) | 3.6 dB | extracted | -20.6 / -13.2 dB |
 | HBM peak Vgs, 2 kV | <= 3.5 V | 1.38 V | 1.46 V (ss_hot) | 2.0 V | extracted | 1.41 / 1.49 V |
-| Supply current, normal | <= 11 mA at tt | 8.30 mA | | 2.7 mA | extracted | 8.32 mA |
+| Supply current, normal | <= 11 mA at tt | 8.30 mA | 9.21 mA (ff_hot) | 2.7 mA | extracted | 8.32 mA |
 | Detector rise, -30 to -20 dBm | >= 15 mV | 147.9 mV | 116.5 mV (ff_hot) | 101 mV | extracted | 176.5 / 140.0 mV |
 | Detector rise, 10 samples at tt | >= 15 mV | 131.4 mV worst | | 116 mV | extracted | 149.4 mV |
+| Detector rise, 10 samples each at ss_hot, ff_hot | >= 15 mV | | 105.8 mV (ff_hot) | 91 mV | extracted, make mismatch on c90a00d | 121.2 mV |
 | Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic (det_block bench) | same |
 | Bias monitor error | <= 5 mV | 0.64 mV | 2.38 mV (ss_cold) | 2.6 mV | extracted | 0.66 / 2.34 mV |
+| Bias monitor error, 10 samples at tt | <= 5 mV | 0.66 mV worst | | 4.3 mV | extracted | |
 | Transient gain (function) | >= 11 dB | 17.8 dB | 16.4 dB (ff_hot) | 5.4 dB | extracted | 18.7 / 17.1 dB |
 | Wrong mode lines, five transient benches | 0 | 0 | 0 | | extracted, RTL in d_cosim | 0 |
 | Power-down current (stretch) | <= 10 uA at ff_hot | | 0.12 uA (ff_hot) | 9.9 uA | extracted | 0.12 uA |
-| IIP3 (stretch) | >= -10 dBm | not built | | | model | |
-| Model against transistors | <= 0.5 dB | not built | | | model | |
+| Model against transistors, S21 | <= 0.5 dB | 0.12 dB | 0.29 dB (ff_cold) | 0.21 dB | model and extracted | |
+| IIP3 (stretch) | >= -10 dBm | -19.1 dBm | -20.0 dBm (ss_cold) | not met | model | |
 | Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus | |
-| Controller slack, violations | >= 0 ns, 0 | not built | | | flow | |
+| Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | 0.110 ns | routed layout, OpenROAD flow | |
 | Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.39 dB | 4.34 dB (ss_hot) | 0.66 dB | extracted | 3.35 / 4.23 dB |
 
 The drawn core is 157,087 um^2 (584 by 269 um, most of it the 147 pF of
 C_DEC) and its extraction holds 9,124 fF of wiring capacitance
 (nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints them). DRC
-(KLayout's deck and Magic's full rules) finds nothing, and LVS matches. The
+(KLayout's deck and Magic's full rules) finds nothing, LVS matches, and the
+planted layout fault (a missing gate via on a replica) fails LVS. The
 detector's fT rows are taken on the det_block bench, which still simulates
 the detector and its twin from their schematics, because the extraction
 merges and renumbers devices.
+
+The chain's real-number model (doc/model.rst) takes its parameters from
+block runs of the extraction at each corner and agrees with the transistors
+on S21 within 0.29 dB; its IIP3 of -20.0 dBm at worst misses the stretch
+goal of -10 dBm, and three recorded attempts at the circuit did not reach it
+without breaking other rows (doc/failures/17-iip3.rst). The controller goes
+through the OpenROAD flow on sky130hd at its slow and fast corners with a
+5 % derate (doc/flow.rst).
 
 The noise figure without the hand estimates of gate, input wiring and source
 bus resistance is 3.12 dB at tt and 4.03 dB at ss_hot. The stage currents
@@ -81,9 +92,10 @@ core was drawn, and have not been rerun on the extraction. Every RF row holds
 while VDD is decoupled to ground at the macro's pin, as the benches model it:
 with a VDD bond of 0.2 nH as well, S11 misses at ss_cold and S22 at ff_cold
 on the extracted core, while 0.1 nH holds (case P1 of the design review, on
-the pending list). The plots below, made
-by `make plots` and `make picture` from the CI run, show the match and mu
-over the five corners and the drawn core.
+the pending list). The plots below show the match and mu over the five
+corners from the sp bench of the CI run (make plots), and the drawn core
+(make picture); the datasheet adds the noise figure and the detector's
+curve.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
 
@@ -102,9 +114,9 @@ judges every row and runs DRC, LVS and extraction), ngspice 45 with its
 d_cosim bridge and vlnggen, Verilator 5, a C++ compiler, xschem, Magic 8.3,
 KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`,
 Icarus Verilog 13, GNU make, and Python 3.11 with venv; `make picture` also
-needs KLayout's Python module in `$PYTHON_EXE`. The PDK is sky130A under `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list.
+needs KLayout's Python module in `$PYTHON_EXE`. The PDK is sky130A under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, set up and run the tests, then the whole sign-off:
 

@@ -1,11 +1,12 @@
 Magic's full DRC crashing at random on the core
 ===============================================
 
-**Seen.** The fresh-clone CI run of commit 3ab9770 ended SIGNOFF FAIL for
-nahla_core because the drc check could not run: Magic exited with signal 11
-while it checked the flattened core with its full rules. The same script,
-run again on the same GDS, passed in 20 s. Six runs started together
-crashed three times, and ten more crashed three times after a first change.
+**Seen.** The fresh-clone CI run of commit 3ab9770 (1306 s, SIGNOFF PASS for
+nahla) ended SIGNOFF FAIL for nahla_core because the drc check could not
+run: Magic exited with signal 11 while it checked the flattened core with
+its full rules. The same script, run again on the same GDS, passed in 20 s.
+Six runs started together crashed three times, and ten more crashed three
+times after a first change.
 
 **Cause.** A backtrace under gdb put the crash in Magic's drcTile, which
 called DBSrPaintArea with an error rectangle whose top was garbage

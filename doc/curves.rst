@@ -191,3 +191,14 @@ at -40 dBm to 17.4 dB at -28 dBm and 13.8 dB at -20 dBm, so the input
 mode from the peak-to-peak swing, not the fundamental alone.
 
 .. image:: detector.png
+
+Rerun on the final core
+-----------------------
+
+Both targets were run again on commit ba8dce8 (``make nf-sweep JOBS=8`` and
+``make det-sweep JOBS=8`` in the fresh clone of its CI run), whose core has
+its left VSS strap on metal5 (doc/failures/18-magic-drc-crash.rst). The noise
+figure and gain tables agree with those above to 0.0001 dB at every point,
+and ATEST to 0.06 mV at every level; the det sweep took 2331 s of CPU time
+over its 16 runs. doc/nf.png and doc/detector.png are drawn from these
+reruns.

@@ -5,10 +5,8 @@ The CI sign-off runs the five locked corners, where the passives follow the
 transistors (high resistance and capacitance at ss, low at ff). Two sweeps
 outside CI check what lies between them. Both were first run on the design
 of commit 5f1ee9e, with every figure from the schematic, and those tables
-follow. Once the core was drawn, the detector mismatch was run again on the
-extraction (the last section). The crossings have not been rerun on the
-extraction: a run was started on commit c90a00d and stopped before it
-finished, to leave the machine to CI.
+follow. Once the core was drawn, both were run again on the extraction (the last
+two sections).
 
 Crossings
 ---------
@@ -168,3 +166,61 @@ ff_hot on the extraction. The row holds at every sample; the worst is
 
 ATEST at -30 dBm spans 330 to 594 mV over the ss_hot samples and 371 to
 636 mV over the ff_hot samples.
+
+Crossings on the extracted core
+-------------------------------
+
+``make crossings JOBS=6`` in the fresh clone of the CI run of ba8dce8 (the
+final core, with the coils retuned on the extraction) ended SIGNOFF PASS.
+The block rows (the detector block, the mux and the clamp) still simulate
+their schematics and read as above; the rows on the whole circuit read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, fast RC, -40 C
+     - ss, fast RC, 85 C
+     - ff, slow RC, -40 C
+     - ff, slow RC, 85 C
+   * - S21 (dB)
+     - at least 11
+     - 18.74
+     - 16.79
+     - 19.37
+     - 16.48
+   * - NF (dB)
+     - at most 5.0
+     - 2.85
+     - 4.48
+     - 2.33
+     - 3.94
+   * - S11, worst in band (dB)
+     - at most -10
+     - -15.26
+     - -15.56
+     - -15.42
+     - -14.22
+   * - S22, worst in band (dB)
+     - at most -10
+     - -15.85
+     - -16.29
+     - -15.79
+     - -15.00
+   * - mu, least
+     - above 1
+     - 1.275
+     - 1.261
+     - 1.200
+     - 1.190
+   * - Detector rise, -30 to -20 dBm (mV)
+     - at least 15
+     - 102.3
+     - 69.1
+     - 292.4
+     - 166.4
+
+The noise figure at slow transistors with fast passives and 85 C, 4.48 dB,
+is the highest of any corner or crossing, 0.52 dB under the limit. The
+smallest detector rise, 69.1 mV, is still more than four times the limit.

@@ -86,3 +86,44 @@ VDD bond in series with the supply breaks this. With 0.2 nH of VSS return,
 S11 at ss_hot reads -11.0 dB with 0.1 nH of VDD bond and -9.3 dB with
 0.2 nH (failure note 10), so the integrator must keep the VDD connection
 under about 0.1 nH with its decoupling at the pin.
+
+On the extracted core
+---------------------
+
+``make return-sweep`` in the fresh clone of the CI run of ba8dce8 ran the
+standard steps again on the drawn core, with the coils retuned on the
+extraction (L_G 1.7 nH, L_D2 6 nH). At 0.2 nH it equals the CI run. The
+fine steps around 0.03 nH and the returns of 0.7 to 2 nH have not been
+rerun on the extraction.
+
+=======  ===========  ========  =======  ========  ========  ====  ===========
+Corner   Return (nH)  S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu    Rows missed
+=======  ===========  ========  =======  ========  ========  ====  ===========
+tt       0            19.03     3.40     -23.48    -19.71    1.23  none
+tt       0.1          18.85     3.39     -26.59    -20.24    1.23  none
+tt       0.2          18.87     3.39     -25.97    -20.13    1.23  none
+tt       0.3          18.88     3.39     -25.81    -20.10    1.23  none
+tt       0.5          18.89     3.39     -25.70    -20.09    1.23  none
+ss_hot   0            18.08     4.34     -16.27    -13.72    1.19  none
+ss_hot   0.1          17.95     4.34     -17.24    -13.60    1.19  none
+ss_hot   0.2          17.97     4.34     -17.08    -13.60    1.19  none
+ss_hot   0.3          17.97     4.34     -17.03    -13.60    1.19  none
+ss_hot   0.5          17.98     4.34     -17.00    -13.60    1.19  none
+ss_cold  0            19.79     2.77     -16.30    -14.46    1.20  none
+ss_cold  0.1          19.61     2.77     -17.78    -14.35    1.20  none
+ss_cold  0.2          19.63     2.77     -17.54    -14.35    1.20  none
+ss_cold  0.3          19.64     2.77     -17.48    -14.35    1.20  none
+ss_cold  0.5          19.64     2.77     -17.43    -14.35    1.20  none
+ff_cold  0            19.67     2.40     -16.62    -15.20    1.27  none
+ff_cold  0.1          19.40     2.39     -14.71    -15.05    1.27  none
+ff_cold  0.2          19.44     2.39     -15.06    -15.09    1.27  none
+ff_cold  0.3          19.45     2.39     -15.15    -15.10    1.27  none
+ff_cold  0.5          19.46     2.39     -15.22    -15.11    1.27  none
+ff_hot   0            16.99     4.02     -17.85    -15.60    1.26  none
+ff_hot   0.1          16.82     4.01     -16.40    -15.53    1.26  none
+ff_hot   0.2          16.85     4.01     -16.66    -15.56    1.26  none
+ff_hot   0.3          16.85     4.01     -16.72    -15.57    1.26  none
+ff_hot   0.5          16.86     4.01     -16.77    -15.57    1.26  none
+=======  ===========  ========  =======  ========  ========  ====  ===========
+
+Every row holds at every corner of the sweep up to a return of 0.5 nH (0.1 ohm).

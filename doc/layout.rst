@@ -108,14 +108,14 @@ and order are those of spice/nahla_core.spice.
      - metal4
    * - VSS
      - bottom left
-     - metal4
+     - metal5
    * - IREF, ATEST, PD, DET_EN, SEL3 to SEL0
      - bottom
      - metal3
 
 The mode-line nets that the transient benches read (pd_b, det_b, en_b and
-sel3_b to sel0_b), the bias lines (VB1, VB2, VC, VBD) are also labelled in
-the top cell, so that the extraction names them.
+sel3_b to sel0_b) and the bias lines (VB1, VB2, VC, VBD) are also labelled
+in the top cell, so that the extraction names them.
 
 Extraction
 ----------

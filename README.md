@@ -84,20 +84,18 @@ through the OpenROAD flow on sky130hd at its slow and fast corners with a
 5 % derate (doc/flow.rst).
 
 The noise figure without the hand estimates of gate, input wiring and source
-bus resistance is 3.12 dB at tt and 4.03 dB at ss_hot. The stage currents
-are 5.14 mA and 2.96 mA against targets of 5.0 and 3.0 mA. The crossings of
-slow transistors with fast passives, the detector mismatch at the hot
-corners and the VSS return sweep from 0 to 0.5 nH were run again on the
-extraction and hold every row (doc/corners.rst, doc/return_sweep.rst); the
-worst crossing is NF 4.48 dB with slow transistors, fast passives and 85 C.
-Every RF row holds
+bus resistance is 3.12 dB at tt and 4.03 dB at ss_hot. The stage currents are
+5.13 mA and 2.97 mA against targets of 5.0 and 3.0 mA. The crossings of slow
+transistors with fast passives, the detector mismatch at the hot corners and
+the VSS return sweep from 0 to 0.5 nH were run again on the extraction and
+hold every row (doc/corners.rst, doc/return_sweep.rst); the worst crossing is
+NF 4.48 dB with slow transistors, fast passives and 85 C. Every RF row holds
 while VDD is decoupled to ground at the macro's pin, as the benches model it:
-with a VDD bond of 0.2 nH as well, S11 misses at ss_cold and S22 at ff_cold
-on the extracted core, while 0.1 nH holds (case P1 of the design review, on
-the pending list). The plots below show the match and mu over the five
-corners from the sp bench of the CI run (make plots), and the drawn core
-(make picture); the datasheet adds the noise figure and the detector's
-curve.
+with a VDD bond of 0.2 nH as well, S11 misses at ss_cold and S22 at ff_cold on
+the extracted core, while 0.1 nH holds (case P1 of the design review, on the
+pending list). The plots below show the match and mu over the five corners
+from the sp bench of the CI run (make plots), and the drawn core (make
+picture); the datasheet adds the noise figure and the detector's curve.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
 

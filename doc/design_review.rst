@@ -54,7 +54,7 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        M4 over one of M3 with five R_S3 units, each cascode at the shared
        VC, so each replica's lower device sits at its stage's Vds.
      - idd bench printing each stage's current against its target
-     - done: 5.14 mA (+2.9 %) and 2.96 mA (-1.5 %)
+     - done: 5.13 mA (+2.6 %) and 2.97 mA (-1.0 %) on the extraction
    * - R4
      - With the decode registered behind the mode register, one latch edge
        and a stopped SCK leave the old mode, and after RSTN the decode flops

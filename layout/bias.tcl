@@ -242,6 +242,32 @@ proc bias_invpin {pin x y} {
     return [list [expr {$x + 0.885}] [expr {$y + 1.90}]]
 }
 
+# PMOS mirror row on a 2.43 um pitch from x0, every source on VDD and a
+# dummy at each end. DEVICES pairs each unit with its drain net; the gate bus
+# across the units reaches the track of GATE in metal2 at the diode unit.
+proc bias_pmos_row {ch dummy x0 yp devices diode gate} {
+    set k 0
+    foreach {dev net} [concat D VDD $devices D VDD] {
+        set cx [expr {$x0 + 2.43 * $k}]
+        if {$dev eq "D"} {
+            bias_dummy $ch $dummy$k PAD $cx $yp VDD
+        } else {
+            bias_place $dev PA $cx $yp
+            bias_pin_drop $ch VDD PA L $cx $yp
+            bias_pin_drop $ch $net PA R $cx $yp
+            if {$dev eq $diode} {set xtap $cx}
+        }
+        incr k
+    }
+    bias_rect metal1 [expr {$x0 + 2.43 - 0.48}] [expr {$yp + 2.025}] \
+        [expr {$x0 + 2.43 * ($k - 2) + 0.48}] [expr {$yp + 2.255}]
+    bias_square metal1 $xtap [expr {$yp + 2.14}] 0.32 0.38
+    bias_square via1 $xtap [expr {$yp + 2.14}] 0.26
+    bias_square metal2 $xtap [expr {$yp + 2.14}] 0.32 0.38
+    set yt [bias_use $ch $gate $xtap]
+    bias_rect metal2 [expr {$xtap - 0.16}] $yt [expr {$xtap + 0.16}] [expr {$yp + 2.14}]
+}
+
 proc bias_vss_tie {x ytop} {
     bias_rect metal3 [expr {$x - 0.2}] 2.6 [expr {$x + 0.2}] $ytop
     bias_via $x 2.6 3 5
@@ -360,36 +386,10 @@ proc bias_block {} {
 
     # PMOS mirror row: interleaved 1/2 units around MP_REF, MP_C and MP_D
     # at the ends, one dummy each side
-    set yp 24.8
-    set order {D XMP_C XMP_1_0 XMP_2_0 XMP_1_1 XMP_2_1 XMP_1_2 XMP_REF
-        XMP_2_2 XMP_2_3 XMP_1_3 XMP_2_4 XMP_1_4 XMP_D D}
-    set k 0
-    foreach dev $order {
-        set cx [expr {7.715 + 2.43 * $k}]
-        if {$dev eq "D"} {
-            bias_dummy M bias_dp$k PAD $cx $yp VDD
-        } else {
-            bias_place $dev PA $cx $yp
-            bias_pin_drop M VDD PA L $cx $yp
-            switch -glob $dev {
-                XMP_C {set net VC}
-                XMP_1_* {set net VB1}
-                XMP_2_* {set net VB2}
-                XMP_REF {set net pbias; set xpref $cx}
-                XMP_D {set net nd}
-            }
-            bias_pin_drop M $net PA R $cx $yp
-        }
-        incr k
-    }
-    bias_rect metal1 [expr {7.715 + 2.43 - 0.48}] [expr {$yp + 2.025}] \
-        [expr {7.715 + 2.43 * 13 + 0.48}] [expr {$yp + 2.255}]
-    # pbias gate bus reaches its track in metal2 across MP_REF
-    bias_square metal1 $xpref [expr {$yp + 2.14}] 0.32 0.38
-    bias_square via1 $xpref [expr {$yp + 2.14}] 0.26
-    bias_square metal2 $xpref [expr {$yp + 2.14}] 0.32 0.38
-    set yt [bias_use M pbias $xpref]
-    bias_rect metal2 [expr {$xpref - 0.16}] $yt [expr {$xpref + 0.16}] [expr {$yp + 2.14}]
+    bias_pmos_row M bias_dp 7.715 24.8 {
+        XMP_C VC XMP_1_0 VB1 XMP_2_0 VB2 XMP_1_1 VB1 XMP_2_1 VB2 XMP_1_2 VB1
+        XMP_REF pbias XMP_2_2 VB2 XMP_2_3 VB2 XMP_1_3 VB1 XMP_2_4 VB2
+        XMP_1_4 VB1 XMP_D nd} XMP_REF pbias
 
     # Power-down pull-up and detector-bias switch
     bias_single M XMP_PD P1 46.0 23.8 VDD pbias pd_b VDD
@@ -579,31 +579,7 @@ proc bias_block {} {
     bias_single D XM7 N1 162.0 $yn VSS DET en_b VSS
 
     # PMOS mirror: diode XM3 between the output halves XM4 and XM5
-    set yp 92.9
-    set k 0
-    foreach dev {D XM4 XM3 XM5 D} {
-        set cx [expr {151.215 + 2.43 * $k}]
-        if {$dev eq "D"} {
-            bias_dummy D det_dp$k PAD $cx $yp VDD
-        } else {
-            bias_place $dev PA $cx $yp
-            bias_pin_drop D VDD PA L $cx $yp
-            if {$dev eq "XM3"} {
-                bias_pin_drop D mir PA R $cx $yp
-                set xm3 $cx
-            } else {
-                bias_pin_drop D DET PA R $cx $yp
-            }
-        }
-        incr k
-    }
-    bias_rect metal1 [expr {151.215 + 2.43 - 0.48}] [expr {$yp + 2.025}] \
-        [expr {151.215 + 2.43 * 3 + 0.48}] [expr {$yp + 2.255}]
-    bias_square metal1 $xm3 [expr {$yp + 2.14}] 0.32 0.38
-    bias_square via1 $xm3 [expr {$yp + 2.14}] 0.26
-    bias_square metal2 $xm3 [expr {$yp + 2.14}] 0.32 0.38
-    set yt [bias_use D mir $xm3]
-    bias_rect metal2 [expr {$xm3 - 0.16}] $yt [expr {$xm3 + 0.16}] [expr {$yp + 2.14}]
+    bias_pmos_row D det_dp 151.215 92.9 {XM4 DET XM3 mir XM5 DET} XM3 mir
 
     bias_single D XM6 P042 165.5 93.0 VDD mir en_buf VDD
 

@@ -148,14 +148,12 @@ core_label VB2 metal4 140 140 141 141
 set x [lindex [lsort -real $::bias_track_x(M:VBD)] end]
 set y $::bias_track_y(M:VBD)
 core_label VBD metal2 [expr {$x + 74.8}] [expr {$y - 0.1}] [expr {$x + 75}] [expr {$y + 0.1}]
-foreach net {pd_b det_b sel3_b sel2_b sel1_b sel0_b} {
-    set x [lindex [lsort -real $::bias_track_x(M:$net)] 0]
-    set y $::bias_track_y(M:$net)
-    core_label $net metal2 [expr {$x + 75}] [expr {$y - 0.1}] [expr {$x + 75.2}] [expr {$y + 0.1}]
+foreach track {M:pd_b M:det_b M:sel3_b M:sel2_b M:sel1_b M:sel0_b D:en_b} {
+    set x [lindex [lsort -real $::bias_track_x($track)] 0]
+    set y $::bias_track_y($track)
+    core_label [lindex [split $track :] 1] metal2 [expr {$x + 75}] [expr {$y - 0.1}] \
+        [expr {$x + 75.2}] [expr {$y + 0.1}]
 }
-set x [lindex [lsort -real $::bias_track_x(D:en_b)] 0]
-set y $::bias_track_y(D:en_b)
-core_label en_b metal2 [expr {$x + 75}] [expr {$y - 0.1}] [expr {$x + 75.2}] [expr {$y + 0.1}]
 
 gds write nahla_core.gds
 quit -noprompt

@@ -114,25 +114,16 @@ proc stage2_block {} {
         [expr {$array_x - 18.28}] [expr {$array_y - 4.07}] \
         w 1.41 l 2.85 nx 19 viagb 100
 
-    # M3 row: M3, dummy, MN_3R, dummy in one shared ring
-    stage2_device XM3 sky130_fd_pr__nfet_01v8 $left [expr {$row3 - 3.285}] \
-        w 5 l 0.15 nf 60 viagb 100
-    stage2_device XD3a sky130_fd_pr__nfet_01v8 [expr {$dummy_a - 0.79}] \
-        [expr {$row3 - 3.285}] w 5 l 0.15 nf 1 viagb 100
-    stage2_device XMN_3R sky130_fd_pr__nfet_01v8 [expr {$replica - 0.79}] \
-        [expr {$row3 - 3.285}] w 5 l 0.15 nf 1 viagb 100
-    stage2_device XD3b sky130_fd_pr__nfet_01v8 [expr {$dummy_b - 0.79}] \
-        [expr {$row3 - 3.285}] w 5 l 0.15 nf 1 viagb 100
-
-    # M4 row: M4, dummy, MN_4R, dummy
-    stage2_device XM4 sky130_fd_pr__nfet_01v8 $left [expr {$row4 - 3.285}] \
-        w 5 l 0.15 nf 60 viagb 100
-    stage2_device XD4a sky130_fd_pr__nfet_01v8 [expr {$dummy_a - 0.79}] \
-        [expr {$row4 - 3.285}] w 5 l 0.15 nf 1 viagb 100
-    stage2_device XMN_4R sky130_fd_pr__nfet_01v8 [expr {$replica - 0.79}] \
-        [expr {$row4 - 3.285}] w 5 l 0.15 nf 1 viagb 100
-    stage2_device XD4b sky130_fd_pr__nfet_01v8 [expr {$dummy_b - 0.79}] \
-        [expr {$row4 - 3.285}] w 5 l 0.15 nf 1 viagb 100
+    # M3 and M4 rows: the stage device, dummy, replica, dummy in one shared ring
+    foreach {row stage} [list $row3 3 $row4 4] {
+        set y [expr {$row - 3.285}]
+        stage2_device XM$stage sky130_fd_pr__nfet_01v8 $left $y \
+            w 5 l 0.15 nf 60 viagb 100
+        foreach {name x} [list XD${stage}a $dummy_a XMN_${stage}R $replica XD${stage}b $dummy_b] {
+            stage2_device $name sky130_fd_pr__nfet_01v8 [expr {$x - 0.79}] $y \
+                w 5 l 0.15 nf 1 viagb 100
+        }
+    }
 
     # Single resistors, no rings (the substrate is tied at the rows)
     stage2_device XR_B2 sky130_fd_pr__res_high_po_0p69 30.155 39.09 \

@@ -1,5 +1,6 @@
 NAHLA whole circuit in a transient, -30 dBm at 2.44 GHz, controller driving the mode lines
 .include ../spice/nahla_top.spice
+.include ../spice/package.spice
 .include ctl_cosim.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -8,7 +9,7 @@ NAHLA whole circuit in a transient, -30 dBm at 2.44 GHz, controller driving the 
 .param emf=0.02 freq=2.44e9
 .param window_start=240n cycles=200 window_end={window_start + cycles / freq}
 
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
 Iref 0 iref 10u
 Riref iref 0 10meg
 
@@ -25,11 +26,10 @@ Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 
 Vrf source 0 SIN(0 {emf} {freq})
 Rsource source rfin 50
-* VSS return of the integrator: a few parallel down-bonds
-.param lret=0.2n rret=0.1
-Lret vss vss_bond {max(lret, 1f)}
-Rret vss_bond 0 {rret}
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
+* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n
+XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 Rload rfout 0 50
 Ratest atest 0 1meg
 Catest atest 0 10p

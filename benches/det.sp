@@ -1,5 +1,6 @@
 NAHLA detector mode: ATEST rise as RFIN goes from -30 to -20 dBm at 2.44 GHz
 .include ../spice/nahla_top.spice
+.include ../spice/package.spice
 .include ctl_cosim.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -10,7 +11,7 @@ NAHLA detector mode: ATEST rise as RFIN goes from -30 to -20 dBm at 2.44 GHz
 * the last 150 ns of a 1.1 us stretch, more than six time constants.
 .param freq=2.44e9 emf_low=0.02 emf_high=0.0632456 step_time=1.35u
 
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
 Iref 0 iref 10u
 Riref iref 0 10meg
 
@@ -31,11 +32,10 @@ Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 Brf source 0 V = (emf_low + (emf_high - emf_low) * (uramp(time - step_time) - uramp(time - step_time - 20n)) / 20n)
 + * sin(2 * pi * freq * time)
 Rsource source rfin 50
-* VSS return of the integrator: a few parallel down-bonds
-.param lret=0.2n rret=0.1
-Lret vss vss_bond {max(lret, 1f)}
-Rret vss_bond 0 {rret}
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
+* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n
+XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 
 * RFOUT terminated as by a receiver or tester; ATEST into the tester load
 Rload rfout 0 50

@@ -1,5 +1,6 @@
 NAHLA detector mode: ATEST at one RF input power at 2.44 GHz
 .include ../spice/nahla_top.spice
+.include ../spice/package.spice
 .include ctl_cosim.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -12,7 +13,7 @@ NAHLA detector mode: ATEST at one RF input power at 2.44 GHz
 .param level_dbm={pin_dbm}
 .param emf={sqrt(400 * pwr(10, (level_dbm - 30) / 10))}
 
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
 Iref 0 iref 10u
 Riref iref 0 10meg
 
@@ -32,11 +33,10 @@ Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 
 Vrf source 0 dc 0 sin(0 {emf} {freq})
 Rsource source rfin 50
-* VSS return of the integrator: a few parallel down-bonds
-.param lret=0.2n rret=0.1
-Lret vss vss_bond {max(lret, 1f)}
-Rret vss_bond 0 {rret}
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
+* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n
+XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 
 * RFOUT terminated as by a receiver or tester; ATEST into the tester load
 Rload rfout 0 50

@@ -1,5 +1,6 @@
 NAHLA 2 kV human-body-model zap from RFIN to VSS, unpowered
 .include ../spice/nahla_top.spice
+.include ../spice/package.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vzap=2000
@@ -10,9 +11,9 @@ Chbm charged 0 100p ic={vzap}
 Lhbm charged series 5.8u
 Rhbm series rfin 1.5k
 
-* VDD is not driven. The megohm keeps the node defined for the solver
-* and stands in for a supply that is switched off.
-Rvdd vdd 0 1meg
+* VDD is not driven. The megohm keeps the board supply defined for the
+* solver and stands in for a supply that is switched off.
+Rvdd vdd_board 0 1meg
 Riref iref 0 10meg
 Rpd pd 0 1k
 Rdet det_en 0 1k
@@ -21,7 +22,10 @@ Rsel2 sel2 0 1k
 Rsel1 sel1 0 1k
 Rsel0 sel0 0 1k
 
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd 0 nahla_top
+* Package: the grounds stay bonded to the board
+.param lvdd=1n lvss=0.3n lvssin=0.5n
+XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 Rout rfout 0 50
 Ratest atest 0 1meg
 Catest atest 0 10p

@@ -1,11 +1,12 @@
 NAHLA supply current from power-up through reset into normal mode
 .include ../spice/nahla_top.spice
+.include ../spice/package.spice
 .include ctl_cosim.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 * Supply ramps up over 10 us, the controller stays in reset until 12 us
-Vdd vdd 0 PWL 0 0 10u {vdd}
+Vdd vdd_board 0 PWL 0 0 10u {vdd}
 Iref 0 iref 10u
 Riref iref 0 10meg
 
@@ -20,11 +21,10 @@ Rsle sle_source sle 50
 Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 
 Rsource rfin 0 50
-* VSS return of the integrator: a few parallel down-bonds
-.param lret=0.2n rret=0.1
-Lret vss vss_bond {max(lret, 1f)}
-Rret vss_bond 0 {rret}
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
+* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n
+XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 Rload rfout 0 50
 Ratest atest 0 1meg
 Catest atest 0 10p

@@ -1,10 +1,11 @@
 NAHLA noise figure from 2.0 to 2.9 GHz with the source held at 290 K
 .include ../spice/nahla_top.spice
+.include ../spice/package.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .options sparse
 
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
 Iref 0 iref 10u
 Riref iref 0 10meg
 
@@ -20,11 +21,10 @@ Rsel0 sel0 0 1k
 * 290 K, because ngspice would give it the corner's temperature.
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-* VSS return of the integrator: a few parallel down-bonds
-.param lret=0.2n rret=0.1
-Lret vss vss_bond {max(lret, 1f)}
-Rret vss_bond 0 {rret}
-XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss nahla_top
+* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n
+XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 Rl rfout 0 50 noisy=0
 Ratest atest 0 1meg
 Catest atest 0 10p

@@ -43,8 +43,8 @@ def macro(suffix, cell, rfin, rfout, extra="", detector=False):
     """One instance of the chain or of its split copy, with the RF benches' surroundings.
 
     The mode lines sit at their levels after reset through 1 kohm, or in
-    detector mode with DET_EN and SEL3 high, and the VSS return is the
-    integrator's 0.2 nH and 0.1 ohm.
+    detector mode with DET_EN and SEL3 high, and the pins are bonded
+    through the package of spice/package.spice at its default bonds.
     """
     high = {"det_en", "sel3"} if detector else set()
     lines = [f"* {cell} {suffix}",
@@ -54,9 +54,8 @@ def macro(suffix, cell, rfin, rfout, extra="", detector=False):
         lines.append(f"R{line}_{suffix} {line}_{suffix} {'vdd' if line in high else '0'} 1k")
     nodes = [rfin, rfout] + [f"{pin}_{suffix}" for pin in ("iref", "atest", "pd", "det_en", "sel3", "sel2",
                                                            "sel1", "sel0")]
-    nodes += ["vdd", f"vss_{suffix}"] + extra.split()
-    lines += [f"Lret_{suffix} vss_{suffix} vssb_{suffix} 0.2n",
-              f"Rret_{suffix} vssb_{suffix} 0 0.1",
+    nodes += [f"vdd_{suffix}", f"vss_{suffix}", f"vssin_{suffix}"] + extra.split()
+    lines += [f"Xpackage_{suffix} vdd vdd_{suffix} vss_{suffix} vssin_{suffix} package",
               " ".join([f"X{suffix}"] + nodes + [cell])]
     if not detector:
         lines += [f"Ratest_{suffix} atest_{suffix} 0 1meg", f"Catest_{suffix} atest_{suffix} 0 10p"]
@@ -312,7 +311,8 @@ def main():
                                        core_ports(lines, env["netlist"]))
     env["tops"] = os.path.join(env["dir"], "tops.spice")
     with open(env["tops"], "w") as handle:
-        handle.write("\n".join(["* The chain and its blocks"] + includes + chain + split) + "\n")
+        package = ".include " + os.path.join(env["root"], "spice/package.spice")
+        handle.write("\n".join(["* The chain and its blocks"] + includes + [package] + chain + split) + "\n")
 
     blocks = block_figures(small_signal(env))
     noise_figures = noise(env, blocks)

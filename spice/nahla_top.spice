@@ -4,15 +4,16 @@
 .include nahla_core.spice
 .include ../build/xschem/rail_clamp.spice
 
-.subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS
+.subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS VSS_IN
 + l_esd=2.2n l_g=1.7n l_s=0.45n l_d1=8n l_d2=6n
 XPAD RFIN VSS pad
 
 * Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S.
-* L_ESD and L_S return on their own strap to the VSS pad, apart from the core.
-XL_ESD RFIN VSS coil ind={l_esd}
+* L_ESD and L_S return to VSS_IN, a strap to a pad of its own with no
+* substrate tap, so no other current shares the input loop's ground.
+XL_ESD RFIN VSS_IN coil ind={l_esd}
 XL_G lg_in lg_out coil ind={l_g}
-XL_S ls_top VSS coil ind={l_s}
+XL_S ls_top VSS_IN coil ind={l_s}
 
 * Resistance a C-only extraction cannot see, worked out by hand from the
 * drawn core and kept on the coil side of its pins. The models leave out

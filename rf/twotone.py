@@ -1,0 +1,91 @@
+"""Third-order intercept from a two-tone transient record."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from rf.readers import RfError, find_plot, read_raw
+
+R0 = 50.0
+# A tone counts as on a whole bin when the record holds its period this closely
+BIN_TOLERANCE = 1e-6
+# Uniform steps within this fraction of the mean step
+STEP_TOLERANCE = 1e-6
+
+
+@dataclass
+class TwoTone:
+    pin_dbm: float
+    gain_db: float
+    output_dbm: tuple
+    im3_dbm: tuple
+    iip3_dbm: tuple
+
+    @property
+    def iip3_worst_dbm(self):
+        return min(self.iip3_dbm)
+
+
+def dbm(watts):
+    if watts <= 0:
+        raise RfError("a tone of zero power has no level in dBm")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def amplitude(time, values, frequency):
+    """Peak amplitude of one tone in a uniformly sampled record of whole periods."""
+    span = len(time) * (time[1] - time[0])
+    cycles = frequency * span
+    if abs(cycles - round(cycles)) > BIN_TOLERANCE * max(cycles, 1):
+        raise RfError(f"{frequency / 1e9:.6f} GHz makes {cycles:.6f} periods in the "
+                      f"{span * 1e9:.3f} ns record, not a whole number")
+    phase = np.exp(-2j * np.pi * frequency * (time - time[0]))
+    return 2 * abs(np.mean(values * phase))
+
+
+def measure(time, emf, output, f1, f2):
+    """IIP3 of both third-order products from the source EMF and the output voltage.
+
+    The record must be uniform and hold whole periods of both tones and of
+    their spacing. Each tone's available power is taken from the EMF into
+    50 ohm, and each output level is the power into the 50 ohm load.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 16 or len(time) != len(emf) or len(time) != len(output):
+        raise RfError("the record is too short or its vectors differ in length")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > STEP_TOLERANCE * steps.mean():
+        raise RfError("the record is not uniformly sampled (linearize it first)")
+    if not f2 > f1 > 0:
+        raise RfError("the tones must satisfy f2 > f1 > 0")
+
+    # A record written with both of its ends holds one sample too many
+    closed = (time[-1] - time[0]) * (f2 - f1)
+    if abs(closed - round(closed)) <= BIN_TOLERANCE * max(closed, 1) and round(closed) > 0:
+        time, emf, output = time[:-1], np.asarray(emf)[:-1], np.asarray(output)[:-1]
+
+    available = [amplitude(time, emf, f) ** 2 / (8 * R0) for f in (f1, f2)]
+    pin_dbm = dbm(sum(available) / 2)
+    if abs(dbm(available[0]) - dbm(available[1])) > 0.1:
+        raise RfError("the two tones differ in level by more than 0.1 dB")
+
+    def into_load(frequency):
+        return dbm(amplitude(time, output, frequency) ** 2 / (2 * R0))
+
+    fundamental = (into_load(f1), into_load(f2))
+    products = (into_load(2 * f1 - f2), into_load(2 * f2 - f1))
+    iip3 = tuple(pin_dbm + (tone - product) / 2 for tone, product in zip(fundamental, products))
+    gain_db = sum(fundamental) / 2 - pin_dbm
+    return TwoTone(pin_dbm, gain_db, fundamental, products, iip3)
+
+
+def from_raw(path, f1, f2, output="v(rfout)", source="v(tone2)"):
+    plot = find_plot(path, read_raw(path), output)
+    names = [plot.find(name) for name in (output, source)]
+    if None in names:
+        raise RfError(f"{path}: plot {plot.name!r} lacks {source}")
+    if plot.complex:
+        raise RfError(f"{path}: plot {plot.name!r} is complex, not a transient")
+    time = np.real(plot.scale)
+    return measure(time, np.real(plot.vectors[names[1]]), np.real(plot.vectors[names[0]]), f1, f2)

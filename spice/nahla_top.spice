@@ -1,11 +1,11 @@
-* nahla_top: the core with the pad, the five coils and the supply clamp
+* nahla_top: the core with its pads, the six coils and the supply clamp
 .include coil.spice
 .include pad.spice
 .include nahla_core.spice
 .include ../build/xschem/rail_clamp.spice
 
 .subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS VSS_IN
-+ l_esd=2.2n l_g=1.7n l_s=0.45n l_d1=8n l_d2=6n
++ l_esd=2.2n l_g=1.7n l_s=0.45n l_d1=8n l_d2=6n l_out=4n
 XPAD RFIN VSS pad
 
 * Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S.
@@ -36,6 +36,11 @@ R_SBUS S1 ls_top 0.08
 * Stage loads
 XL_D1 VDD D1 coil ind={l_d1}
 XL_D2 VDD D2 coil ind={l_d2}
+
+* Output pad, and the shunt coil that ends the output match and gives a
+* zap on RFOUT its path to VSS
+XPAD_OUT RFOUT VSS pad
+XL_OUT RFOUT VSS coil ind={l_out}
 
 XCORE RFIN ESD_OUT G1 S1 D1 D2 RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS nahla_core
 XCLAMP VDD VSS rail_clamp

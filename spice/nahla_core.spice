@@ -13,8 +13,8 @@
 XC_ESD ESD_OUT RFIN sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=2 m=2
 
 XSTAGE1 G1 S1 D1 VB1 VC VDD VSS lna_stage1
-XSTAGE2 D1 D2 RFOUT VB2 VC VDD VSS lna_stage2
-XBIAS IREF VB1 VB2 VC VBD PD DET_EN VDD VSS lna_bias
+XSTAGE2 D1 D2 RFOUT VB2 VC2 VDD VSS lna_stage2
+XBIAS IREF VB1 VB2 VC VC2 VBD PD DET_EN VDD VSS lna_bias
 XDET RFOUT DET VBD DET_EN VDD VSS rf_detector
 XMUX DET VB1 VB2 VBD ATEST SEL3 SEL2 SEL1 SEL0 VDD VSS atest_mux
 .ends nahla_core

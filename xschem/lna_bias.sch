@@ -9,6 +9,7 @@ C {ipin.sym} -500 -900 0 0 {name=p1 lab=IREF}
 C {opin.sym} -500 -870 0 0 {name=p2 lab=VB1}
 C {opin.sym} -500 -840 0 0 {name=p3 lab=VB2}
 C {opin.sym} -500 -810 0 0 {name=p4 lab=VC}
+C {opin.sym} -460 -810 0 0 {name=p10 lab=VC2}
 C {opin.sym} -500 -780 0 0 {name=p5 lab=VBD}
 C {ipin.sym} -500 -750 0 0 {name=p6 lab=PD}
 C {ipin.sym} -500 -720 0 0 {name=p7 lab=DET_EN}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 420 -630 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -660 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {two fingers of M1} 500 -680 0 0 0.2 0.2 {layer=4}
 
-T {stage 2 replica, 1/60 of M3, M4 and R_S3} 900 -1000 0 0 0.3 0.3 {}
+T {stage 2 replica, 1/90 of M3, M4 and R_S3} 900 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -900 0 0 {name=MP_2
 L=1
 W=4
@@ -171,7 +172,7 @@ C {lab_pin.sym} 1020 -870 0 1 {name=l31 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 980 -900 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1020 -930 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -900 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {50 uA: 3 mA in M3} 1100 -920 0 0 0.2 0.2 {layer=4}
+T {50 uA: 4.5 mA in M3} 1100 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=MN_4R
 L=0.15
@@ -188,10 +189,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -810 0 1 {name=l35 sig_type=std_logic lab=VB2}
-C {lab_pin.sym} 980 -780 0 0 {name=l36 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 980 -780 0 0 {name=l36 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 1020 -750 0 1 {name=l37 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 1020 -780 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {one finger of M4} 1100 -800 0 0 0.2 0.2 {layer=4}
+T {one finger of M4, its gate on VC2 like M4} 1100 -800 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -660 0 0 {name=MN_3R
 L=0.15
@@ -516,3 +517,86 @@ C {lab_pin.sym} 100 10 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {capa.sym} 200 -20 0 0 {name=CW_VBD m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 200 -50 0 1 {name=l115 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 200 10 0 1 {name=l116 sig_type=std_logic lab=VSS}
+
+T {stage 2 cascode gate} 2700 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -900 0 0 {name=MP_C2
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -870 0 1 {name=l117 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2780 -900 0 0 {name=l118 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2820 -930 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -900 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {10 uA, a unit of the mirror row} 2900 -920 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/res_high_po.sym} 2800 -780 0 0 {name=R_C2
+W=0.35
+L=90
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2800 -810 0 1 {name=l121 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2800 -750 0 1 {name=l122 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 2780 -780 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {95 kohm puts VC2 about 0.28 V above VC, so d3
+sits near 0.65 V and M3 keeps its saturation while
+s3 swings with 4.5 mA of signal current. MP_C2 is
+left 0.16 V at ss and 1.7 V, enough for 10 uA} 2840 -790 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MN_C2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -690 0 1 {name=l124 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 2780 -660 0 0 {name=l125 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 2820 -630 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -660 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {10 uA/um like M4, so VC2 tracks its Vgs} 2900 -680 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -540 0 0 {name=C_VC0B model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -570 0 1 {name=l128 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2800 -510 0 1 {name=l129 sig_type=std_logic lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -320 0 0 {name=MN_PDC2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -350 0 1 {name=l130 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 2780 -320 0 0 {name=l131 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2820 -290 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -320 0 1 {name=l133 sig_type=std_logic lab=VSS}
+T {VC2 to ground in power-down} 2900 -340 0 0 0.2 0.2 {layer=4}
+
+C {capa.sym} 300 -20 0 0 {name=CW_VC2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 300 -50 0 1 {name=l134 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 300 10 0 1 {name=l135 sig_type=std_logic lab=VSS}

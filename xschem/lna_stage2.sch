@@ -9,7 +9,7 @@ C {iopin.sym} -500 -700 0 0 {name=p1 lab=D1}
 C {iopin.sym} -500 -670 0 0 {name=p2 lab=D2}
 C {opin.sym} -500 -640 0 0 {name=p3 lab=RFOUT}
 C {ipin.sym} -500 -610 0 0 {name=p4 lab=VB2}
-C {ipin.sym} -500 -580 0 0 {name=p5 lab=VC}
+C {ipin.sym} -500 -580 0 0 {name=p5 lab=VC2}
 C {iopin.sym} -500 -550 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -520 0 0 {name=p7 lab=VSS}
 
@@ -39,8 +39,8 @@ T {RF ground for R_B2} -260 -350 0 0 0.2 0.2 {layer=4}
 T {gain device and cascode} 100 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M3
 L=0.15
-W=300
-nf=60
+W=450
+nf=90
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,27 +55,28 @@ C {lab_pin.sym} 220 -430 0 1 {name=l8 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 220 -370 0 1 {name=l10 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {3 mA at 10 uA/um, 5 um fingers as in the
-replica in lna_bias, which has one of the 60} 300 -420 0 0 0.2 0.2 {layer=4}
+T {4.5 mA at 10 uA/um, 5 um fingers as in the
+replica in lna_bias, which has one of the 90.
+The current sets the output IP3, so it rose from 3 mA} 300 -420 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 200 -280 0 0 {name=R_S3
 W=1.41
 L=2.85
 model=res_high_po
 spiceprefix=X
-mult=12}
+mult=18}
 C {lab_pin.sym} 200 -310 0 1 {name=l12 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 200 -250 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {78 ohm as 12 units of 935 ohm in parallel, the
-replica has 5 in series: sets the gain to about
-20 dB and helps IIP3, for 0.24 V of headroom.
+T {52 ohm as 18 units of 935 ohm in parallel, the
+replica has 5 in series (90 x 52 ohm). The drop of
+0.24 V keeps M3 linear for the swing that VC2 allows.
 W 1.41 carries 0.25 mA a unit at 0.18 mA/um} 240 -300 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M4
 L=0.15
-W=300
-nf=60
+W=450
+nf=90
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,60 +88,68 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -630 0 1 {name=l15 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 180 -600 0 0 {name=l16 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 180 -600 0 0 {name=l16 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 220 -570 0 1 {name=l17 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 220 -600 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {same as M3, so the replica pair matches} 300 -620 0 0 0.2 0.2 {layer=4}
+T {same as M3, so the replica pair matches. Its gate has
+VC2 of its own, set above VC so that d3 leaves M3 room
+for the signal swing of s3 at the slow corners} 300 -620 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -160 0 0 {name=C_VC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -190 0 1 {name=l19 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 200 -190 0 1 {name=l19 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 200 -130 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {local ground for the cascode gate} 240 -170 0 0 0.2 0.2 {layer=4}
 
 T {output match} 700 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_SH2
 W=5.73
-L=3.62
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 -630 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -570 0 1 {name=l22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 -600 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {280 ohm across L_D2 sets a loaded Q near 1.5,
-so S22 stays under -13 dB over the MIM and
-resistor corners (800 ohm gave -8 dB at ss).
-W 5.73 so the body, not the head, sets the value} 840 -610 0 0 0.2 0.2 {layer=4}
+T {About 150 ohm across L_D2. With L_OUT at RFOUT the
+match has a higher Q than a plain L section, and
+this loss keeps S22 under -10 dB while C_OUT and
+the devices move over the corners. W 5.73 carries
+the 4.5 mA swing with little voltage coefficient} 840 -610 0 0 0.2 0.2 {layer=4}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -490 0 1 {name=l24 sig_type=std_logic lab=RFOUT}
 C {lab_pin.sym} 800 -430 0 1 {name=l25 sig_type=std_logic lab=D2}
-T {0.59 pF series arm of the match, DC block.
-Bottom plate on D2, inside the tank} 840 -470 0 0 0.2 0.2 {layer=4}
+T {0.73 pF series arm of the match between the D2
+tank and L_OUT, and the DC block. Bottom plate on
+D2, inside the tank} 840 -470 0 0 0.2 0.2 {layer=4}
 
-C {sky130_fd_pr/res_high_po.sym} 800 -340 0 0 {name=R_O
-W=2.85
-L=3.1
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 800 -370 0 1 {name=l26 sig_type=std_logic lab=RFOUT}
-C {lab_pin.sym} 800 -310 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 -340 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {500 ohm to ground: below 1 GHz C_OUT leaves the
-port all reactive and mu tends to 1, so this loss
-keeps mu near 1.2 there, for 0.4 dB of gain} 840 -350 0 0 0.2 0.2 {layer=4}
+T {No resistor to ground at RFOUT: L_OUT outside the
+core closes the DC path and gives the port its loss
+below 1 GHz, and a zap on RFOUT its way to VSS} 800 -350 0 0 0.2 0.2 {layer=4}
 
 T {supply decoupling} 1200 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C_DEC model=cap_mim_m3_1 W=30 L=30 MF=80 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C_DEC model=cap_mim_m3_1 W=30 L=30 MF=40 spiceprefix=X}
 C {lab_pin.sym} 1300 -630 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 -570 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {147 pF, 80 units of 30 x 30 um over the core.
-Stage 2's RF current closes through it, not through
-the integrator's VSS return that the input loop shares
-(S11 -12 dB at tt with 0.2 nH and no C_DEC). At 100 pF
-its tank with a 0.05 nH return fell in band and gave
-S11 -9.4 dB at ff_cold} 1340 -610 0 0 0.2 0.2 {layer=4}
+T {147 pF in all, 80 units of 30 x 30 um. Stage 2's RF
+current closes through it. Half of it is direct, and
+half sits behind R_DAMP, which damps the resonance of
+C_DEC with the VDD and VSS bonds near 370 MHz (44 ohm
+peak without it, 11 ohm with it)} 1340 -610 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -460 0 0 {name=C_DAMP model=cap_mim_m3_1 W=30 L=30 MF=40 spiceprefix=X}
+C {lab_pin.sym} 1300 -490 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 -430 0 1 {name=l40 sig_type=std_logic lab=damp}
+C {sky130_fd_pr/res_generic_po.sym} 1300 -340 0 0 {name=R_DAMP
+W=40
+L=2.4
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 -370 0 1 {name=l41 sig_type=std_logic lab=damp}
+C {lab_pin.sym} 1300 -310 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {3 ohm of plain poly, about the characteristic
+impedance of the bonds against C_DEC} 1340 -350 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads, dropped once the block is drawn} -200 -200 0 0 0.3 0.3 {}
 C {capa.sym} -200 -120 0 0 {name=CW_G3 m=1 value=15f footprint=1206 device="wire load" lvs_ignore=open}

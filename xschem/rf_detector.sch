@@ -208,3 +208,16 @@ value=20f
 lvs_ignore=open}
 C {lab_pin.sym} 200 370 0 1 {name=l49 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 200 430 0 1 {name=l50 sig_type=std_logic lab=VSS}
+
+C {sky130_fd_pr/diode.sym} 600 -200 0 0 {name=D_RFG
+model=diode_pd2nw_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -170 0 1 {name=l90 sig_type=std_logic lab=rfg}
+C {lab_pin.sym} 600 -230 0 1 {name=l91 sig_type=std_logic lab=VDD}
+T {0.45 um square p+ in the VDD well: clamps the gate to
+VDD when a zap on RFOUT drives C1, since R1 is too slow
+to bleed it (3.6 V at the gate without it). 0.1 fF beside
+C1, and reverse biased in every mode} 640 -210 0 0 0.2 0.2 {layer=4}

@@ -178,24 +178,30 @@ det-sweep: all venv
 clean:
 	rm -rf $(BUILD)
 
-# VSS return sweep (not part of CI): sp and noise at every corner for each
-# return inductance, 0.1 ohm kept, one run folder each
-RETURN_NH      := 0 0.1 0.2 0.3 0.5
-RETURN_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-RETURN_DIR     := $(BUILD)/return_sweep
+# Package sweep (not part of CI): sp and noise at every corner for each bond
+# alone from 0 to 2 nH, the other two at their defaults (lvdd 1 nH, lvss
+# 0.3 nH, lvssin 0.5 nH), then all three at 1.5 times their defaults. Each
+# setting gets its own run folder, and its corners run in parallel.
+PACKAGE_NH       := 0 0.25 0.5 1 1.5 2
+PACKAGE_TOGETHER := lvdd=1.5n,lvss=0.45n,lvssin=0.75n
+PACKAGE_SETTINGS := $(foreach bond,lvdd lvss lvssin,$(PACKAGE_NH:%=$(bond)=%n)) $(PACKAGE_TOGETHER)
+PACKAGE_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+PACKAGE_DIR      := $(BUILD)/package_sweep
 
-.PHONY: return-sweep
-return-sweep: all venv
-	rm -rf $(RETURN_DIR)
-	mkdir -p $(RETURN_DIR)
-	for corner in $(RETURN_CORNERS); do \
-	  for lret in $(RETURN_NH); do \
-	    for bench in sp noise; do \
-	      run=$${bench}_$${corner}_$${lret}n; \
-	      signoff sim $(CONFIG) $$bench --corner $$corner --at lret=$${lret}n \
-	        --out $(RETURN_DIR)/$$run > $(RETURN_DIR)/$$run.log 2>&1 || { cat $(RETURN_DIR)/$$run.log; exit 1; }; \
-	    done; \
-	  done; \
+# signoff sim exits 1 when a row misses, which a sweep expects, so only a
+# higher status stops it; benches/package_sweep.py then fails on any run
+# that left a figure out.
+.PHONY: package-sweep
+package-sweep: JOBS = 6
+package-sweep: all venv
+	rm -rf $(PACKAGE_DIR)
+	mkdir -p $(PACKAGE_DIR)
+	for setting in $(PACKAGE_SETTINGS); do \
+	  run=$$(echo $$setting | tr '=,' '__'); \
+	  signoff sim -j $(JOBS) $(CONFIG) sp noise --corner $(subst $(space),$(comma),$(PACKAGE_CORNERS)) \
+	    $$(echo $$setting | sed 's/^/--at /; s/,/ --at /g') \
+	    --out $(PACKAGE_DIR)/$$run > $(PACKAGE_DIR)/$$run.log 2>&1; \
+	  [ $$? -le 1 ] || { cat $(PACKAGE_DIR)/$$run.log; exit 1; }; \
 	done
-	$(PYTHON) benches/return_sweep.py $(RETURN_DIR) --corners $(RETURN_CORNERS) --returns $(RETURN_NH) \
-	  > $(RETURN_DIR)/table.rst; status=$$?; cat $(RETURN_DIR)/table.rst; exit $$status
+	$(PYTHON) benches/package_sweep.py $(PACKAGE_DIR) --corners $(PACKAGE_CORNERS) --settings $(PACKAGE_SETTINGS) \
+	  > $(PACKAGE_DIR)/table.rst; status=$$?; cat $(PACKAGE_DIR)/table.rst; exit $$status

@@ -1,0 +1,144 @@
+import subprocess
+import sys
+
+import pytest
+
+from rf.tests.support import ROOT
+
+# Rows as signoff sim lists them for the sp and noise benches: name, limit, unit, and
+# whether a figure above the limit holds
+LIMITS = [("s21", 11, "dB", True), ("nf", 5, "dB", False), ("s11", -10, "dB", False),
+          ("mu", 1, "", True), ("s22", -10, "dB", False)]
+
+GOOD = {"s21": 18.0, "nf": 3.4, "s11": -20.0, "mu": 1.2, "s22": -15.0}
+
+
+def sweep_run(folder, setting, figures):
+    """Write the spec folder of one signoff sim run; figures maps row -> corner -> value."""
+    spec = folder / setting.replace("=", "_").replace(",", "_") / "spec"
+    spec.mkdir(parents=True)
+    at = setting.replace(",", " ")
+    values = ["row,where,value,unit,netlist"]
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row, limit, unit, above in LIMITS:
+        corners = figures[row]
+        for corner, value in corners.items():
+            values.append(f"{row},{corner} {at},{value},{unit},schematic")
+        corner = (min if above else max)(corners, key=corners.get)
+        worst = corners[corner]
+        met = worst >= limit if above else worst <= limit
+        bound = f"at least {limit}" if above else f"at most {limit}"
+        table.append(f"| about {row} | {bound} | {worst:.5g} | {unit} | {corner} {at} | "
+                     f"{min(corners.values()):.5g} | {max(corners.values()):.5g} | "
+                     f"{'met' if met else 'missed'} on the schematic |")
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+    (spec / "table.md").write_text("\n".join(table) + "\n")
+
+
+def at_corners(**corners):
+    """Figures at each corner: GOOD, with the given rows changed there."""
+    return {row: {corner: changes.get(row, value) for corner, changes in corners.items()}
+            for row, value in GOOD.items()}
+
+
+def gather(folder, corners, settings):
+    return subprocess.run([sys.executable, "benches/package_sweep.py", str(folder), "--corners", *corners,
+                           "--settings", *settings], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def lines_of(result, setting):
+    return [line.split() for line in result.stdout.splitlines() if line.startswith(setting + " ")]
+
+
+def test_known_sweep(tmp_path):
+    sweep_run(tmp_path, "lvss=0n", at_corners(tt={}, ss_hot={"nf": 4.3}))
+    sweep_run(tmp_path, "lvss=0.25n", at_corners(tt={"s11": -11.0}, ss_hot={"mu": 1.05}))
+    sweep_run(tmp_path, "lvss=0.5n", at_corners(tt={"s22": -9.0}, ss_hot={}))
+    sweep_run(tmp_path, "lvdd=1.5n,lvss=0.45n", at_corners(tt={"s21": 10.5}, ss_hot={}))
+    result = gather(tmp_path, ["tt", "ss_hot"],
+                    ["lvss=0n", "lvss=0.25n", "lvss=0.5n", "lvdd=1.5n,lvss=0.45n"])
+    assert result.returncode == 0, result.stderr
+    assert lines_of(result, "lvss=0n") == [["lvss=0n", "18.00", "tt", "-20.00", "tt", "-15.00", "tt",
+                                           "1.20", "tt", "4.30", "ss_hot", "none", "none"]]
+    assert lines_of(result, "lvss=0.25n")[0][-3:] == ["none", "s11,", "mu"]
+    assert lines_of(result, "lvss=0.5n")[0][-2:] == ["s22", "none"]
+    assert lines_of(result, "lvdd=1.5n")[0][:4] == ["lvdd=1.5n", "lvss=0.45n", "10.50", "tt"]
+    assert "S21 at least 11 dB" in result.stdout and "mu at least 1," in result.stdout
+    assert "Every row holds at every corner with lvss at 0 to 0.25 nH." in result.stdout
+
+
+@pytest.mark.parametrize("order", [["tt", "ss_hot"], ["ss_hot", "tt"]])
+def test_worst_in_either_order(tmp_path, order):
+    figures = {"tt": {"s21": 15.0, "s11": -18.0, "mu": 1.3, "nf": 3.1},
+               "ss_hot": {"s21": 14.0, "s11": -19.0, "mu": 1.25, "nf": 4.2}}
+    sweep_run(tmp_path, "lvdd=0n", at_corners(**{corner: figures[corner] for corner in order}))
+    result = gather(tmp_path, order, ["lvdd=0n"])
+    assert result.returncode == 0, result.stderr
+    cells = lines_of(result, "lvdd=0n")[0]
+    assert cells[1:11] == ["14.00", "ss_hot", "-18.00", "tt", "-15.00", order[0],
+                           "1.25", "ss_hot", "4.20", "ss_hot"]
+
+
+def test_no_step_holds(tmp_path):
+    sweep_run(tmp_path, "lvdd=0n", at_corners(tt={"mu": 0.9}))
+    sweep_run(tmp_path, "lvdd=2n", at_corners(tt={"s11": -8.0}))
+    result = gather(tmp_path, ["tt"], ["lvdd=0n", "lvdd=2n"])
+    assert result.returncode == 0, result.stderr
+    assert "No step of lvdd (0, 2 nH) holds every row." in result.stdout
+
+
+def test_missing_run_fails(tmp_path):
+    sweep_run(tmp_path, "lvdd=0n", at_corners(tt={}))
+    result = gather(tmp_path, ["tt"], ["lvdd=0n", "lvdd=0.25n"])
+    assert result.returncode == 1
+    assert "lvdd_0.25n/spec/values.csv: cannot be read" in result.stderr
+    assert lines_of(result, "lvdd=0.25n")[0][1:3] == ["no", "result"]
+
+
+def garble_value(spec):
+    path = spec / "values.csv"
+    path.write_text(path.read_text().replace(",18.0,", ",18.0.1,", 1))
+
+
+def drop_corner(spec):
+    path = spec / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith("nf,ss_hot")))
+
+
+def other_setting(spec):
+    path = spec / "values.csv"
+    path.write_text(path.read_text().replace("lvdd=0n", "lvdd=0.5n"))
+
+
+def disagree(spec):
+    path = spec / "table.md"
+    path.write_text(path.read_text().replace("| 18 |", "| 17.5 |", 1))
+
+
+def cut_table(spec):
+    path = spec / "table.md"
+    path.write_text("".join(path.read_text().splitlines(True)[:4]))
+
+
+def odd_status(spec):
+    path = spec / "table.md"
+    path.write_text(path.read_text().replace("met on the schematic", "failed", 1))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_value, "row s21 at tt reads '18.0.1'"),
+    (drop_corner, "row nf has no figure at ss_hot"),
+    (other_setting, "was run at lvdd=0.5n, not at lvdd=0n"),
+    (disagree, "row s21 reads 17.5 in table.md and 18.0 in values.csv"),
+    (cut_table, "values.csv holds 5 rows and table.md 2"),
+    (odd_status, "row s21 has the status 'failed'"),
+])
+def test_garbled_run_fails(tmp_path, garble, message):
+    sweep_run(tmp_path, "lvdd=0n", at_corners(tt={}, ss_hot={}))
+    garble(tmp_path / "lvdd_0n" / "spec")
+    result = gather(tmp_path, ["tt", "ss_hot"], ["lvdd=0n"])
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "Every row holds" not in result.stdout

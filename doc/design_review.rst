@@ -167,8 +167,9 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        stages' RF current on chip. Every RF bench now carries 0.2 nH and
        0.1 ohm of VSS return. A retuned L_S was tried first and made S11
        worse (doc/failures/09-shared-vss-return.rst).
-     - sp and noise benches at every corner with the return; make
-       return-sweep from 0 to 0.5 nH at every corner (doc/return_sweep.rst)
+     - sp and noise benches at every corner with the return; a sweep of
+       the return from 0 to 0.5 nH at every corner, since replaced by make
+       package-sweep (doc/package_sweep.rst)
      - met in the benches, which drive VDD from an ideal source, for any
        return from 0 to 2 nH. Open for a real VDD bond: see P1
    * - T3

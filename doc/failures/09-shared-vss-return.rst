@@ -32,6 +32,7 @@ units in parallel.
 **Fix.** C_DEC in lna_stage2 is 147 pF of cap_mim_m3_1 (80 units of
 30 x 30 um) from VDD to VSS. The larger capacitance moves the in-band tank
 to a return of about 0.02 nH, where its impedance is small. L_S and the
-other coils are unchanged. The results are in the return sweep
-(doc/return_sweep.rst): every row holds at every corner from 0 to 0.5 nH,
-with worst S11 -12.9 dB (ff_cold, 0.2 nH) and -24.5 dB at tt.
+other coils are unchanged. A sweep of the return then held every row at
+every corner from 0 to 0.5 nH, with worst S11 -12.9 dB (ff_cold, 0.2 nH) and
+-24.5 dB at tt. That sweep has since given way to the package sweep
+(doc/package_sweep.rst), which moves each bond of the package in turn.

@@ -87,9 +87,9 @@ The noise figure without the hand estimates of gate, input wiring and source
 bus resistance is 3.12 dB at tt and 4.03 dB at ss_hot. The stage currents are
 5.13 mA and 2.97 mA against targets of 5.0 and 3.0 mA. The crossings of slow
 transistors with fast passives, the detector mismatch at the hot corners and
-the VSS return sweep from 0 to 0.5 nH were run again on the extraction and
-hold every row (doc/corners.rst, doc/return_sweep.rst); the worst crossing is
-NF 4.48 dB with slow transistors, fast passives and 85 C. Every RF row holds
+a sweep of the VSS return from 0 to 0.5 nH were run again on the extraction
+and held every row (doc/corners.rst); the worst crossing is NF 4.48 dB with
+slow transistors, fast passives and 85 C. Every RF row holds
 while VDD is decoupled to ground at the macro's pin, as the benches model it:
 with a VDD bond of 0.2 nH as well, S11 misses at ss_cold and S22 at ff_cold on
 the extracted core, while 0.1 nH holds (case P1 of the design review, on the
@@ -130,9 +130,10 @@ and the controller's Icarus benches. `.ci/run` does all of it, runs `signoff
 run` on signoff/nahla.toml and signoff/nahla_core.toml, and prints the pending
 list. `make bench BENCH=det CORNER=ss_hot` runs one bench at one corner, and
 `make layout` draws and extracts the core alone. Five sweeps stay outside CI,
-and their results are recorded in doc/: `make crossings`, `make mismatch` and
-`make return-sweep` (doc/corners.rst, doc/return_sweep.rst), and `make
-nf-sweep` and `make det-sweep`, the datasheet's curves (doc/curves.rst).
+and their results are recorded in doc/: `make crossings` and `make mismatch`
+(doc/corners.rst), `make package-sweep`, each bond of the package from 0 to
+2 nH (doc/package_sweep.rst), and `make nf-sweep` and `make det-sweep`, the
+datasheet's curves (doc/curves.rst).
 
 ## Test modes
 
@@ -165,12 +166,12 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 | layout/ | the core in Magic Tcl (three pieces and C_DEC), its extraction, the picture script |
 | rtl/, tb/ | the controller, its d_cosim wrapper and its Icarus benches |
 | flow/ | the controller through the OpenROAD flow on sky130hd, and the flow bench's reader with its tests |
-| benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the return sweep |
+| benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the package sweep's reader |
 | rf/ | S-parameter, stability and noise-figure code on scikit-rf, raw files through spicelib, with tests |
 | model/ | the chain's real-number model in SystemVerilog, its bench and its known-answer tests |
 | signoff/ | the configurations (nahla, nahla_core, crossings), the locked limits and the pending list |
 | tests/ | test inputs (cases) and planted faults |
-| doc/ | design review, datasheet, corner and return sweeps, failure notes |
+| doc/ | design review, datasheet, corner and package sweeps, failure notes |
 
 Schematics are netlisted by xschem into build/xschem (and once more without
 their wire-load estimates into build/lvs, for LVS), the core is drawn and

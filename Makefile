@@ -190,7 +190,8 @@ PACKAGE_DIR      := $(BUILD)/package_sweep
 
 # signoff sim exits 1 when a row misses, which a sweep expects, so only a
 # higher status stops it; benches/package_sweep.py then fails on any run
-# that left a figure out.
+# that left a figure out. Each run keeps signoff's flat copy of the core
+# (35 MB), which the table does not need, so it is deleted.
 .PHONY: package-sweep
 package-sweep: JOBS = 6
 package-sweep: all venv
@@ -202,6 +203,7 @@ package-sweep: all venv
 	    $$(echo $$setting | sed 's/^/--at /; s/,/ --at /g') \
 	    --out $(PACKAGE_DIR)/$$run > $(PACKAGE_DIR)/$$run.log 2>&1; \
 	  [ $$? -le 1 ] || { cat $(PACKAGE_DIR)/$$run.log; exit 1; }; \
+	  rm -f $(PACKAGE_DIR)/$$run/cells/*/flat.gds; \
 	done
 	$(PYTHON) benches/package_sweep.py $(PACKAGE_DIR) --corners $(PACKAGE_CORNERS) --settings $(PACKAGE_SETTINGS) \
 	  > $(PACKAGE_DIR)/table.rst; status=$$?; cat $(PACKAGE_DIR)/table.rst; exit $$status

@@ -49,7 +49,7 @@ foreach zap 2000 -2000
 
   * Thin-oxide devices that the zap reaches
   let m4_vds_{$polarity}_v = swing(v(xdut.d2), v(xdut.xcore.d3))
-  let m4_vdg_{$polarity}_v = swing(v(xdut.d2), v(xdut.xcore.vc))
+  let m4_vdg_{$polarity}_v = swing(v(xdut.d2), v(xdut.xcore.vc2))
   let m3_vds_{$polarity}_v = swing(v(xdut.xcore.d3), v(xdut.xcore.s3))
   let det_vgs_{$polarity}_v = swing(v(xdut.xcore.bias_block_0.rfg), v(vss))
   let det_vgd_{$polarity}_v = swing(v(xdut.xcore.bias_block_0.rfg), v(xdut.xcore.bias_block_0.mir))

@@ -49,21 +49,28 @@ def measure(time, emf, output, f1, f2):
 
     The record must be uniform and hold whole periods of both tones and of
     their spacing. Each tone's available power is taken from the EMF into
-    50 ohm, and each output level is the power into the 50 ohm load.
+    50 ohm, and each output level is the power into the 50 ohm load. The
+    tones may be given in either order, and every pair in the result runs
+    from the lower frequency to the upper.
     """
     time = np.asarray(time, dtype=float)
-    if len(time) < 16 or len(time) != len(emf) or len(time) != len(output):
+    emf = np.asarray(emf, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or len(time) < 16 or emf.shape != time.shape or output.shape != time.shape:
         raise RfError("the record is too short or its vectors differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(emf)) and np.all(np.isfinite(output))):
+        raise RfError("the record holds a value that is not finite")
     steps = np.diff(time)
     if np.any(steps <= 0) or np.ptp(steps) > STEP_TOLERANCE * steps.mean():
         raise RfError("the record is not uniformly sampled (linearize it first)")
+    f1, f2 = sorted((f1, f2))
     if not f2 > f1 > 0:
-        raise RfError("the tones must satisfy f2 > f1 > 0")
+        raise RfError("the tones must be two different positive frequencies")
 
     # A record written with both of its ends holds one sample too many
     closed = (time[-1] - time[0]) * (f2 - f1)
     if abs(closed - round(closed)) <= BIN_TOLERANCE * max(closed, 1) and round(closed) > 0:
-        time, emf, output = time[:-1], np.asarray(emf)[:-1], np.asarray(output)[:-1]
+        time, emf, output = time[:-1], emf[:-1], output[:-1]
 
     available = [amplitude(time, emf, f) ** 2 / (8 * R0) for f in (f1, f2)]
     pin_dbm = dbm(sum(available) / 2)

@@ -33,15 +33,50 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def amplitude(time, values, frequency):
-    """Peak amplitude of one tone in a uniformly sampled record of whole periods."""
+def phasor(time, values, frequency):
+    """Complex amplitude of one tone in a uniformly sampled record of whole periods.
+
+    The phase is taken against time zero, so phasors of one record can be
+    compared with each other.
+    """
     span = len(time) * (time[1] - time[0])
     cycles = frequency * span
     if abs(cycles - round(cycles)) > BIN_TOLERANCE * max(cycles, 1):
         raise RfError(f"{frequency / 1e9:.6f} GHz makes {cycles:.6f} periods in the "
                       f"{span * 1e9:.3f} ns record, not a whole number")
-    phase = np.exp(-2j * np.pi * frequency * (time - time[0]))
-    return 2 * abs(np.mean(values * phase))
+    return complex(2 * np.mean(values * np.exp(-2j * np.pi * frequency * time)))
+
+
+def amplitude(time, values, frequency):
+    """Peak amplitude of one tone in a uniformly sampled record of whole periods."""
+    return abs(phasor(time, values, frequency))
+
+
+def tones(f1, f2):
+    """The two tones from the lower to the upper, then their products 2 f1 - f2 and 2 f2 - f1."""
+    f1, f2 = sorted((f1, f2))
+    if not f2 > f1 > 0:
+        raise RfError("the tones must be two different positive frequencies")
+    return f1, f2, 2 * f1 - f2, 2 * f2 - f1
+
+
+def whole_record(time, vectors, f1, f2):
+    """The record's time and vectors, checked to be uniform and cut to whole periods of the spacing."""
+    time = np.asarray(time, dtype=float)
+    vectors = [np.asarray(vector, dtype=float) for vector in vectors]
+    if time.ndim != 1 or len(time) < 16 or any(vector.shape != time.shape for vector in vectors):
+        raise RfError("the record is too short or its vectors differ in length")
+    if not all(np.all(np.isfinite(vector)) for vector in [time] + vectors):
+        raise RfError("the record holds a value that is not finite")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > STEP_TOLERANCE * steps.mean():
+        raise RfError("the record is not uniformly sampled (linearize it first)")
+
+    # A record written with both of its ends holds one sample too many
+    closed = (time[-1] - time[0]) * abs(f2 - f1)
+    if abs(closed - round(closed)) <= BIN_TOLERANCE * max(closed, 1) and round(closed) > 0:
+        return time[:-1], [vector[:-1] for vector in vectors]
+    return time, vectors
 
 
 def measure(time, emf, output, f1, f2):
@@ -53,24 +88,8 @@ def measure(time, emf, output, f1, f2):
     tones may be given in either order, and every pair in the result runs
     from the lower frequency to the upper.
     """
-    time = np.asarray(time, dtype=float)
-    emf = np.asarray(emf, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if time.ndim != 1 or len(time) < 16 or emf.shape != time.shape or output.shape != time.shape:
-        raise RfError("the record is too short or its vectors differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(emf)) and np.all(np.isfinite(output))):
-        raise RfError("the record holds a value that is not finite")
-    steps = np.diff(time)
-    if np.any(steps <= 0) or np.ptp(steps) > STEP_TOLERANCE * steps.mean():
-        raise RfError("the record is not uniformly sampled (linearize it first)")
-    f1, f2 = sorted((f1, f2))
-    if not f2 > f1 > 0:
-        raise RfError("the tones must be two different positive frequencies")
-
-    # A record written with both of its ends holds one sample too many
-    closed = (time[-1] - time[0]) * (f2 - f1)
-    if abs(closed - round(closed)) <= BIN_TOLERANCE * max(closed, 1) and round(closed) > 0:
-        time, emf, output = time[:-1], emf[:-1], output[:-1]
+    f1, f2, low, high = tones(f1, f2)
+    time, (emf, output) = whole_record(time, [emf, output], f1, f2)
 
     available = [amplitude(time, emf, f) ** 2 / (8 * R0) for f in (f1, f2)]
     pin_dbm = dbm(sum(available) / 2)
@@ -81,18 +100,24 @@ def measure(time, emf, output, f1, f2):
         return dbm(amplitude(time, output, frequency) ** 2 / (2 * R0))
 
     fundamental = (into_load(f1), into_load(f2))
-    products = (into_load(2 * f1 - f2), into_load(2 * f2 - f1))
+    products = (into_load(low), into_load(high))
     iip3 = tuple(pin_dbm + (tone - product) / 2 for tone, product in zip(fundamental, products))
     gain_db = sum(fundamental) / 2 - pin_dbm
     return TwoTone(pin_dbm, gain_db, fundamental, products, iip3)
 
 
-def from_raw(path, f1, f2, output="v(rfout)", source="v(tone2)"):
-    plot = find_plot(path, read_raw(path), output)
-    names = [plot.find(name) for name in (output, source)]
-    if None in names:
-        raise RfError(f"{path}: plot {plot.name!r} lacks {source}")
+def read_record(path, names):
+    """Time and the named vectors of the one transient plot of a raw file that holds them."""
+    plot = find_plot(path, read_raw(path), names[0])
+    stored = [plot.find(name) for name in names]
+    missing = [name for name, found in zip(names, stored) if found is None]
+    if missing:
+        raise RfError(f"{path}: plot {plot.name!r} lacks {', '.join(missing)}")
     if plot.complex:
         raise RfError(f"{path}: plot {plot.name!r} is complex, not a transient")
-    time = np.real(plot.scale)
-    return measure(time, np.real(plot.vectors[names[1]]), np.real(plot.vectors[names[0]]), f1, f2)
+    return np.real(plot.scale), [np.real(plot.vectors[name]) for name in stored]
+
+
+def from_raw(path, f1, f2, output="v(rfout)", source="v(tone2)"):
+    time, (output_wave, source_wave) = read_record(path, [output, source])
+    return measure(time, source_wave, output_wave, f1, f2)

@@ -33,24 +33,35 @@ def tanh_fundamental(x):
     return np.array([2 * np.mean(np.tanh(value * np.sin(theta)) * np.sin(theta)) / value for value in x])
 
 
-def fit_knee(inputs, outputs, gain):
-    """Knee of vsat * tanh(gain * x / vsat) fitted to the gain compression of one block.
-
-    The compression is taken against the block's lowest step, so the fit
-    sets only the knee and the small-signal gain stays that of the .sp run.
-    """
+def compression_db(inputs, outputs):
+    """Gain of each step against the lowest one, in dB."""
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     if len(inputs) < 3 or len(inputs) != len(outputs):
         raise FitError("a knee needs three or more steps")
     if np.any(inputs <= 0) or np.any(outputs <= 0) or np.any(np.diff(inputs) <= 0):
         raise FitError("the steps must rise and give an output")
+    gain = outputs / inputs
+    return 20 * np.log10(gain / gain[0])
+
+
+def tanh_compression_db(inputs, knee):
+    """Compression of A knee tanh(x / knee) at each step, against the lowest one."""
+    shape = tanh_fundamental(np.asarray(inputs, dtype=float) / knee)
+    return 20 * np.log10(shape / shape[0])
+
+
+def fit_knee(inputs, outputs, gain):
+    """Knee of vsat * tanh(gain * x / vsat) fitted to the gain compression of one block.
+
+    The compression is taken against the block's lowest step, so the fit
+    sets only the knee and the small-signal gain stays that of the .sp run.
+    """
+    measured = compression_db(inputs, outputs)
     transient_gain = outputs[0] / inputs[0]
-    measured = 20 * np.log10(outputs / inputs / transient_gain)
 
     def residual(vsat):
-        shape = tanh_fundamental(transient_gain * inputs / vsat)
-        return measured - 20 * np.log10(shape / shape[0])
+        return measured - tanh_compression_db(inputs, vsat / transient_gain)
 
     # Grid in decades, then golden section around the best point
     grid = np.logspace(math.log10(VSAT_RANGE[0]), math.log10(VSAT_RANGE[1]), 121)
@@ -69,6 +80,46 @@ def fit_knee(inputs, outputs, gain):
     vsat = 10 ** ((low + high) / 2)
     return {"vsat": vsat, "rms_db": float(np.sqrt(np.mean(residual(vsat) ** 2))),
             "gain_ratio": transient_gain / gain, "compression_db": measured.tolist()}
+
+
+def knee_rms_db(inputs, outputs, knee):
+    """How far a tanh stage of this input knee misses the measured compression, rms in dB."""
+    error = compression_db(inputs, outputs) - tanh_compression_db(inputs, knee)
+    return float(np.sqrt(np.mean(error ** 2)))
+
+
+def cubic_terms(inputs, outputs, carried=False):
+    """Third-order term c3 of a stage y = A (x - c3 x^3), from the phasors of a two-tone run.
+
+    INPUTS and OUTPUTS hold the stage's phasors at f1, f2, 2 f1 - f2 and
+    2 f2 - f1, f1 < f2, and a tone's phasor is the stage's input there.
+    Each product gives its own c3, as a complex number whose phase is that
+    of the product against the stage's gain. With CARRIED, the products
+    that reach the input are taken off the output through the stage's gain
+    first, so c3 is the stage's own. Without it they count as the stage's,
+    as they do for a stage driven by a linear model node.
+    """
+    x1, x2, x_low, x_high = (complex(value) for value in inputs)
+    y1, y2, y_low, y_high = (complex(value) for value in outputs)
+    if min(abs(x1), abs(x2), abs(y1), abs(y2)) == 0:
+        raise FitError("a tone is missing at the stage's input or output")
+    gain1, gain2 = y1 / x1, y2 / x2
+    if carried:
+        # Gain at each product, from a straight line through the two tones
+        y_low -= (2 * gain1 - gain2) * x_low
+        y_high -= (2 * gain2 - gain1) * x_high
+
+    # y = A (x - c3 x^3) puts -3/4 A c3 X1^2 conj(X2) at 2 f1 - f2
+    low = -4 / 3 * y_low / (gain1 * x1 ** 2 * x2.conjugate())
+    high = -4 / 3 * y_high / (gain2 * x2 ** 2 * x1.conjugate())
+    return low, high
+
+
+def knee(c3):
+    """Input knee of the tanh stage whose third-order term is c3: A knee tanh(x / knee)."""
+    if not c3 > 0:
+        raise FitError(f"a tanh stage needs a third-order term above zero, not {c3:.4g}")
+    return 1 / math.sqrt(3 * c3)
 
 
 def fit_detector(powers, levels):

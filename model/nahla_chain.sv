@@ -1,6 +1,7 @@
 // NAHLA receive chain at 2.44 GHz as a real-number model, cut at G1 into
 // the passive input network and a two-stage amplifier whose stages are
-// memoryless tanh laws. Noise enters as input-referred available noise
+// memoryless tanh laws, each with the third-order term of its two-tone
+// block run. Noise enters as input-referred available noise
 // power and is combined by Friis' formula, and the detector maps the
 // averaged RFOUT power to the ATEST level. Parameters come from a file of
 // "name value" lines given as +nahla_params=FILE, and a missing, unknown,
@@ -27,13 +28,14 @@ module nahla_chain (
 
     real input_gain, input_zout_re, input_zout_im, input_noise_w_hz;
     real amplifier_zin_re, amplifier_zin_im, amplifier_noise_w_hz;
-    real stage1_gain, stage1_vsat, stage2_gain, stage2_vsat;
+    real stage1_gain, stage1_c3, stage2_gain, stage2_c3;
+    real stage1_knee, stage2_knee;
     real det_v0, det_slope_v_w, det_psat_w, det_tau_s;
 
     string parameter_name [0:COUNT-1] = '{
         "input_gain", "input_zout_re", "input_zout_im", "input_noise_w_hz",
         "amplifier_zin_re", "amplifier_zin_im", "amplifier_noise_w_hz",
-        "stage1_gain", "stage1_vsat", "stage2_gain", "stage2_vsat",
+        "stage1_gain", "stage1_c3", "stage2_gain", "stage2_c3",
         "det_v0", "det_slope_v_w", "det_psat_w", "det_tau_s"};
 
     function automatic int parameter_index(string name);
@@ -91,20 +93,33 @@ module nahla_chain (
         amplifier_zin_im     = parameter_value[5];
         amplifier_noise_w_hz = parameter_value[6];
         stage1_gain          = parameter_value[7];
-        stage1_vsat          = parameter_value[8];
+        stage1_c3            = parameter_value[8];
         stage2_gain          = parameter_value[9];
-        stage2_vsat          = parameter_value[10];
+        stage2_c3            = parameter_value[10];
         det_v0               = parameter_value[11];
         det_slope_v_w        = parameter_value[12];
         det_psat_w           = parameter_value[13];
         det_tau_s            = parameter_value[14];
 
-        if (input_gain <= 0 || stage1_gain <= 0 || stage2_gain <= 0 || stage1_vsat <= 0 || stage2_vsat <= 0
+        if (input_gain <= 0 || stage1_gain <= 0 || stage2_gain <= 0 || stage1_c3 < 0 || stage2_c3 < 0
             || input_zout_re <= 0 || amplifier_zin_re <= 0 || input_noise_w_hz < 0 || amplifier_noise_w_hz < 0
             || det_slope_v_w <= 0 || det_psat_w <= 0 || det_tau_s <= 0)
-            $fatal(1, "nahla_chain: %s holds a gain, knee, resistance, noise or detector value out of range", path);
+            $fatal(1, "nahla_chain: %s holds a gain, third-order term, resistance, noise or detector value out of range",
+                   path);
+        stage1_knee = input_knee(stage1_c3);
+        stage2_knee = input_knee(stage2_c3);
         ready = 1;
     end
+
+    // Stage law: v_out = A knee tanh(v_in / knee) = A (v_in - c3 v_in^3 + ...), knee = 1 / sqrt(3 c3).
+    // A stage with c3 = 0 is linear, given as a knee of 0.
+    function automatic real input_knee(real c3);
+        return c3 > 0 ? 1.0 / $sqrt(3.0 * c3) : 0.0;
+    endfunction
+
+    function automatic real stage(real v_in, real gain, real knee);
+        return knee > 0 ? gain * knee * $tanh(v_in / knee) : gain * v_in;
+    endfunction
 
     // Input network onto the amplifier: v_g1 = |H Zin / (Zout + Zin)| v_s
     function automatic real input_transfer();
@@ -144,10 +159,9 @@ module nahla_chain (
             power_w = power_w + (held_power_w - power_w) * (1.0 - $exp(-step_s / det_tau_s));
             last_time = $realtime;
 
-            // Stages: v_out = vsat tanh(A v_in / vsat)
             g1 = input_transfer() * rfin;
-            d1 = stage1_vsat * $tanh(stage1_gain * g1 / stage1_vsat);
-            rfout = stage2_vsat * $tanh(stage2_gain * d1 / stage2_vsat);
+            d1 = stage(g1, stage1_gain, stage1_knee);
+            rfout = stage(d1, stage2_gain, stage2_knee);
             held_power_w = rfout ** 2 / R0;
             atest = detector_level(power_w);
         end

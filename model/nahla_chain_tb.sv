@@ -13,6 +13,8 @@ module nahla_chain_tb;
     localparam real R0 = 50.0;
     localparam int TONE = 488;
     localparam int OFFSET = 1;
+    // Tone level of iip3_small_dbm, where every stage is in its third-order regime
+    localparam real SMALL_TONE_DBM = -50.0;
 
     real rfin = 0.0;
     real g1, d1, rfout, atest;
@@ -77,7 +79,7 @@ module nahla_chain_tb;
     endtask
 
     initial begin
-        real s21_db, iip3_dbm, iip3_swapped_dbm, low, high;
+        real s21_db, iip3_dbm, iip3_swapped_dbm, iip3_small_dbm, low, high;
         real tone_dbm;
 
         wait (dut.ready);
@@ -87,6 +89,7 @@ module nahla_chain_tb;
         measure_s21(s21_db);
         measure_iip3(tone_dbm, TONE, TONE + OFFSET, iip3_dbm);
         measure_iip3(tone_dbm, TONE + OFFSET, TONE, iip3_swapped_dbm);
+        measure_iip3(SMALL_TONE_DBM, TONE, TONE + OFFSET, iip3_small_dbm);
         settle_detector(-30.0, low);
         settle_detector(-20.0, high);
 
@@ -94,6 +97,7 @@ module nahla_chain_tb;
         $display("s21_equation_db = %0.6f", dut.s21_db());
         $display("iip3_dbm = %0.6f", iip3_dbm);
         $display("iip3_swapped_dbm = %0.6f", iip3_swapped_dbm);
+        $display("iip3_small_dbm = %0.6f", iip3_small_dbm);
         $display("nf_db = %0.6f", dut.noise_figure_db());
         $display("det_low_v = %0.6f", low);
         $display("det_high_v = %0.6f", high);

@@ -8,10 +8,11 @@ import sys
 
 import numpy as np
 
-from model.fit import fit_detector, fit_knee, tone
+from model.fit import cubic_terms, fit_detector, fit_knee, knee, knee_rms_db, tone
 from model.netlists import NetlistError, core_ports, logical_lines, top_cells
 from rf.noise import BOLTZMANN, T0, noise_figure
 from rf.readers import RfError, find_plot, read_raw
+from rf.twotone import from_raw, phasor, read_record, tones, whole_record
 
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -26,6 +27,16 @@ STEP_NS = 12
 WINDOW_CYCLES = 12
 # Each detector step lasts DETECTOR_STEP_NS and ATEST is averaged over its last 10 ns
 DETECTOR_STEP_NS = 160
+
+# Two-tone runs, settled and recorded as benches/twotone.sp does: 2 ps steps,
+# then a record on whole bins of both tones and of their spacing. The chain
+# and the model run at the bench's level, the amplifier well below its
+# compression.
+TONES_HZ = (2.440e9, 2.445e9)
+SETTLE_NS = 120
+RECORD_NS = 200
+CHAIN_TONE_DBM = -30
+AMPLIFIER_TONE_DBM = -45
 
 
 class BenchError(Exception):
@@ -223,6 +234,45 @@ def compression(env, blocks):
             "stage2": (amplitudes["xb.d1"], amplitudes["rfout_b"])}
 
 
+# Two tones: the amplifier's third-order terms, and the whole chain's IIP3
+
+def two_tones(name, amplitude):
+    return [f"Vtone1_{name} tone1_{name} 0 SIN(0 {amplitude:.6g} {TONES_HZ[0]:.6g})",
+            f"Vtone2_{name} src_{name} tone1_{name} SIN(0 {amplitude:.6g} {TONES_HZ[1]:.6g})"]
+
+
+def two_tone_control(raw, vectors):
+    saved = " ".join(vectors)
+    return [f"save {saved}", f"tran 2p {SETTLE_NS + RECORD_NS}n {SETTLE_NS}n 2p", f"linearize {saved}",
+            f"write {raw} {saved}"]
+
+
+def cubic_run(env, blocks):
+    """Each stage's third-order term, from two tones through the amplifier as in the compression run."""
+    body = macro("b", "nahla_top_split", "rfin_b", "rfout_b", "g1_b g1b_b")
+    body += two_tones("b", emf(AMPLIFIER_TONE_DBM) * abs(blocks["input_gain"]))
+    body += ["Rin_b rfin_b 0 50", "Rg_b g1_b vss_b 50", "Rl_b rfout_b 0 50"]
+    body += source_impedance("b", "g1b_b", "src_b", blocks["input_zout"])
+    vectors = ["v(g1b_b)", "v(xb.d1)", "v(rfout_b)"]
+    simulate(env, "cubic", deck("NAHLA model: two tones through the amplifier", env, body,
+                                two_tone_control("cubic.raw", vectors)))
+
+    time, waves = read_record(os.path.join(env["dir"], "cubic.raw"), vectors)
+    time, waves = whole_record(time, waves, *TONES_HZ)
+    g1, d1, rfout = ([phasor(time, wave, frequency) for frequency in tones(*TONES_HZ)] for wave in waves)
+
+    # The model's G1 is linear, so stage 1 carries every product that reaches D1
+    return {"stage1": cubic_terms(g1, d1), "stage2": cubic_terms(d1, rfout, carried=True)}
+
+
+def chain_two_tone(env):
+    body = macro("c", "nahla_top", "rfin_c", "rfout_c")
+    body += two_tones("c", emf(CHAIN_TONE_DBM)) + ["Rs_c src_c rfin_c 50", "Rl_c rfout_c 0 50"]
+    simulate(env, "twotone", deck("NAHLA model: two tones through the chain", env, body,
+                                  two_tone_control("twotone.raw", ["v(rfout_c)", "v(src_c)"])))
+    return from_raw(os.path.join(env["dir"], "twotone.raw"), *TONES_HZ, output="v(rfout_c)", source="v(src_c)")
+
+
 # Detector: the chain in detector mode, RFOUT into 50 ohm, stepped in level
 
 def detector(env):
@@ -259,7 +309,7 @@ def detector(env):
 
 # The SystemVerilog model
 
-def run_model(env, parameters):
+def run_model(env, parameters, tone_dbm):
     path = os.path.join(env["dir"], "model.params")
     with open(path, "w") as handle:
         handle.write(f"# NAHLA model parameters, corner {env['corner']}\n")
@@ -272,8 +322,8 @@ def run_model(env, parameters):
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"the model does not compile: {compile_run.stderr.strip()}")
-    model_run = subprocess.run(["vvp", "-n", binary, f"+nahla_params={path}"], capture_output=True, text=True,
-                               cwd=env["dir"])
+    model_run = subprocess.run(["vvp", "-n", binary, f"+nahla_params={path}", f"+tone_dbm={tone_dbm}"],
+                               capture_output=True, text=True, cwd=env["dir"])
     with open(os.path.join(env["dir"], "model.log"), "w") as handle:
         handle.write(model_run.stdout + model_run.stderr)
     if model_run.returncode != 0 or "FATAL" in model_run.stdout + model_run.stderr:
@@ -283,7 +333,7 @@ def run_model(env, parameters):
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for name in ("s21_db", "iip3_dbm", "iip3_swapped_dbm", "nf_db", "det_rise_mv"):
+    for name in ("s21_db", "iip3_dbm", "iip3_swapped_dbm", "iip3_small_dbm", "nf_db", "det_rise_mv"):
         if name not in figures or not math.isfinite(figures[name]):
             raise BenchError(f"the model printed no {name}")
     return figures
@@ -316,11 +366,15 @@ def main():
 
     blocks = block_figures(small_signal(env))
     noise_figures = noise(env, blocks)
+    # The larger product of each stage sets its term, as the worse product sets IIP3
+    terms = cubic_run(env, blocks)
+    c3 = {stage: max(abs(value) for value in terms[stage]) for stage in ("stage1", "stage2")}
+    knees = {stage: knee(value) for stage, value in c3.items()}
     runs = compression(env, blocks)
-    stage1_knee = fit_knee(*runs["stage1"], noise_figures["stage1_gain"])
-    stage2_knee = fit_knee(*runs["stage2"], noise_figures["stage2_gain"])
+    single_tone = {stage: fit_knee(*runs[stage], noise_figures[f"{stage}_gain"]) for stage in runs}
     det = detector(env)
     det_fit = fit_detector(det["powers"], det["atest"])
+    chain = chain_two_tone(env)
 
     # The amplifier's voltage gain from G1 is the product of its two stages
     stage2_gain = abs(blocks["amplifier_gain"]) / noise_figures["stage1_gain"]
@@ -333,31 +387,40 @@ def main():
         "amplifier_zin_im": blocks["amplifier_zin"].imag,
         "amplifier_noise_w_hz": noise_figures["amplifier_noise_w_hz"],
         "stage1_gain": noise_figures["stage1_gain"],
-        "stage1_vsat": stage1_knee["vsat"],
+        "stage1_c3": c3["stage1"],
         "stage2_gain": stage2_gain,
-        "stage2_vsat": stage2_knee["vsat"],
+        "stage2_c3": c3["stage2"],
         "det_v0": det_fit["v0"],
         "det_slope_v_w": det_fit["slope"],
         "det_psat_w": det_fit["psat"],
         "det_tau_s": det["tau"],
     }
-    model = run_model(env, parameters)
+    model = run_model(env, parameters, CHAIN_TONE_DBM)
 
     chain_s21_db = 20 * math.log10(abs(blocks["chain_s21"]))
     chain_rise_mv = 1000 * (det["atest"][DETECTOR_DBM.index(-20) + 1] - det["atest"][DETECTOR_DBM.index(-30) + 1])
+    model_iip3_dbm = min(model["iip3_dbm"], model["iip3_swapped_dbm"])
     figures = [
         ("s21_err_db", abs(model["s21_db"] - chain_s21_db)),
-        ("iip3_dbm", min(model["iip3_dbm"], model["iip3_swapped_dbm"])),
+        ("iip3_dbm", model_iip3_dbm),
+        ("iip3_err_db", abs(model_iip3_dbm - chain.iip3_worst_dbm)),
+        ("chain_iip3_dbm", chain.iip3_worst_dbm),
+        ("model_iip3_small_dbm", model["iip3_small_dbm"]),
         ("model_s21_db", model["s21_db"]),
         ("chain_s21_db", chain_s21_db),
         ("model_nf_db", model["nf_db"]),
         ("chain_nf_db", noise_figures["chain_nf_db"]),
         ("model_det_rise_mv", model["det_rise_mv"]),
         ("chain_det_rise_mv", chain_rise_mv),
-        ("stage1_knee_v", stage1_knee["vsat"]),
-        ("stage2_knee_v", stage2_knee["vsat"]),
-        ("stage1_knee_rms_db", stage1_knee["rms_db"]),
-        ("stage2_knee_rms_db", stage2_knee["rms_db"]),
+        ("chain_gain_db", chain.gain_db),
+        ("stage1_c3", c3["stage1"]),
+        ("stage2_c3", c3["stage2"]),
+        ("stage1_knee_mv", 1000 * knees["stage1"]),
+        ("stage2_knee_mv", 1000 * knees["stage2"]),
+        ("stage1_knee_rms_db", knee_rms_db(*runs["stage1"], knees["stage1"])),
+        ("stage2_knee_rms_db", knee_rms_db(*runs["stage2"], knees["stage2"])),
+        ("stage1_single_tone_knee_mv", 1000 * single_tone["stage1"]["vsat"] / noise_figures["stage1_gain"]),
+        ("stage2_single_tone_knee_mv", 1000 * single_tone["stage2"]["vsat"] / noise_figures["stage2_gain"]),
         ("det_fit_rms_mv", 1000 * det_fit["rms"]),
     ]
     for name, value in figures:

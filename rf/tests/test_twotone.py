@@ -99,10 +99,11 @@ def test_unequal_products_give_the_worst(lower, upper):
 
 def test_open_and_closed_records_agree():
     # A record written with both of its ends repeats its first sample
-    closed = measure(*record(-30), cubic(2.0, -50.0, record(-30)[1]), F1, F2)
+    time, source = record(-30)
+    closed = measure(time, source, cubic(2.0, -50.0, source), F1, F2)
     time, source = record(-30, closed=False)
-    open_ = measure(time, source, cubic(2.0, -50.0, source), F1, F2)
-    assert open_.iip3_dbm == pytest.approx(closed.iip3_dbm, abs=1e-6)
+    unclosed = measure(time, source, cubic(2.0, -50.0, source), F1, F2)
+    assert unclosed.iip3_dbm == pytest.approx(closed.iip3_dbm, abs=1e-6)
 
 
 # Records that give no figure

@@ -5,8 +5,7 @@ NAHLA two-tone intermodulation at 2.440 and 2.445 GHz, package in place
 .param vdd=1.8
 
 * Available power of each tone from 50 ohm, and its EMF amplitude
-.param pin_dbm=-30 f1=2.440e9 f2=2.445e9
-.param emf={sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))}
+.param pin_dbm=-40 f1=2.440e9 f2=2.445e9
 
 Vdd vdd_board 0 {vdd}
 Iref 0 iref 10u
@@ -20,8 +19,8 @@ Rsel2 sel2 0 1k
 Rsel1 sel1 0 1k
 Rsel0 sel0 0 1k
 
-Vtone1 tone1 0 SIN(0 {emf} {f1})
-Vtone2 tone2 tone1 SIN(0 {emf} {f2})
+Vtone1 tone1 0 SIN(0 {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))} {f1})
+Vtone2 tone2 tone1 SIN(0 {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))} {f2})
 Rsource tone2 rfin 50
 
 * Package: bonds on VDD, VSS and VSS_IN, source and load on board ground

@@ -155,5 +155,11 @@ foreach track {M:pd_b M:det_b M:sel3_b M:sel2_b M:sel1_b M:sel0_b D:en_b} {
         [expr {$x + 75.2}] [expr {$y + 0.1}]
 }
 
+# Stage 2's inner nets on its metal2 bars between the M3 and M4 rows (in
+# stage2.tcl the s3 bar spans y 43.5 to 47.1 and the d3 bar 52.9 to 57.67,
+# x 34.44 to 63.5; the block is placed at 125, 160)
+core_label s3 metal2 170 204.8 171 205.8
+core_label d3 metal2 170 214.8 171 215.8
+
 gds write nahla_core.gds
 quit -noprompt

@@ -294,7 +294,7 @@ proc bias_block {} {
     # Main channel under the caps, one metal2 track a net
     set slot 0
     foreach row {
-        {VSS} {VB1} {VB2} {VBD} {DET_EN} {IREF DET} {PD ATEST} {VC sel3_b}
+        {VSS} {VB1} {VB2} {VBD} {DET_EN} {IREF VC2 DET} {PD nc2 ATEST} {VC sel3_b}
         {nc sel2_b} {pd_b sel1_b} {det_b sel0_b} {nd sel3_buf} {sel2_buf}
         {sel1_buf} {VDD} {pbias sel0_buf}
     } {
@@ -384,16 +384,22 @@ proc bias_block {} {
     bias_rect metal1 31.105 [expr {$yn - 0.505}] 31.335 [expr {$yn - 0.345}]
     bias_single M XMN_DOFF N1 34.0 $yn VSS VBD det_b VSS
 
-    # PMOS mirror row: interleaved 1/2 units around MP_REF, MP_C and MP_D
-    # at the ends, one dummy each side
+    # VC2 power-down switch and diode
+    bias_single M XMN_PDC2 N1 37.0 $yn VSS VC2 PD VSS
+    bias_single M XMN_C2 N1 40.0 $yn VSS nc2 "" VSS
+    bias_rect metal1 39.855 [expr {$yn - 0.735}] 40.335 [expr {$yn - 0.505}]
+    bias_rect metal1 40.105 [expr {$yn - 0.505}] 40.335 [expr {$yn - 0.345}]
+
+    # PMOS mirror row: interleaved 1/2 units around MP_REF, MP_C at the left
+    # end, MP_D and MP_C2 at the right end, one dummy each side
     bias_pmos_row M bias_dp 7.715 24.8 {
         XMP_C VC XMP_1_0 VB1 XMP_2_0 VB2 XMP_1_1 VB1 XMP_2_1 VB2 XMP_1_2 VB1
         XMP_REF pbias XMP_2_2 VB2 XMP_2_3 VB2 XMP_1_3 VB1 XMP_2_4 VB2
-        XMP_1_4 VB1 XMP_D nd} XMP_REF pbias
+        XMP_1_4 VB1 XMP_D nd XMP_C2 VC2} XMP_REF pbias
 
     # Power-down pull-up and detector-bias switch
-    bias_single M XMP_PD P1 46.0 23.8 VDD pbias pd_b VDD
-    bias_single M XMP_DEN P2 50.0 24.3 nd VBD det_b VDD
+    bias_single M XMP_PD P1 48.0 23.8 VDD pbias pd_b VDD
+    bias_single M XMP_DEN P2 51.4 24.3 nd VBD det_b VDD
 
     # C_PB: top plate to the VDD strap, bottom plate to pbias
     bias_dev XC_PB sky130_fd_pr__cap_mim_m3_1 14.0 36.0 {w 10 l 10}
@@ -421,8 +427,29 @@ proc bias_block {} {
     bias_via 58.0 81.8 2 3
     bias_drop M VSS 53.145 53.375 31.0
 
+    # C_VC0B above C_VC0, bottom plates joined at the right edge
+    bias_dev XC_VC0B sky130_fd_pr__cap_mim_m3_1 36.0 63.0 {w 20 l 20}
+    bias_rect metal3 45.6 51.1 46.93 52.9
+
+    # R_C2 as two units of 45 um in series, joined at the top: nc2 at the
+    # left unit's bottom head, VC2 at the right one's. Its ring meets the
+    # ring of R_C under the heads.
+    bias_dev XR_C2 sky130_fd_pr__res_high_po_0p35 50.15 54.5 \
+        {w 0.35 l 45 nx 2 viagl 100}
+    bias_rect metal1 49.61 77.7 50.69 78.3
+    bias_via 49.735 31.0 1 3
+    bias_rise M nc2 49.735 31.0
+    bias_via 50.565 31.0 1 3
+    bias_rect metal1 48.88 29.3 53.375 29.5
+    bias_rect metal1 53.145 29.3 53.375 30.8
+
+    # C_VC0B top plate over to the VC2 riser
+    bias_rect metal4 36.0 72.5 37.0 75.5
+    bias_rect metal4 36.0 74.5 50.815 75.5
+    bias_via 50.565 75.0 3 4
+
     # Bias outputs to the top edge
-    foreach {net x} {VC 58.0 VB1 60.0 VB2 62.0} {
+    foreach {net x} {VC2 50.565 VC 58.0 VB1 60.0 VB2 62.0} {
         bias_rect metal3 [expr {$x - 0.2}] $::bias_track_y(M:$net) [expr {$x + 0.2}] $height
         bias_via $x [bias_use M $net $x] 2 3
         bias_label $net metal3 [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height 1
@@ -574,6 +601,20 @@ proc bias_block {} {
     bias_rect metal1 [expr {$xm1 - 0.145}] [expr {$yn - 2.0}] $xg [expr {$yn - 1.77}]
     bias_via $xg [expr {$yn - 1.885}] 1 3
     bias_rise D rfg $xg [expr {$yn - 1.885}]
+
+    # Clamp diode D_RFG under XM1: anode up to the gate lead in metal2,
+    # cathode ring out to a VDD riser clear of the gate riser
+    set yd [expr {$yn - 4.7}]
+    bias_dev XD_RFG sky130_fd_pr__diode_pd2nw_05v5 $xm1 $yd {}
+    bias_via $xm1 $yd 1 2
+    bias_rect metal2 [expr {$xm1 - 0.16}] $yd [expr {$xm1 + 0.16}] [expr {$yn - 1.7}]
+    bias_via $xm1 [expr {$yn - 1.7}] 1 2
+    bias_rect locali [expr {$xm1 + 0.565}] [expr {$yd - 0.25}] [expr {$xm1 + 1.0}] [expr {$yd + 0.25}]
+    bias_via [expr {$xm1 + 0.8}] $yd 0 1
+    set xv [expr {$xm1 + 3.275}]
+    bias_rect metal1 [expr {$xm1 + 0.64}] [expr {$yd - 0.16}] $xv [expr {$yd + 0.16}]
+    bias_via $xv $yd 1 3
+    bias_rise D VDD $xv $yd
 
     bias_single D XM2 N042 159.0 $yn VSS rfg en_b VSS
     bias_single D XM7 N1 162.0 $yn VSS DET en_b VSS

@@ -105,11 +105,15 @@ core_rect metal4 229.5 108 234.5 159
 # block, metal4 drops from the stages
 core_rect metal3 132.8 110 133.2 126
 core_stack 2 3 132.25 124.75 133.75 126.25
-core_rect metal2 62 124.75 178 126.25
+core_rect metal2 62 124.75 133.75 126.25
 core_stack 2 4 61.5 124.5 64.5 127
 core_rect metal4 62 124.5 64 162
-core_stack 2 4 173 124.5 177 127
-core_rect metal4 173 124.5 177 165.6
+
+core_rect metal3 125.365 110 125.765 134
+core_stack 2 3 124.815 133.25 126.315 134.75
+core_rect metal2 124.815 133.25 177 134.75
+core_stack 2 4 173 133 177 135.5
+core_rect metal4 173 133 177 165.6
 
 core_rect metal3 134.8 110 135.2 121
 core_stack 2 3 134.25 119.75 135.75 121.25
@@ -143,6 +147,7 @@ core_port VSS metal5 28 0 58 4
 # Names for the nets that the benches probe: the bias lines on their
 # tracks, and the bias block's own labels brought up to this cell
 core_label VC metal2 100 124.75 101 126.25
+core_label VC2 metal2 150 133.25 151 134.75
 core_label VB1 metal2 100 119.75 101 121.25
 core_label VB2 metal4 140 140 141 141
 set x [lindex [lsort -real $::bias_track_x(M:VBD)] end]
@@ -157,7 +162,7 @@ foreach track {M:pd_b M:det_b M:sel3_b M:sel2_b M:sel1_b M:sel0_b D:en_b} {
 
 # Stage 2's inner nets on its metal2 bars between the M3 and M4 rows (in
 # stage2.tcl the s3 bar spans y 43.5 to 47.1 and the d3 bar 52.9 to 57.67,
-# x 34.44 to 63.5; the block is placed at 125, 160)
+# x 34.44 to 77.9; the block is placed at 125, 160)
 core_label s3 metal2 170 204.8 171 205.8
 core_label d3 metal2 170 214.8 171 215.8
 

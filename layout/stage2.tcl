@@ -68,12 +68,12 @@ proc stage2_stripes {left ycenter first count step low high} {
     }
 }
 
-# Gate bars above and below a 60-finger row, joined by a strap on the left
-proc stage2_gates {left ycenter} {
+# Gate bars above and below a row of span um, joined by a strap on the left
+proc stage2_gates {left ycenter span} {
     stage2_rect metal1 [expr {$left - 1.4}] [expr {$ycenter + 2.66}] \
-        [expr {$left + 29.3}] [expr {$ycenter + 3.5}]
+        [expr {$left + $span + 0.5}] [expr {$ycenter + 3.5}]
     stage2_rect metal1 [expr {$left - 1.4}] [expr {$ycenter - 3.0}] \
-        [expr {$left + 29.3}] [expr {$ycenter - 2.66}]
+        [expr {$left + $span + 0.5}] [expr {$ycenter - 2.66}]
     stage2_rect metal1 [expr {$left - 1.4}] [expr {$ycenter - 3.0}] \
         [expr {$left - 0.3}] [expr {$ycenter + 3.5}]
 }
@@ -88,15 +88,22 @@ proc stage2_block {} {
     load stage2_block
     box 0 0 0 0
 
-    # Floorplan
+    # Floorplan: 90 fingers of 0.48 um pitch a row, then dummy, replica,
+    # dummy; the resistor array under M3 with R_S3R under the replicas
     set left 34.0
     set row3 50.0
     set row4 60.57
-    set array_x [expr {$left + 23.0}]
+    set fingers 90
+    set span [expr {0.48 * $fingers}]
+    set replica [expr {$left + $span + 3.51}]
+    set dummy_a [expr {$left + $span + 1.93}]
+    set dummy_b [expr {$left + $span + 5.09}]
+    set units 25
+    set unit0 43.0
     set array_y 42.07
-    set replica [expr {$left + 32.31}]
-    set dummy_a [expr {$left + 30.73}]
-    set dummy_b [expr {$left + 33.89}]
+    set unit_last [expr {$unit0 + 1.89 * ($units - 1)}]
+    set tie_x0 [expr {$unit_last + 1.59}]
+    set tie_x1 [expr {$unit_last + 2.19}]
 
     # Bias decoupling caps, bottom plates on the VSS bus
     stage2_device XC_VB2 sky130_fd_pr__cap_mim_m3_1 2 5 w 30 l 30
@@ -107,18 +114,18 @@ proc stage2_block {} {
     stage2_cap_flipped XC12b 4 62.0 22
 
     # Output cap, bottom plate towards D2
-    stage2_cap_flipped XC_OUT 79 66 17
+    stage2_cap_flipped XC_OUT 79 65.5 19
 
-    # Source resistor array: dummy, R_S3 (12), R_S3R (5), dummy
+    # Source resistor array: dummy, R_S3 (18), R_S3R (5), dummy
     stage2_device XR_S3 sky130_fd_pr__res_high_po_1p41 \
-        [expr {$array_x - 18.28}] [expr {$array_y - 4.07}] \
-        w 1.41 l 2.85 nx 19 viagb 100
+        [expr {$unit0 - 1.27}] [expr {$array_y - 4.07}] \
+        w 1.41 l 2.85 nx $units viagb 100
 
     # M3 and M4 rows: the stage device, dummy, replica, dummy in one shared ring
     foreach {row stage} [list $row3 3 $row4 4] {
         set y [expr {$row - 3.285}]
         stage2_device XM$stage sky130_fd_pr__nfet_01v8 $left $y \
-            w 5 l 0.15 nf 60 viagb 100
+            w 5 l 0.15 nf $fingers viagb 100
         foreach {name x} [list XD${stage}a $dummy_a XMN_${stage}R $replica XD${stage}b $dummy_b] {
             stage2_device $name sky130_fd_pr__nfet_01v8 [expr {$x - 0.79}] $y \
                 w 5 l 0.15 nf 1 viagb 100
@@ -129,16 +136,14 @@ proc stage2_block {} {
     stage2_device XR_B2 sky130_fd_pr__res_high_po_0p69 30.155 39.09 \
         w 0.69 l 8.66 guard 0
     stage2_device XR_SH2 sky130_fd_pr__res_high_po_5p73 68.135 69.61 \
-        w 5.73 l 3.62 guard 0
-    stage2_device XR_O sky130_fd_pr__res_high_po_2p85 99.875 71.07 \
-        w 2.85 l 3.1 guard 0
+        w 5.73 l 1.5 guard 0
 
     # VSS bus along the bottom edge
     stage2_rect metal3 0 0 103 5
 
     # Ring bottoms of both rows as one VSS strip each
     foreach row [list $row3 $row4] {
-        stage2_rect metal1 [expr {$left - 0.085}] [expr {$row - 3.4}] 76.2 [expr {$row - 3.17}]
+        stage2_rect metal1 [expr {$left - 0.085}] [expr {$row - 3.4}] $tie_x1 [expr {$row - 3.17}]
         stage2_dummy $dummy_a $row
         stage2_dummy $dummy_b $row
     }
@@ -150,49 +155,51 @@ proc stage2_block {} {
     }
 
     # Rows and array rings tied together at the right end
-    stage2_rect metal1 75.6 35.8 76.2 [expr {$row4 - 3.17}]
+    stage2_rect metal1 $tie_x0 35.8 $tie_x1 [expr {$row4 - 3.17}]
 
     # M3: sources down to s3, drains up to d3
-    stage2_gates $left $row3
-    stage2_stripes $left $row3 0 61 2 43.5 [expr {$row3 + 2.47}]
-    stage2_stripes $left $row3 1 61 2 [expr {$row3 - 2.47}] [expr {$row3 + 2.9}]
+    set stripes [expr {$fingers + 1}]
+    stage2_gates $left $row3 $span
+    stage2_stripes $left $row3 0 $stripes 2 43.5 [expr {$row3 + 2.47}]
+    stage2_stripes $left $row3 1 $stripes 2 [expr {$row3 - 2.47}] [expr {$row3 + 2.9}]
 
     # M4: sources down to d3, drains up to D2
-    stage2_gates $left $row4
-    stage2_stripes $left $row4 0 61 2 [expr {$row4 - 2.9}] [expr {$row4 + 2.47}]
-    stage2_stripes $left $row4 1 61 2 [expr {$row4 - 2.47}] [expr {$row4 + 2.9}]
+    stage2_gates $left $row4 $span
+    stage2_stripes $left $row4 0 $stripes 2 [expr {$row4 - 2.9}] [expr {$row4 + 2.47}]
+    stage2_stripes $left $row4 1 $stripes 2 [expr {$row4 - 2.47}] [expr {$row4 + 2.9}]
 
     # s3, d3 and D2 bars
-    stage2_rect metal2 [expr {$left + 0.44}] 43.5 [expr {$left + 29.5}] [expr {$row3 - 2.9}]
-    stage2_rect metal2 [expr {$left + 0.44}] [expr {$row3 + 2.9}] \
-        [expr {$left + 29.5}] [expr {$row4 - 2.9}]
-    stage2_rect metal2 [expr {$left + 0.44}] [expr {$row4 + 2.9}] \
-        [expr {$left + 29.5}] [expr {$row4 + 7.0}]
+    set bar_right [expr {$left + $span + 0.7}]
+    stage2_rect metal2 [expr {$left + 0.44}] 43.5 $bar_right [expr {$row3 - 2.9}]
+    stage2_rect metal2 [expr {$left + 0.44}] [expr {$row3 + 2.9}] $bar_right [expr {$row4 - 2.9}]
+    stage2_rect metal2 [expr {$left + 0.44}] [expr {$row4 + 2.9}] $bar_right [expr {$row4 + 7.0}]
 
-    # Resistor units: centre of unit 0 and pitch
-    set unit0 [expr {$array_x - 17.01}]
+    # Resistor pads
     set pad_bottom_low [expr {$array_y - 3.475}]
     set pad_bottom_high [expr {$array_y - 1.37}]
     set pad_top_low [expr {$array_y + 1.37}]
     set pad_top_high [expr {$array_y + 3.475}]
 
     # R_S3 tops to the s3 bar, short and wide
-    for {set unit 1} {$unit <= 12} {incr unit} {
+    for {set unit 1} {$unit <= 18} {incr unit} {
         set x [expr {$unit0 + 1.89 * $unit}]
         stage2_rect via1 [expr {$x - 0.5}] [expr {$pad_top_low + 0.16}] \
             [expr {$x + 0.5}] [expr {$pad_top_high - 0.145}]
     }
 
     # VSS ends: R_S3 bottoms, R_S3R5 bottom and both dummies, down to the strip
-    foreach unit {0 1 2 3 4 5 6 7 8 9 10 11 12 17 18} {
+    for {set unit 0} {$unit < $units} {incr unit} {
+        if {$unit > 18 && $unit < 23} {
+            continue
+        }
         set x [expr {$unit0 + 1.89 * $unit}]
         stage2_rect metal1 [expr {$x - 0.655}] 37.9 [expr {$x + 0.655}] $pad_bottom_high
     }
-    foreach unit {0 18} {
+    foreach unit [list 0 [expr {$units - 1}]] {
         set x [expr {$unit0 + 1.89 * $unit}]
         stage2_rect metal1 [expr {$x - 0.655}] 37.9 [expr {$x + 0.655}] $pad_top_high
     }
-    stage2_rect metal1 [expr {$array_x - 18.36}] 35.8 76.2 38.1
+    stage2_rect metal1 [expr {$unit0 - 1.35}] 35.8 $tie_x1 38.1
 
     # VSS strip down to the plate of C_VC2
     # The stage's VSS return runs through that bottom plate to the bus below.
@@ -202,10 +209,10 @@ proc stage2_block {} {
 
     # R_S3R string: src2 - r1 - r2 - r3 - r4 - VSS, alternating ends
     foreach {first second low high} [list \
-        13 14 $pad_bottom_low $pad_bottom_high \
-        14 15 $pad_top_low $pad_top_high \
-        15 16 $pad_bottom_low $pad_bottom_high \
-        16 17 $pad_top_low $pad_top_high] {
+        19 20 $pad_bottom_low $pad_bottom_high \
+        20 21 $pad_top_low $pad_top_high \
+        21 22 $pad_bottom_low $pad_bottom_high \
+        22 23 $pad_top_low $pad_top_high] {
         set x1 [expr {$unit0 + 1.89 * $first - 0.655}]
         set x2 [expr {$unit0 + 1.89 * $second + 0.655}]
         stage2_rect metal1 $x1 [expr {$low + 0.2}] $x2 [expr {$high - 0.2}]
@@ -213,7 +220,7 @@ proc stage2_block {} {
 
     # src2: MN_3R source down to the top of R_S3R1
     set src2_x [expr {$replica + 0.22}]
-    set unit13 [expr {$unit0 + 1.89 * 13}]
+    set unit19 [expr {$unit0 + 1.89 * 19}]
     stage2_rect metal1 [expr {$replica - 0.35}] [expr {$row3 - 2.5}] \
         [expr {$replica - 0.09}] [expr {$row3 + 2.5}]
     stage2_rect metal1 [expr {$replica + 0.09}] [expr {$row3 - 2.5}] \
@@ -221,9 +228,9 @@ proc stage2_block {} {
     stage2_rect via1 [expr {$src2_x - 0.13}] [expr {$row3 - 2.4}] \
         [expr {$src2_x + 0.13}] [expr {$row3 + 2.4}]
     stage2_rect metal2 [expr {$src2_x - 0.13}] 43.5 [expr {$src2_x + 0.13}] [expr {$row3 + 2.47}]
-    stage2_rect metal2 [expr {$unit13 - 0.6}] 43.5 [expr {$src2_x + 0.13}] 45.45
-    stage2_rect via1 [expr {$unit13 - 0.5}] [expr {$pad_top_low + 0.16}] \
-        [expr {$unit13 + 0.5}] [expr {$pad_top_high - 0.145}]
+    stage2_rect metal2 [expr {$unit19 - 0.6}] 43.5 [expr {$src2_x + 0.13}] 45.45
+    stage2_rect via1 [expr {$unit19 - 0.5}] [expr {$pad_top_low + 0.16}] \
+        [expr {$unit19 + 0.5}] [expr {$pad_top_high - 0.145}]
 
     # mid2: MN_3R drain up, MN_4R source down, through the channel
     set drain_x [expr {$replica - 0.22}]
@@ -243,8 +250,8 @@ proc stage2_block {} {
         [expr {$src2_x + 0.13}] [expr {$row4 + 2.47}]
 
     # VB2: MN_4R drain and MN_3R gate on one metal2 line past the rows
-    set vb2_x1 [expr {$left + 32.86}]
-    set vb2_x2 [expr {$left + 33.3}]
+    set vb2_x1 [expr {$left + $span + 4.06}]
+    set vb2_x2 [expr {$left + $span + 4.5}]
     stage2_rect via1 [expr {$drain_x - 0.13}] [expr {$row4 - 2.4}] \
         [expr {$drain_x + 0.13}] [expr {$row4 + 2.4}]
     stage2_rect metal2 [expr {$drain_x - 0.13}] [expr {$row4 - 2.47}] \
@@ -271,61 +278,58 @@ proc stage2_block {} {
     stage2_stack via3 [expr {$left - 1.3}] [expr {$row3 - 2.4}] \
         [expr {$left - 0.4}] [expr {$row3 + 2.4}]
 
-    # VC: M4 gate strap and MN_4R gate on metal3 over the row
+    # VC2: M4 gate strap and MN_4R gate on metal3 over the row
+    set vc2_x [expr {$tie_x1 + 0.45}]
     stage2_stack via2 [expr {$left - 1.3}] [expr {$row4 - 2.4}] \
         [expr {$left - 0.4}] [expr {$row4 + 2.4}]
     stage2_rect metal3 [expr {$left - 1.4}] [expr {$row4 - 2.5}] \
-        [expr {$left + 31.0}] [expr {$row4 + 2.0}]
-    stage2_rect metal3 [expr {$left + 31.0}] [expr {$row4 - 2.5}] 78.5 [expr {$row4 + 3.5}]
-    stage2_rect metal1 [expr {$left + 31.27}] [expr {$row4 + 2.66}] \
+        [expr {$left + $span + 2.2}] [expr {$row4 + 2.0}]
+    stage2_rect metal3 [expr {$left + $span + 2.2}] [expr {$row4 - 2.5}] \
+        [expr {$vc2_x + 2.0}] [expr {$row4 + 3.5}]
+    stage2_rect metal1 [expr {$left + $span + 2.47}] [expr {$row4 + 2.66}] \
         [expr {$replica + 0.145}] [expr {$row4 + 2.89}]
-    stage2_rect metal1 [expr {$left + 31.27}] [expr {$row4 + 2.66}] \
-        [expr {$left + 31.71}] [expr {$row4 + 3.3}]
-    stage2_via via1 [expr {$left + 31.33}] [expr {$row4 + 2.72}] \
-        [expr {$left + 31.65}] [expr {$row4 + 3.24}]
-    stage2_via via2 [expr {$left + 31.33}] [expr {$row4 + 2.72}] \
-        [expr {$left + 31.65}] [expr {$row4 + 3.24}]
+    stage2_rect metal1 [expr {$left + $span + 2.47}] [expr {$row4 + 2.66}] \
+        [expr {$left + $span + 2.91}] [expr {$row4 + 3.3}]
+    stage2_via via1 [expr {$left + $span + 2.53}] [expr {$row4 + 2.72}] \
+        [expr {$left + $span + 2.85}] [expr {$row4 + 3.24}]
+    stage2_via via2 [expr {$left + $span + 2.53}] [expr {$row4 + 2.72}] \
+        [expr {$left + $span + 2.85}] [expr {$row4 + 3.24}]
 
-    # VC down the right side to C_VC2
-    stage2_via via3 76.7 [expr {$row4 - 2.2}] 78.3 [expr {$row4 + 3.2}]
-    stage2_rect metal4 76.5 36.0 78.5 [expr {$row4 + 3.5}]
-    stage2_rect metal4 60.0 36.0 78.5 38.0
+    # VC2 down the right side to C_VC2
+    stage2_via via3 [expr {$vc2_x + 0.2}] [expr {$row4 - 2.2}] [expr {$vc2_x + 1.8}] [expr {$row4 + 3.2}]
+    stage2_rect metal4 $vc2_x 36.0 [expr {$vc2_x + 2.0}] [expr {$row4 + 3.5}]
+    stage2_rect metal4 60.0 36.0 [expr {$vc2_x + 2.0}] 38.0
     stage2_rect metal4 60.0 34.5 66.0 38.0
 
     # D2: drain bar up to metal5, across to C_OUT and R_SH2
     stage2_via via2 [expr {$left + 0.6}] [expr {$row4 + 3.1}] \
-        [expr {$left + 29.3}] [expr {$row4 + 6.8}]
+        [expr {$left + $span + 0.5}] [expr {$row4 + 6.8}]
     stage2_via via3 [expr {$left + 0.6}] [expr {$row4 + 3.1}] \
-        [expr {$left + 29.3}] [expr {$row4 + 6.8}]
-    stage2_rect metal4 [expr {$left + 0.44}] [expr {$row4 + 3.0}] [expr {$left + 29.5}] 71.8
-    stage2_rect metal4 [expr {$left + 29.5}] 66.06 79.52 71.8
+        [expr {$left + $span + 0.5}] [expr {$row4 + 6.8}]
+    stage2_rect metal4 [expr {$left + 0.44}] [expr {$row4 + 3.0}] $bar_right 71.8
+    stage2_rect metal4 $bar_right 66.06 79.52 71.8
     stage2_via via4 36.0 65.0 62.0 71.0
     stage2_rect metal5 35.0 64.0 63.0 86.0
     stage2_stack via3 68.5 69.9 73.5 71.5
 
     # VDD: top of R_SH2 up to the top edge
-    stage2_stack via3 68.5 75.5 73.5 77.1
-    stage2_rect metal4 68.3 75.3 73.7 86.0
+    stage2_stack via3 68.5 73.4 73.5 75.0
+    stage2_rect metal4 68.3 73.2 73.7 86.0
     stage2_via via4 68.8 79.0 73.2 85.0
     stage2_rect metal5 67.5 78.5 74.5 86.0
 
-    # RFOUT: C_OUT top plate to R_O and the top edge
-    stage2_rect metal4 96.0 76.0 103.0 78.6
-    stage2_stack via3 100.1 76.4 102.5 78.1
-    stage2_rect metal4 84.0 82.8 96.0 86.0
-    stage2_via via4 85.0 84.2 95.0 85.6
+    # RFOUT: C_OUT top plate to the top edge. The via4 row sits above the
+    # plate, on metal4 that overlaps the generator's own top-plate metal4.
+    stage2_rect metal4 84.0 84.0 99.0 86.0
+    stage2_via via4 85.0 84.6 98.0 85.8
     stage2_rect metal5 84.0 83.6 103.0 86.0
-
-    # R_O to the VSS bus
-    stage2_stack via2 100.1 71.35 102.5 72.95
-    stage2_rect metal3 100.2 0 102.8 73.1
 
     # D1: bottom plates of C12 to metal5 on the left edge
     stage2_rect metal4 0 38.06 4.52 84.34
     stage2_via via4 0.4 39.0 3.6 83.4
     stage2_rect metal5 0 38.06 4.52 84.34
 
-    # Pins of the outer VB2 and VC plates
+    # Pins of the outer VB2 and VC2 plates
     stage2_rect metal4 12.0 0 18.0 5.6
     stage2_rect metal4 47.0 0 53.0 5.6
 
@@ -334,7 +338,7 @@ proc stage2_block {} {
     stage2_pin D2 metal5 35.0 64.0 63.0 86.0
     stage2_pin RFOUT metal5 84.0 83.6 103.0 86.0
     stage2_pin VB2 metal4 12.0 0 18.0 5.6
-    stage2_pin VC metal4 47.0 0 53.0 5.6
+    stage2_pin VC2 metal4 47.0 0 53.0 5.6
     stage2_pin VDD metal5 67.5 78.5 74.5 86.0
     stage2_pin VSS metal3 0 0 103 5
 

@@ -33,29 +33,33 @@ It is made of four cells, each in a file of its own:
      - top left
    * - stage2_block
      - layout/stage2.tcl
-     - M3, M4, R_S3, C12, R_B2, C_VB2, C_VC2, R_SH2, C_OUT, R_O, the
-       replicas MN_3R and MN_4R and the replica string R_S3R
+     - M3, M4, R_S3, C12, R_B2, C_VB2, C_VC2, R_SH2, C_OUT, the replicas
+       MN_3R and MN_4R and the replica string R_S3R
      - top middle
    * - bias_block
      - layout/bias.tcl
-     - the rest of lna_bias, rf_detector and atest_mux with their kit
-       inverters
+     - the rest of lna_bias with both cascode generators (VC and VC2),
+       rf_detector with its clamp diode D_RFG, and atest_mux, with their
+       kit inverters
      - under the stages
    * - decap_array
      - layout/decap.tcl
-     - C_DEC, 80 MIM units of 30 um in 10 columns
+     - C_DEC and C_DAMP, 40 MIM units of 30 um in 5 columns each, and
+       R_DAMP
      - right
 
 The RF path runs left to right along the top: RFIN, ESD_OUT, G1 and S1 leave
 stage 1 at the core's left edge, and D1, D2 and RFOUT go up to the top edge
 on metal5. RFOUT also runs down the right side of stage 2 on metal4 to the
 detector's coupling cap C1, which sits at the bias block's RFOUT pin. The
-bias lines VB1, VB2 and VC cross the 50 um channel between the bias block
-and the stages on metal2 tracks. VDD is a metal4 rail along the top edge
-that meets C_DEC's top-plate bar; VSS comes up the free left side of the
-bias block on metal5, joins the stage buses, and runs under the
-bias block on metal5 to C_DEC's bottom-plate bar, with a second metal5 strap
-across the channel and down over C_DEC's first column.
+bias lines VB1, VB2, VC and VC2 cross the 50 um channel between the bias
+block and the stages on metal2 tracks. VC serves stage 1 alone, and VC2 has
+a track of its own, 8.5 um above the VC track, to the cascode gate of
+stage 2. VDD is a metal4 rail along the top edge that meets the top-plate
+bar of the decoupling arrays; VSS comes up the free left side of the bias
+block on metal5, joins the stage buses, and runs under the bias block on
+metal5 to C_DEC's bottom-plate bar, with a second metal5 strap across the
+channel and down over C_DEC's first column.
 
 Matching and RF practice
 ------------------------
@@ -71,16 +75,38 @@ Matching and RF practice
 - Every replica sits beside its stage device, with the same 5 um finger and
   orientation and a dummy at each end: MN_1R beside M1, MN_2R beside M2,
   MN_3R in the M3 row and MN_4R in the M4 row, each row in one ring.
-- R_S3 (12 units in parallel) and its replica string R_S3R (5 in series) are
-  one array of 19 units of 1.41 by 2.85 um with a dummy unit at each end,
-  right under M3.
+- M3 and M4 are 90 fingers of 5 um each, on the same pattern: sources and
+  drains on metal2 bars (s3, d3 and D2), gate bars on metal1, the M4 gate
+  fed on a metal3 band over its row.
+- R_S3 (18 units in parallel) and its replica string R_S3R (5 in series) are
+  one array of 25 units of 1.41 by 2.85 um with a dummy unit at each end.
+  R_S3 lies right under M3 and R_S3R under the replicas.
 - The detector's square-law device XM1 and its bias twin MN_BD share one
   row, one orientation and a dummy at each end. The bias PMOS mirror is one
-  row of 13 units interleaved around MP_REF (centroids 6.8 and 7.2 for the
-  five MP_1 and five MP_2 units), and the detector's mirror puts its diode
-  XM3 between the two output halves. Both rows have dummies at both ends.
+  row of 14 units interleaved around MP_REF (centroids 6.8 and 7.2 for the
+  five MP_1 and five MP_2 units), with MP_C at the left end and MP_D and
+  MP_C2 at the right end, and the detector's mirror puts its diode XM3
+  between the two output halves. Both rows have dummies at both ends.
 - C_ESD sits beside RFIN, C_GS between the S1 strap and the G1 feed, and C1
   at the RFOUT pin of the bias block.
+
+The VC2 generator sits beside the VC one. R_C2 is drawn as two units of
+45 um beside R_C, joined at the top, so that both of its ends come down to
+the channel; LVS merges the pair into one resistor of 90 um. C_VC0B sits
+above C_VC0 with the two bottom plates joined, and MN_C2 and MN_PDC2 extend
+the row of NMOS switches. The clamp diode D_RFG is placed 4.7 um under XM1:
+its anode goes up to XM1's gate lead on metal2 and its well ring goes to the
+detector's VDD track.
+
+C_DEC (5 columns of 8 units) and C_DAMP (the same, to its right) share the
+VDD bar over their top plates. Their bottom plates end on two separate bars,
+VSS under C_DEC and damp under C_DAMP. R_DAMP (res_generic_po, W 40 um,
+L 2.4 um) lies under the damp bar right next to the VSS bar, with its upper
+head stacked up to the damp bar and its lower head down to a metal3 strip
+that meets the VSS bar through a via3 field. The kit's generator puts the end
+contacts of this resistor 2 um from the body by default, which at W 40 um
+would add about 4.6 ohm of head poly to the 2.9 ohm body, so R_DAMP is drawn
+with ``res_to_endcont 0.2``.
 
 Dummies have every terminal on VSS (VDD for a PMOS); LVS drops them as
 shorted devices.
@@ -114,19 +140,21 @@ and order are those of spice/nahla_core.spice.
      - metal3
 
 The mode-line nets that the transient benches read (pd_b, det_b, en_b and
-sel3_b to sel0_b) and the bias lines (VB1, VB2, VC, VBD) are also labelled
-in the top cell, so that the extraction names them.
+sel3_b to sel0_b), the bias lines (VB1, VB2, VC, VC2, VBD) and stage 2's
+source and cascode nets (s3, d3) are also labelled in the top cell, so that
+the extraction names them. The detector gate keeps the bias block's own
+label (bias_block_0.rfg).
 
 Extraction
 ----------
 
-Magic lists every finger of a drawn device as a device of its own, 633 in
+Magic lists every finger of a drawn device as a device of its own, 706 in
 the core, and ngspice then spends most of a transient on M1's 200 fingers
 (doc/failures/14-finger-by-finger-extraction.rst). layout/extract.tcl
 therefore flattens the core, extracts it with capacitance only as signoff
 does, and lets ext2spice merge fingers whose terminals and sizes are equal
-into one device with M. The result, build/layout/nahla_core.spice, has 187
-devices and the same 9124 fF of wiring capacitance as Magic's
+into one device with M. The result, build/layout/nahla_core.spice, has 200
+devices and the same 9943 fF of wiring capacitance as Magic's
 finger-by-finger netlist. Both configurations name it as the core's
 extraction; signoff matches it against the schematic and simulates it in
 every row. The leaves' wire-load estimates are used only in the block

@@ -205,12 +205,32 @@ proc stage1_block {} {
     stage1_rect metal4 20.0 21.0 26.0 34.0
     stage1_stack metal2 metal4 24.5 19.9 26.0 34.0
 
-    # C_ESD, two caps stacked beside the RFIN and ESD_OUT pins
-    stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_1 12.9 53.8 0 w 23 l 23
-    stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_2 12.9 78.8 0 w 23 l 23
+    # C_ESD, two metal3 MIMs beside the RFIN and ESD_OUT pins with a metal4
+    # MIM stacked on each. The metal4 MIM is turned round to keep its plate
+    # off the RFIN strip of the MIM below. Its cap edge sits 1.35 um from
+    # that strip, because Magic wants 1.34 um to metal4 that does not
+    # surround the cap, and it must still cover the lower top-plate contact.
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_1 15.7 53.8 0 w 23 l 23
+    stage1_device sky130_fd_pr__cap_mim_m3_1 C_ESD_2 15.7 78.8 0 w 23 l 23
+    stage1_device sky130_fd_pr__cap_mim_m3_2 C_ESD2_1 13.38 53.8 180 w 23 l 23
+    stage1_device sky130_fd_pr__cap_mim_m3_2 C_ESD2_2 13.38 78.8 180 w 23 l 23
+
+    # ESD_OUT plates and strips joined between the units
     stage1_rect metal4 0 42.495 1.2 90.105
-    stage1_rect metal4 24.8 42.16 26.8 96.0
-    stage1_rect metal4 0 91.2 26.8 96.0
+    stage1_rect metal4 0.19 65.6 26.68 67.0
+    stage1_rect metal5 0.08 65.6 1.68 67.0
+
+    # RFIN on metal4 and metal5 down the right side and across the top. The
+    # top bar's metal4 stays 1.4 um above the upper metal4 MIM for the same
+    # Magic rule.
+    stage1_rect metal4 27.63 42.16 29.63 96.0
+    stage1_rect metal5 26.0 42.38 29.63 96.0
+    stage1_rect via4 27.82 42.57 29.44 95.81
+    stage1_rect metal4 0 91.7 27.63 96.0
+    stage1_rect metal4 0 91.2 2.0 91.7
+    stage1_rect metal5 3.36 90.0 27.63 96.0
+    stage1_rect metal5 0 92.4 3.36 96.0
+    stage1_rect via4 0.19 92.59 26.6 95.81
 
     # VC from the array's right gate spine and from MN_2R out to its route
     stage1_rect metal2 [expr {$xa + 13.0}] [expr {$y(5) - 0.5}] 63.8 [expr {$y(5) + 0.5}]

@@ -28,8 +28,8 @@ It is made of four cells, each in a file of its own:
      - Place
    * - stage1_block
      - layout/stage1.tcl
-     - M1, M2, C_GS, R_B1, C_VB1, C_VC1, R_SH1, C_ESD and the replicas
-       MN_1R and MN_2R
+     - M1, M2, C_GS, R_B1, C_VB1, C_VC1, R_SH1, C_ESD (two metal3 MIMs,
+       each under a stacked metal4 MIM) and the replicas MN_1R and MN_2R
      - top left
    * - stage2_block
      - layout/stage2.tcl
@@ -90,6 +90,20 @@ Matching and RF practice
 - C_ESD sits beside RFIN, C_GS between the S1 strap and the G1 feed, and C1
   at the RFOUT pin of the bias block.
 
+C_ESD (4.3 pF) is a column of two 23 um metal3 MIMs beside the RFIN and
+ESD_OUT pins, with a 23 um metal4 MIM (cap_mim_m3_2) stacked on each. Each
+metal3 MIM has its bottom plate on RFIN and its top plate on ESD_OUT. That
+top plate's metal4 is also the bottom plate of the metal4 MIM above it, whose
+top plate on metal5 goes back to RFIN. ESD_OUT is thus one metal4 sheet over
+the whole column, which meets the pin along its length. RFIN runs on metal4
+and metal5 together down the right side of the column, where the bottom-plate
+strips of the metal3 MIMs and the top plates of the metal4 MIMs end, and
+across the top to its pin. The metal4 MIMs are turned round so that their own
+bottom-plate strips lie at the pin edge, away from the RFIN strips below.
+Their cap layer covers the top-plate contact of the MIM below and keeps
+1.35 um from the RFIN strips, which fixes where the column sits
+(doc/failures/20-stacked-esd-mim.rst).
+
 The VC2 generator sits beside the VC one. R_C2 is drawn as two units of
 45 um beside R_C, joined at the top, so that both of its ends come down to
 the channel; LVS merges the pair into one resistor of 90 um. C_VC0B sits
@@ -148,13 +162,13 @@ label (bias_block_0.rfg).
 Extraction
 ----------
 
-Magic lists every finger of a drawn device as a device of its own, 706 in
+Magic lists every finger of a drawn device as a device of its own, 708 in
 the core, and ngspice then spends most of a transient on M1's 200 fingers
 (doc/failures/14-finger-by-finger-extraction.rst). layout/extract.tcl
 therefore flattens the core, extracts it with capacitance only as signoff
 does, and lets ext2spice merge fingers whose terminals and sizes are equal
-into one device with M. The result, build/layout/nahla_core.spice, has 200
-devices and the same 9943 fF of wiring capacitance as Magic's
+into one device with M. The result, build/layout/nahla_core.spice, has 202
+devices and the same 10043 fF of wiring capacitance as Magic's
 finger-by-finger netlist. Both configurations name it as the core's
 extraction; signoff matches it against the schematic and simulates it in
 every row. The leaves' wire-load estimates are used only in the block
@@ -163,6 +177,13 @@ their schematics. The transient benches read the mode lines and bias lines by
 the names of the top cell's labels (xcore.pd_b, xcore.VB1), which exist only
 in the extraction, so those benches run on the drawn core alone; ``signoff
 sim --schematic`` still serves the sp, noise, hbm and model benches.
+
+Magic also counts the overlap of a MIM's two plates as wiring capacitance
+beside the device itself: 47 fF for a 23 um metal3 MIM and 41 fF for a 23 um
+metal4 MIM, each extracted alone. The core's extraction thus holds 188 fF
+between RFIN and ESD_OUT next to the four MIMs of C_ESD (4.3 pF), and 176 fF
+of that is plate overlap that the MIM models already include. The benches
+see C_ESD about 4% high.
 
 The resistances that a C-only extraction cannot see are worked out from the
 drawn geometry in spice/nahla_top.spice: R_GPOLY 0.97 ohm (poly fingers,

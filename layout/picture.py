@@ -8,7 +8,7 @@ import sys
 
 import klayout.lay as lay
 
-SHOWN = {"nwell", "diff", "tap", "poly", "met1", "met2", "met3", "capm", "met4", "met5"}
+SHOWN = {"nwell", "diff", "tap", "poly", "met1", "met2", "met3", "capm", "met4", "capm2", "met5"}
 
 
 def main(gds, png, width=900):

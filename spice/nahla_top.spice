@@ -4,8 +4,10 @@
 .include nahla_core.spice
 .include ../build/xschem/rail_clamp.spice
 
+* The coils were tuned on the extraction with the package in place, at all
+* five corners together (doc/failures/22-output-match-with-l-out.rst)
 .subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS VSS_IN
-+ l_esd=2.2n l_g=1.7n l_s=0.45n l_d1=8n l_d2=6n l_out=4n
++ l_esd=1.8n l_g=1.8n l_s=0.4n l_d1=7.8n l_d2=3.5n l_out=6n
 XPAD RFIN VSS pad
 
 * Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S.

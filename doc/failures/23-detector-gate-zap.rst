@@ -1,0 +1,25 @@
+A zap on RFOUT reached the detector's gate
+==========================================
+
+**Seen.** The hbm_out bench (2 kV from RFOUT to VSS, unpowered, package in
+place) on the core of commit a71e605 with L_OUT of 4 nH added read 3.63 V
+from the gate of the detector's square-law device XM1 to its source at tt
+and 3.91 V at ss_hot (signoff sim on the branch that added the bench),
+against 3.5 V. RFOUT itself reached 6.2 V across L_OUT. An exploration run
+on the schematic of the new stage 2 (not kept) gave 3.0, 3.9 and 4.8 V at
+the gate for L_OUT of 3, 4 and 5 nH.
+
+**Cause.** C1 (0.1 pF) couples RFOUT to the gate net rfg, whose only other
+connections are R1 (about 90 kohm to VBD), the gate of XM1 and the drain of
+the off switch XM2. The time constant R1 C1 is about 9 ns, as short as the
+zap's rise, so rfg follows most of RFOUT's rise. The drain junction of XM2
+clamps rfg below VSS, and nothing clamps it above.
+
+**Fix.** D_RFG, a p+ diode of 0.45 by 0.45 um in an n-well on VDD, from rfg
+to VDD. In the unpowered part VDD sits on C_DEC's 147 pF, so the diode
+holds rfg within a diode drop of it; in every mode rfg sits below VDD and
+the diode is reverse biased. It adds about 0.1 fF beside C1. With it the
+gate reads 1.46 V at tt with 10.2 V on RFOUT and L_OUT of 6.5 nH (signoff
+sim of hbm_out on the extraction of the redrawn core, with its C_ESD
+stack added by hand before it was drawn); the final figures are in the
+README.

@@ -209,15 +209,28 @@ lvs_ignore=open}
 C {lab_pin.sym} 200 370 0 1 {name=l49 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 200 430 0 1 {name=l50 sig_type=std_logic lab=VSS}
 
-C {sky130_fd_pr/diode.sym} 600 -200 0 0 {name=D_RFG
-model=diode_pd2nw_05v5
-area=2.025e11
-perim=1.8e6
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP_RFG
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 600 -170 0 1 {name=l90 sig_type=std_logic lab=rfg}
-C {lab_pin.sym} 600 -230 0 1 {name=l91 sig_type=std_logic lab=VDD}
-T {0.45 um square p+ in the VDD well: clamps the gate to
-VDD when a zap on RFOUT drives C1, since R1 is too slow
-to bleed it (3.6 V at the gate without it). 0.1 fF beside
-C1, and reverse biased in every mode} 640 -210 0 0 0.2 0.2 {layer=4}
+C {lab_pin.sym} 620 -230 0 1 {name=l90 sig_type=std_logic lab=rfg}
+C {lab_pin.sym} 580 -200 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -170 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -200 0 1 {name=l93 sig_type=std_logic lab=VDD}
+T {Clamp for a zap on RFOUT: off in every mode (gate
+and source on VDD), it takes rfg to VDD through its
+drain junction and its channel when C1 drives rfg up,
+since R1 is too slow to bleed it (3.6 V at the gate
+without it). A minimum device, 0.4 fF beside C1. A
+kit diode here extracts with its area in the units of
+another simulator and leaks milliamps in ngspice} 640 -210 0 0 0.2 0.2 {layer=4}

@@ -12,17 +12,17 @@ RFOUT, the bias taps and a transmission-gate mux give a production tester a
 DC view of the chip through ATEST, and a serial controller picks the mode.
 
 ```
-                 VDD                          VDD             VDD
-                  |                            |               |
-                 L_D1                         L_D2      rail_clamp, C_DEC
+                 VDD                          VDD              VDD
+                  |                            |                |
+                 L_D1                         L_D2     rail_clamp, C_DEC (damped)
                   |                            |
-RFIN --+-- C_ESD -- L_G -- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
-       |                    |                   |                   |
-     C_pad  L_ESD          L_S                 R_S3           rf_detector -- DET
-       |      |             |                   |                           |
-      VSS    VSS           VSS                 VSS                          |
-                IREF -- lna_bias -- VB1 VB2 VC VBD ----------------- atest_mux -- ATEST
-                SCK SDI SLE RSTN -- nahla_ctl -- PD DET_EN SEL[3:0]
+RFIN --+-- C_ESD -- L_G ----- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
+       |                       |                  |                    |
+     C_pad  L_ESD             L_S               R_S3          L_OUT   rf_detector -- DET
+       |      |                |                  |              |                   |
+      VSS   VSS_IN           VSS_IN              VSS            VSS                  |
+                 IREF -- lna_bias -- VB1 VB2 VC VC2 VBD ------------------ atest_mux -- ATEST
+                 SCK SDI SLE RSTN -- nahla_ctl -- PD DET_EN SEL[3:0]
 ```
 
 ## Results

@@ -35,9 +35,9 @@ Catest atest 0 10p
 set num_threads=1
 save v(rfout) v(tone2)
 
-* 120 ns to settle, then a record of 200 ns, a whole number of periods of
+* 60 ns to settle, then a record of 200 ns, a whole number of periods of
 * both tones and of their 5 MHz spacing
-tran 2p 320n 120n 2p
+tran 2p 260n 60n 2p
 linearize v(rfout) v(tone2)
 write twotone.raw v(rfout) v(tone2)
 .endc

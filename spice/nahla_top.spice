@@ -5,9 +5,11 @@
 .include ../build/xschem/rail_clamp.spice
 
 * The coils were tuned on the extraction with the package in place, at all
-* five corners together (doc/failures/22-output-match-with-l-out.rst)
+* five corners together (doc/failures/22-output-match-with-l-out.rst). L_D1
+* sits above stage 1's resonance to hold its gain down at the fast and cold
+* corner, where the input IP3 is least (doc/failures/26-gain-against-iip3.rst)
 .subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS VSS_IN
-+ l_esd=1.8n l_g=1.8n l_s=0.4n l_d1=7.8n l_d2=3.5n l_out=6n
++ l_esd=1.8n l_g=1.8n l_s=0.4n l_d1=9n l_d2=3.5n l_out=6n
 XPAD RFIN VSS pad
 
 * Input network: shunt L_ESD at the pad, C_ESD in the core, then L_G and L_S.

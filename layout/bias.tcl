@@ -602,19 +602,23 @@ proc bias_block {} {
     bias_via $xg [expr {$yn - 1.885}] 1 3
     bias_rise D rfg $xg [expr {$yn - 1.885}]
 
-    # Clamp diode D_RFG under XM1: anode up to the gate lead in metal2,
-    # cathode ring out to a VDD riser clear of the gate riser
-    set yd [expr {$yn - 4.7}]
-    bias_dev XD_RFG sky130_fd_pr__diode_pd2nw_05v5 $xm1 $yd {}
-    bias_via $xm1 $yd 1 2
-    bias_rect metal2 [expr {$xm1 - 0.16}] $yd [expr {$xm1 + 0.16}] [expr {$yn - 1.7}]
+    # Clamp MP_RFG under XM1, an off PMOS in its own well: drain up to the
+    # gate lead in metal2, gate and source to the left side of its ring, and
+    # the right side of the ring out to a VDD riser clear of the gate riser
+    set yc [expr {$yn - 4.7}]
+    set xc [expr {$xm1 - 0.22}]
+    bias_dev XMP_RFG sky130_fd_pr__pfet_01v8 $xc $yc \
+        [concat {w 0.42 l 0.15 nf 1} [dict replace $::bias_on viagl 100 viagr 100]]
+    set yrfg [expr {$yc - 0.18}]
+    bias_via $xm1 $yrfg 1 2
+    bias_rect metal2 [expr {$xm1 - 0.16}] $yrfg [expr {$xm1 + 0.16}] [expr {$yn - 1.7}]
     bias_via $xm1 [expr {$yn - 1.7}] 1 2
-    bias_rect locali [expr {$xm1 + 0.565}] [expr {$yd - 0.25}] [expr {$xm1 + 1.0}] [expr {$yd + 0.25}]
-    bias_via [expr {$xm1 + 0.8}] $yd 0 1
+    bias_rect metal1 [expr {$xc - 0.905}] [expr {$yc + 0.235}] [expr {$xc + 0.145}] [expr {$yc + 0.465}]
+    bias_rect metal1 [expr {$xc - 0.905}] [expr {$yc - 0.39}] [expr {$xc - 0.105}] [expr {$yc + 0.03}]
     set xv [expr {$xm1 + 3.275}]
-    bias_rect metal1 [expr {$xm1 + 0.64}] [expr {$yd - 0.16}] $xv [expr {$yd + 0.16}]
-    bias_via $xv $yd 1 3
-    bias_rise D VDD $xv $yd
+    bias_rect metal1 [expr {$xc + 0.675}] [expr {$yc - 0.16}] $xv [expr {$yc + 0.16}]
+    bias_via $xv $yc 1 3
+    bias_rise D VDD $xv $yc
 
     bias_single D XM2 N042 159.0 $yn VSS rfg en_b VSS
     bias_single D XM7 N1 162.0 $yn VSS DET en_b VSS

@@ -39,7 +39,7 @@ It is made of four cells, each in a file of its own:
    * - bias_block
      - layout/bias.tcl
      - the rest of lna_bias with both cascode generators (VC and VC2),
-       rf_detector with its clamp diode D_RFG, and atest_mux, with their
+       rf_detector with its gate clamp MP_RFG, and atest_mux, with their
        kit inverters
      - under the stages
    * - decap_array
@@ -108,9 +108,15 @@ The VC2 generator sits beside the VC one. R_C2 is drawn as two units of
 45 um beside R_C, joined at the top, so that both of its ends come down to
 the channel; LVS merges the pair into one resistor of 90 um. C_VC0B sits
 above C_VC0 with the two bottom plates joined, and MN_C2 and MN_PDC2 extend
-the row of NMOS switches. The clamp diode D_RFG is placed 4.7 um under XM1:
-its anode goes up to XM1's gate lead on metal2 and its well ring goes to the
-detector's VDD track.
+the row of NMOS switches.
+
+The detector's gate clamp MP_RFG (pfet_01v8, W 0.42 um, L 0.15 um) is placed
+4.7 um under XM1 in an n-well of its own. Its drain goes up to XM1's gate
+lead on metal2, a lead of about 3 um. Its gate and source are tied to the
+left side of its ring, and the right side of the ring goes to the
+detector's VDD track. The nearest other n-well (the detector's inverters)
+is 6.4 um away, so the well spacing rules do not come near it. No PMOS on
+VDD lies close enough to XM1 to share its well.
 
 C_DEC (5 columns of 8 units) and C_DAMP (the same, to its right) share the
 VDD bar over their top plates. Their bottom plates end on two separate bars,

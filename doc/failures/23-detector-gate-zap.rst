@@ -15,11 +15,13 @@ the off switch XM2. The time constant R1 C1 is about 9 ns, as short as the
 zap's rise, so rfg follows most of RFOUT's rise. The drain junction of XM2
 clamps rfg below VSS, and nothing clamps it above.
 
-**Fix.** D_RFG, a p+ diode of 0.45 by 0.45 um in an n-well on VDD, from rfg
-to VDD. In the unpowered part VDD sits on C_DEC's 147 pF, so the diode
-holds rfg within a diode drop of it; in every mode rfg sits below VDD and
-the diode is reverse biased. It adds about 0.1 fF beside C1. With it the
-gate reads 1.46 V at tt with 10.2 V on RFOUT and L_OUT of 6.5 nH (signoff
-sim of hbm_out on the extraction of the redrawn core, with its C_ESD
-stack added by hand before it was drawn); the final figures are in the
-README.
+**Fix.** A clamp from rfg to VDD. In the unpowered part VDD sits on
+C_DEC's 147 pF, so a clamp to it holds rfg within a junction drop; in every
+mode rfg sits below VDD and the clamp is off. It was first a kit diode,
+D_RFG, which ngspice cannot simulate at its extracted size
+(doc/failures/24-detector-clamp-device.rst), and is now MP_RFG, a pfet_01v8
+of W 0.42 and L 0.15 um with its gate, source and well on VDD, whose drain
+junction and channel both clamp. It adds well under 1 fF beside C1. With it
+the hbm_out bench on the extraction of commit ed7aa7e (signoff sim, all
+five corners, L_OUT 6 nH) reads at most 1.89 V from XM1's gate to its
+source (ss_cold), with 9.45 V on RFOUT at tt.

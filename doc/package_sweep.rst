@@ -53,46 +53,62 @@ command line, for example ``make package-sweep PACKAGE_NH="0 0.1 0.2"``.
 Results
 -------
 
-The table below is the output of ``make package-sweep JOBS=2`` on commit
-15cccb9, which took 8 minutes. Its figures are from the design of that
-commit: the drawn core from before the package redesign, with L_OUT at
-4 nH and not yet tuned. The match misses at the default bonds, so no step
-of any bond holds every row. The sweep will be run again on the final
-design, and this table replaced.
+The table below is the output of ``make package-sweep JOBS=4`` on commit
+08af8f4, the design as drawn and tuned (extracted core, coils of
+spice/nahla_top.spice), written by benches/package_sweep.py.
 
-=================================  ============  =============  =============  =============  ===========  =====================  ==============
-Setting                            S21 (dB)      S11 (dB)       S22 (dB)       mu             NF (dB)      Rows missed            Targets missed
-=================================  ============  =============  =============  =============  ===========  =====================  ==============
-lvdd=0n                            14.97 ff_hot  -7.49 ff_cold  -6.54 ss_hot   1.19 ss_hot    4.23 ss_hot  s11, s22               s11
-lvdd=0.25n                         14.94 ss_hot  -5.12 ff_cold  -4.77 ss_cold  1.06 ss_cold   4.21 ss_hot  s11, s22               s11, mu
-lvdd=0.5n                          14.64 ss_hot  -4.47 ff_cold  -4.15 ss_cold  0.77 ss_cold   4.21 ss_hot  s11, s22, mu           s11, mu
-lvdd=1n                            14.36 ss_hot  -4.02 ff_cold  -3.74 ss_cold  0.58 ss_cold   4.21 ss_hot  s11, s22, mu           s11, mu
-lvdd=1.5n                          14.23 ss_hot  -3.85 ff_cold  -3.58 ss_cold  0.51 ss_cold   4.21 ss_hot  s11, s22, mu           s11, mu
-lvdd=2n                            14.15 ss_hot  -3.76 ff_cold  -3.50 ss_cold  0.47 ss_cold   4.21 ss_hot  s11, s22, mu           s11, mu
-lvss=0n                            14.97 ff_hot  -7.16 ff_cold  -6.74 ss_hot   1.19 ss_hot    4.23 ss_hot  s11, s22               s11
-lvss=0.25n                         14.56 ss_hot  -4.34 ff_cold  -4.08 ss_cold  0.72 ss_cold   4.21 ss_hot  s11, s22, mu           s11, mu
-lvss=0.5n                          13.62 ss_hot  -3.18 ff_cold  -2.88 ss_cold  0.24 ss_cold   4.20 ss_hot  s11, s22, mu           s11, mu
-lvss=1n                            12.21 ss_hot  -2.49 ff_cold  -1.69 ff_cold  -0.09 ff_cold  4.24 ff_hot  s11, s22, mu           s11, mu
-lvss=1.5n                          11.30 ss_hot  -2.40 ff_cold  -1.07 ff_cold  -0.22 ff_cold  4.28 ff_hot  s11, s22, mu           s11, mu
-lvss=2n                            10.67 ss_hot  -2.43 ff_cold  -0.80 ff_cold  -0.28 ff_cold  4.31 ff_hot  s21, s11, s22, mu      s11, mu
-lvssin=0n                          16.35 ss_hot  -8.07 ff_cold  -2.19 ss_cold  0.68 ss_cold   4.33 ss_hot  s11, s22, mu           s11, mu
-lvssin=0.25n                       15.42 ss_hot  -5.33 ff_cold  -2.98 ss_cold  0.61 ss_cold   4.22 ss_hot  s11, s22, mu           s11, mu
-lvssin=0.5n                        14.36 ss_hot  -4.02 ff_cold  -3.74 ss_cold  0.58 ss_cold   4.21 ss_hot  s11, s22, mu           s11, mu
-lvssin=1n                          12.16 ss_hot  -2.92 ff_cold  -4.95 ss_cold  0.63 ss_cold   4.61 ff_hot  s11, s22, mu           s11, mu
-lvssin=1.5n                        9.81 ff_hot   -2.49 ff_cold  -5.77 ss_cold  0.76 ss_cold   5.36 ff_hot  s21, s11, s22, mu, nf  s11, mu
-lvssin=2n                          7.70 ff_hot   -2.29 ff_cold  -6.31 ss_cold  0.91 ss_cold   6.37 ff_hot  s21, s11, s22, mu, nf  s11, mu
-lvdd=1.5n lvss=0.45n lvssin=0.75n  12.36 ss_hot  -2.75 ff_cold  -3.59 ss_cold  0.23 ss_cold   4.39 ff_hot  s11, s22, mu           s11, mu
-=================================  ============  =============  =============  =============  ===========  =====================  ==============
+=================================  ============  ==============  ==============  =============  ===========  =================  ==============
+Setting                            S21 (dB)      S11 (dB)        S22 (dB)        mu             NF (dB)      Rows missed        Targets missed
+=================================  ============  ==============  ==============  =============  ===========  =================  ==============
+lvdd=0n                            12.53 ff_hot  -12.73 ff_cold  -10.46 ff_cold  1.11 ss_hot    4.72 ss_hot  none               none
+lvdd=0.25n                         12.48 ss_hot  -14.18 ff_cold  -13.62 ff_hot   1.14 ss_hot    4.61 ss_hot  none               none
+lvdd=0.5n                          12.26 ss_hot  -13.15 ff_cold  -14.19 ff_hot   1.16 ss_hot    4.58 ss_hot  none               none
+lvdd=1n                            12.04 ss_hot  -12.01 ff_cold  -14.16 ff_hot   1.17 ss_hot    4.56 ss_hot  none               none
+lvdd=1.5n                          11.92 ss_hot  -11.51 ff_cold  -13.93 ff_cold  1.18 ss_hot    4.55 ss_hot  none               s11
+lvdd=2n                            11.86 ss_hot  -11.23 ff_cold  -13.59 ff_cold  1.19 ss_hot    4.55 ss_hot  none               s11
+lvss=0n                            12.31 ff_hot  -14.64 ff_cold  -9.80 ff_cold   1.11 ss_hot    4.68 ss_hot  s22                none
+lvss=0.25n                         12.16 ss_hot  -13.04 ff_cold  -13.81 ff_hot   1.16 ss_hot    4.57 ss_hot  none               none
+lvss=0.5n                          11.52 ss_hot  -8.92 ff_cold   -11.57 ff_cold  0.93 ss_cold   4.51 ss_hot  s11, mu            s11, mu
+lvss=1n                            10.39 ss_hot  -5.70 ff_cold   -7.71 ff_cold   0.19 ss_cold   4.46 ss_hot  s21, s11, s22, mu  s11, mu
+lvss=1.5n                          9.61 ss_hot   -4.61 ff_cold   -6.33 ff_cold   -0.03 ss_cold  4.44 ss_hot  s21, s11, s22, mu  s11, mu
+lvss=2n                            9.06 ss_hot   -4.11 ff_cold   -5.54 ff_cold   -0.14 ff_cold  4.43 ss_hot  s21, s11, s22, mu  s11, mu
+lvssin=0n                          13.35 ss_hot  -6.15 ss_hot    -11.46 ss_cold  1.20 ss_hot    5.09 ss_hot  s11, nf            s11
+lvssin=0.25n                       12.80 ss_hot  -10.07 ss_hot   -13.06 ss_cold  1.18 ss_hot    4.77 ss_hot  none               s11
+lvssin=0.5n                        12.04 ss_hot  -12.01 ff_cold  -14.16 ff_hot   1.17 ss_hot    4.56 ss_hot  none               none
+lvssin=1n                          10.31 ss_hot  -6.61 ff_cold   -12.36 ff_hot   1.17 ss_hot    4.49 ss_hot  s21, s11           s11
+lvssin=1.5n                        8.67 ss_hot   -4.79 ff_cold   -11.60 ff_hot   1.17 ss_hot    4.83 ss_hot  s21, s11           s11
+lvssin=2n                          7.24 ss_hot   -3.91 ff_cold   -11.23 ff_hot   1.17 ss_hot    5.44 ss_hot  s21, s11, nf       s11
+lvdd=1.5n lvss=0.45n lvssin=0.75n  10.52 ss_hot  -6.82 ff_cold   -11.35 ff_cold  0.89 ss_cold   4.42 ss_hot  s21, s11, mu       s11, mu
+=================================  ============  ==============  ==============  =============  ===========  =================  ==============
 
 Limits: S21 at least 11 dB, S11 at most -10 dB, S22 at most -10 dB, mu at least 1, NF at most 5 dB. Targets: S11 at most -12 dB, mu at least 1.1.
 
-No step of lvdd (0, 0.25, 0.5, 1, 1.5, 2 nH) holds every row.
-No step of lvss (0, 0.25, 0.5, 1, 1.5, 2 nH) holds every row.
-No step of lvssin (0, 0.25, 0.5, 1, 1.5, 2 nH) holds every row.
+Every row holds at every corner with lvdd at 0 to 2 nH.
+Every row holds at every corner with lvss at 0.25 nH.
+Every row holds at every corner with lvssin at 0.25 to 0.5 nH.
 
 The rows lvdd=1n and lvssin=0.5n are both the default package and agree,
-as they must. On this design, VDD and VSS bonds shorter than their defaults
-bring mu back above 1 (1.19 with either at 0 nH), while S11 and S22 still
-miss. A longer VSS bond does the most harm, and from 1 nH up mu falls below
-zero at ff_cold. The VSS_IN bond adds to L_S in the input loop, so a longer
-one takes S21 below 11 dB and NF above 5 dB from 1.5 nH, both at ff_hot.
+as they must. The VDD bond can be anything from 0 to 2 nH: C_DEC and
+R_DAMP keep the die's supply quiet, and mu stays at 1.11 or more. Only S11
+at ff_cold drifts, to -11.2 dB at 2 nH, under the -12 dB target but inside
+the limit.
+
+The VSS bond is the tight one. The die floats on it (with the VDD bond in
+parallel through C_DEC), and the output current returns through it, so a
+longer VSS bond feeds the output back into stage 1
+(doc/failures/21-package-island.rst). At 0.5 nH mu falls to 0.93 at
+ss_cold and S11 to -8.9 dB; at 0 nH S22 misses at ff_cold (-9.8 dB),
+because the output match was tuned with the default bond in it. Every row
+holds at 0.25 and 0.3 nH (the default), so the integrator must keep the
+VSS connection between about 0.25 and 0.3 nH, for example with four or
+more parallel down-bonds to the paddle.
+
+The VSS_IN bond is part of stage 1's degeneration and of the input match,
+so S11 and the gain move with it in both directions. Every row holds from
+0.25 to 0.5 nH (at 0.25 nH S11 is -10.1 dB at ss_hot, under the target).
+At 1 nH S11 reads -6.6 dB and S21 10.3 dB. All three bonds at 1.5 times
+their defaults fail S21, S11 and mu, mostly through the longer VSS bond.
+
+The target of mu above 1 and S11 at or below -10 dB over the whole sweep is
+not met: it holds for the VDD bond alone. It stands in the pending list
+(package_range).

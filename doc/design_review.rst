@@ -235,17 +235,13 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        at ss_hot to -9.3 dB and S22 at ff_cold to -9.4 dB. Without C_DEC
        the same case fails too (-7.9 dB at ss_hot with 1 nH of VDD bond).
      - high
-     - None yet. The output current into the 50 ohm load returns through
-       the one ground pin that the input network also uses. A return pin
-       of its own for the input loop (L_ESD, L_S) would remove the
-       coupling, and changes the macro's pins, so it needs a review of its
-       own. Until then the datasheet asks for VDD decoupled at the pin with
-       under 0.1 nH to it.
-     - exploration decks with a VDD bond, recorded in
-       doc/failures/10-vdd-bond-with-return.rst, on the schematic and on
-       the extracted core (0.2 nH: S11 -9.4 dB at ss_cold, S22 -9.9 dB at
-       ff_cold; 0.1 nH holds)
-     - open, on the pending list (vdd_bond)
+     - The input loop (L_ESD, L_S) returns through a pin of its own,
+       VSS_IN, and every bench carries the package of the plan (U1).
+     - exploration decks recorded in
+       doc/failures/10-vdd-bond-with-return.rst; make package-sweep
+       (doc/package_sweep.rst)
+     - done: every row holds with a VDD bond of 0 to 2 nH on the extraction
+       (make package-sweep on 08af8f4)
    * - P2
      - On the first extraction of the drawn core both matches sat low in
        frequency (S11 at 2.30 GHz, S22 at 2.24 GHz at tt), and S22 missed

@@ -33,10 +33,23 @@ L_D1       S21, tt        S21, least (corner)  NF, worst       IIP3, least (corn
 9.0 nH     13.4 dB        12.0 dB (ss_hot)     4.56 dB         -9.8 dBm (ff_cold)
 =========  =============  ==================  =============  ===================
 
+Detuning L_D1 down puts stage 1's resonance below the band: at 9.0 nH
+S21 peaks near 2.0 GHz (19.2 dB at tt, 21.3 dB at ss_cold) and falls by
+about 1.4 dB across the band. Two other ways to the same gain were run on
+the extraction too. With stage 1's tank centred in the band (L_D1 5.4 to
+5.8 nH) and R_SH1 halved (two units in parallel, in copies of the
+schematic and the extraction), S21 was flat in the band at 14.4 to 17.5 dB,
+but the input IP3 was -12.1 to -13.4 dBm at the cold and slow corners and
+S22 rose to -6.4 dB at ss_cold, since the package couples stage 1's tuning
+into the output match; with three units of R_SH1 the worst NF reached
+5.0 dB. Detuning L_D1 up instead (4.0 and 4.6 nH) put the resonance above
+the band near 2.6 to 2.8 GHz, where mu fell to 0.82 at ss_cold.
+
 **Choice.** L_D1 is 9.0 nH, so the input IP3 holds at every corner. This
 gives up the gain plan's target of about 15 dB at tt and 13 dB at every
 corner (the specification's row is 11 dB) and misses the NF target of
-4.5 dB by 0.06 dB at ss_hot (the row is 5.0 dB). Holding the gain flat over
+4.5 dB by 0.06 dB at ss_hot (the row is 5.0 dB), and it leaves the gain
+peak below the band, which the datasheet states. Holding the gain flat over
 temperature, with a bias current that tracks the transistors' mobility
 instead of a fixed reference, would give back the gain at the slow and hot
 corner; it changes the bias block and was not tried.

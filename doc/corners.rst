@@ -3,13 +3,108 @@ Crossings and detector mismatch
 
 The CI sign-off runs the five locked corners, where the passives follow the
 transistors (high resistance and capacitance at ss, low at ff). Two sweeps
-outside CI check what lies between them. Both were first run on the design
-of commit 5f1ee9e, with every figure from the schematic, and those tables
-follow. Once the core was drawn, both were run again on the extraction (the last
-two sections).
+outside CI check what lies between them: ``make crossings`` and ``make
+mismatch``. The first section gives them on the design as it stands, the
+package design of commit 321ab95 (extracted core, package in every bench).
+The sections after it are the runs on earlier designs, kept for their
+history: first on the schematic of commit 5f1ee9e, then on the first drawn
+core.
 
-Crossings
----------
+The package design
+------------------
+
+``make crossings JOBS=4`` (signoff/crossings.toml, slow transistors with
+fast passives and fast transistors with slow passives, each at 1.7 V and
+both ends of the temperature range) ended SIGNOFF PASS on commit 321ab95,
+every row met at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, fast RC, -40 C
+     - ss, fast RC, 85 C
+     - ff, slow RC, -40 C
+     - ff, slow RC, 85 C
+   * - S21 (dB)
+     - at least 11
+     - 13.68
+     - 12.34
+     - 14.09
+     - 11.56
+   * - NF (dB)
+     - at most 5.0
+     - 2.77
+     - 4.25
+     - 2.48
+     - 4.13
+   * - S11, worst in band (dB)
+     - at most -10
+     - -12.53
+     - -14.48
+     - -13.48
+     - -14.16
+   * - S22, worst in band (dB)
+     - at most -10
+     - -13.05
+     - -13.07
+     - -13.87
+     - -16.15
+   * - mu, least
+     - above 1
+     - 1.261
+     - 1.229
+     - 1.261
+     - 1.231
+   * - Detector rise, -30 to -20 dBm (mV)
+     - at least 15
+     - 135.2
+     - 74.7
+     - 245.4
+     - 106.0
+   * - Detector block rise, -15 to -5 dBm at RFOUT (mV)
+     - at least 15
+     - 235.8
+     - 173.7
+     - 356.5
+     - 253.5
+   * - fT of the detector device, and of its bias twin (GHz)
+     - at least 7.32
+     - 11.1, 11.3
+     - 10.0, 9.5
+     - 13.2, 11.6
+     - 12.0, 9.5
+   * - Mux, largest ATEST error (mV)
+     - at most 5
+     - 1.24
+     - 0.81
+     - 0.52
+     - 0.59
+   * - Rail clamp leakage (uA)
+     - at most 5
+     - 0.00005
+     - 0.0056
+     - 0.0023
+     - 0.0067
+
+The least S21, 11.56 dB with fast transistors, slow passives and 85 C,
+leaves 0.56 dB to the specification's row: the stage-1 tank is detuned for
+the input IP3 (doc/failures/26-gain-against-iip3.rst), and slow passives
+move it further from the band.
+
+``make mismatch JOBS=4`` on the same commit ran the det bench over the ten
+fixed-seed mismatch samples at ss_hot and at ff_hot. The worst rise was
+86.0 mV (ss_hot, sample 7) against 15 mV, and the best 110.0 mV (ff_hot,
+sample 5); without mismatch the two corners read 97.8 and 104.7 mV. ATEST
+at -30 dBm spread from 329 to 530 mV over those twenty samples, and at
+-20 dBm from 421 to 629 mV.
+
+Earlier designs
+---------------
+
+Crossings on the schematic of 5f1ee9e
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings`` runs signoff/crossings.toml, in which slow transistors
 meet fast passives and fast transistors meet slow passives, each at the low
@@ -104,7 +199,7 @@ resistors with hot, slow transistors the least. The smallest rise, 86.4 mV,
 is still more than five times the limit.
 
 Detector mismatch at the hot corners
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The det_delta_mismatch row runs ten fixed-seed samples at tt in CI. ``make
 mismatch`` runs the same ten seeds at ss_hot and ff_hot (``signoff sim
@@ -138,7 +233,7 @@ standing current into R2. The datasheet's tester windows on the absolute
 level are set from this spread.
 
 Detector mismatch on the extracted core
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make mismatch JOBS=3`` on commit c90a00d, whose core and coils are those
 of the CI runs named in the README, ran the same ten seeds at ss_hot and
@@ -168,7 +263,7 @@ ATEST at -30 dBm spans 330 to 594 mV over the ss_hot samples and 371 to
 636 mV over the ff_hot samples.
 
 Crossings on the extracted core
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings JOBS=6`` in the fresh clone of the CI run of ba8dce8 (the
 final core, with the coils retuned on the extraction) ended SIGNOFF PASS.

@@ -45,10 +45,10 @@ folder and prints the figure at 2.44 GHz and the curve's extremes. The
 .noise analysis keeps no per-device vectors here, so the contributors are
 only listed by the noise bench.
 
-The run of commit fba61bb (``make nf-sweep JOBS=2``, 38 s in all) gave the
-figures below. At 2.44 GHz they equal the noise bench's sign-off figures
-(3.39 dB at tt, 4.34 dB at ss_hot). The gain column is S21, which is twice
-the gain from the source EMF that the table holds (6.02 dB more).
+The run of commit 321ab95, the package design (``make nf-sweep JOBS=4``),
+gave the figures below. At 2.44 GHz they equal the noise bench's figures on
+the same design. The gain column is S21, which is twice the gain from the
+source EMF that the table holds (6.02 dB more).
 
 .. list-table::
    :header-rows: 1
@@ -60,46 +60,55 @@ the gain from the source EMF that the table holds (6.02 dB more).
      - Least NF (dB, at GHz)
      - NF at 2.0 and 2.9 GHz (dB)
      - S21 at 2.44 GHz (dB)
+     - Most S21 (dB, at GHz)
    * - tt
-     - 3.40
-     - 3.39
-     - 3.40
-     - 3.39 at 2.43
-     - 4.59, 4.34
-     - 18.87
+     - 3.37
+     - 3.44
+     - 3.51
+     - 3.27 at 2.26
+     - 3.74, 4.71
+     - 13.37
+     - 19.19 at 2.03
    * - ss_hot
-     - 4.29
-     - 4.34
-     - 4.41
-     - 4.26 at 2.33
-     - 5.19, 6.00
-     - 17.97
+     - 4.44
+     - 4.56
+     - 4.69
+     - 4.08 at 2.17
+     - 4.35, 6.36
+     - 12.04
+     - 20.13 at 2.00
    * - ss_cold
-     - 2.74
-     - 2.77
-     - 2.81
-     - 2.73 at 2.35
-     - 3.44, 3.87
-     - 19.63
+     - 2.90
+     - 2.97
+     - 3.05
+     - 2.70 at 2.19
+     - 2.94, 4.21
+     - 13.34
+     - 21.30 at 2.00
    * - ff_cold
-     - 2.43
-     - 2.39
-     - 2.36
-     - 2.33 at 2.56
-     - 3.66, 2.66
-     - 19.44
+     - 2.30
+     - 2.31
+     - 2.32
+     - 2.30 at 2.39
+     - 2.97, 2.92
+     - 15.28
+     - 19.05 at 2.11
    * - ff_hot
-     - 4.07
-     - 4.01
-     - 3.98
-     - 3.97 at 2.53
-     - 5.78, 4.65
-     - 16.85
+     - 3.73
+     - 3.77
+     - 3.83
+     - 3.71 at 2.33
+     - 4.56, 4.97
+     - 12.72
+     - 16.33 at 2.09
 
 Across the band (2.40 to 2.48 GHz) the noise figure moves by at most
-0.12 dB (ss_hot). The specification sets the noise figure at 2.44 GHz only.
-Outside the band it is above 5 dB at ss_hot from 2.00 to 2.03 GHz and from
-2.68 to 2.90 GHz, and at ff_hot from 2.00 to 2.12 GHz.
+0.25 dB (ss_hot). The specification sets it at 2.44 GHz only. Outside the
+band it is above 5 dB at ss_hot from 2.57 GHz up. The gain peaks below the
+band, near 2.0 to 2.1 GHz, because stage 1's tank is detuned down to hold
+the input IP3 at the fast and cold corner
+(doc/failures/26-gain-against-iip3.rst), so S21 falls by about 1.4 dB
+across the band.
 
 .. image:: nf.png
 
@@ -123,9 +132,8 @@ prints:
 benches/curves.py refuses a run that printed no figure, a figure that is not
 finite, or a wrong mode line.
 
-The run of commit fba61bb (``make det-sweep JOBS=2``) took 21.4 minutes,
-between 92 and 294 s of CPU time a level, the higher levels being the
-slowest. All figures are at tt.
+The run of commit 71f4c2a, the package design (``make det-sweep JOBS=4``),
+gave the figures below, all at tt.
 
 .. list-table::
    :header-rows: 1
@@ -135,70 +143,60 @@ slowest. All figures are at tt.
      - Still settling (mV per 150 ns)
      - RFOUT (dBm)
    * - -40
-     - 373.5
+     - 368.3
      - 1.7
-     - -21.4
+     - -26.9
    * - -36
-     - 383.0
+     - 371.1
      - 1.7
-     - -17.5
+     - -23.0
    * - -32
-     - 403.6
-     - 1.8
-     - -13.8
+     - 378.0
+     - 1.7
+     - -19.0
    * - -30
-     - 420.1
-     - 1.8
-     - -12.2
+     - 384.6
+     - 1.7
+     - -17.0
    * - -28
-     - 441.3
-     - 1.9
-     - -10.6
+     - 394.9
+     - 1.8
+     - -15.0
    * - -24
-     - 498.3
-     - 2.1
-     - -8.0
+     - 435.2
+     - 1.9
+     - -11.0
    * - -20
-     - 566.3
-     - 2.4
-     - -6.2
+     - 524.5
+     - 2.2
+     - -7.2
    * - -16
-     - 646.5
-     - 2.6
-     - -4.9
+     - 673.8
+     - 2.8
+     - -3.7
    * - -12
-     - 765.9
-     - 3.1
-     - -3.2
+     - 814.8
+     - 3.2
+     - -1.2
    * - -10
-     - 831.5
-     - 3.1
-     - -2.3
+     - 877.8
+     - 3.5
+     - -0.4
 
-build/curves/det_sweep.csv holds every level. At -30 dBm ATEST equals the
-det bench's low level at tt (420.09 mV). At -20 dBm it reads 566.3 mV
-against the det bench's 568.0 mV, which is taken 1.2 us after a step from
--30 dBm, so a level read from power-up is about 2 mV short of its final
-value, in line with the settling column. The rise from -30 to -20 dBm is
-146.3 mV here against 147.9 mV in the det bench.
-
-From -40 to -36 dBm ATEST moves by 9.4 mV in all, because the detector is
-still close to its quiescent level. Between -30 and -20 dBm, the range of
-the tester procedure, it rises by about 15 mV per dB. Note that RFOUT
-compresses over the same range: the gain from the swing falls from 18.6 dB
-at -40 dBm to 17.4 dB at -28 dBm and 13.8 dB at -20 dBm, so the input
-1 dB compression point lies near -29 dBm. This is measured in detector
-mode from the peak-to-peak swing, not the fundamental alone.
+build/curves/det_sweep.csv holds every level. The rise from -30 to
+-20 dBm is 139.8 mV here, read from power-up at each level. Between -30
+and -20 dBm it grows by about 14 mV per dB. RFOUT follows the input within
+0.1 dB of a 13.0 dB gain up to -28 dBm and compresses by 1.2 dB at
+-20 dBm, so the input 1 dB compression point lies near -20 dBm (from the
+peak-to-peak swing, harmonics included).
 
 .. image:: detector.png
 
-Rerun on the final core
------------------------
+Earlier designs
+---------------
 
-Both targets were run again on commit ba8dce8 (``make nf-sweep JOBS=8`` and
-``make det-sweep JOBS=8`` in the fresh clone of its CI run), whose core has
-its left VSS strap on metal5 (doc/failures/18-magic-drc-crash.rst). The noise
-figure and gain tables agree with those above to 0.0001 dB at every point,
-and ATEST to 0.06 mV at every level; the det sweep took 2331 s of CPU time
-over its 16 runs. doc/nf.png and doc/detector.png are drawn from these
-reruns.
+The same targets ran on the first drawn core (commits fba61bb and ba8dce8),
+before the package redesign: the noise figure was 3.39 dB at tt and
+4.34 dB at ss_hot at 2.44 GHz with S21 of 18.9 dB, and the detector rose
+by 146.3 mV from -30 to -20 dBm. Those tables are in the history of this
+file.

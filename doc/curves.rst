@@ -185,9 +185,9 @@ gave the figures below, all at tt.
 
 build/curves/det_sweep.csv holds every level. The rise from -30 to
 -20 dBm is 139.8 mV here, read from power-up at each level. Between -30
-and -20 dBm it grows by about 14 mV per dB. RFOUT follows the input within
-0.1 dB of a 13.0 dB gain up to -28 dBm and compresses by 1.2 dB at
--20 dBm, so the input 1 dB compression point lies near -20 dBm (from the
+and -20 dBm it grows by about 14 mV per dB. RFOUT follows the input with a
+gain of 13.0 dB up to -24 dBm, 12.8 dB at -20 dBm and 11.7 dB at -14 dBm,
+so the input 1 dB compression point lies near -15 dBm (from the
 peak-to-peak swing, harmonics included).
 
 .. image:: detector.png

@@ -30,11 +30,16 @@ Pins
      - RF input from a 50 ohm pad. Only the pad, L_ESD and C_ESD touch it.
    * - RFOUT
      - output
-     - RF output, matched to 50 ohm and DC-blocked. It must see 50 ohm in
-       every mode, including on the tester.
+     - RF output, matched to 50 ohm. L_OUT ties it to VSS at DC, so it sits
+       at 0 V and must not be driven with a DC voltage. It must see 50 ohm
+       in every mode, including on the tester.
    * - VDD, VSS
      - supply
-     - 1.7 to 1.9 V
+     - 1.7 to 1.9 V; VSS is the ground of every block but the input loop
+   * - VSS_IN
+     - ground
+     - the return of L_ESD and L_S alone, bonded to the board apart from
+       VSS, with no substrate tap on the die
    * - IREF
      - input
      - 10 uA sourced into the pin
@@ -52,24 +57,51 @@ Pins
 Integration
 -----------
 
-The five coils are outside the drawn core and connect to its pins: L_ESD
-(2.2 nH) from RFIN to VSS, L_G (1.7 nH) from ESD_OUT to G1, L_S (0.45 nH)
-from S1 to VSS, L_D1 (8 nH) from VDD to D1 and L_D2 (6 nH) from VDD to D2.
-Every figure assumes a Q of 12 at 2.44 GHz for each of them, modelled as a
-series resistance. L_ESD and L_S must return on a strap of their own to the
-VSS pad, apart from the core. The wiring resistance that the extraction
-leaves out (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm, R_SBUS 0.08 ohm) is
-worked out from the drawn geometry and included. The drawn core is 584 by
-269 um (doc/layout.rst).
+The six coils are outside the drawn core and connect to its pins: L_ESD
+(1.8 nH) from RFIN to VSS_IN, L_G (1.8 nH) from ESD_OUT to G1, L_S (0.4 nH)
+from S1 to VSS_IN, L_D1 (9 nH) from VDD to D1, L_D2 (3.5 nH) from VDD to D2
+and L_OUT (6 nH) from RFOUT to VSS. Every figure assumes a Q of 12 at
+2.44 GHz for each of them, modelled as a series resistance, and a pad of
+100 fF on RFIN and on RFOUT. L_ESD and L_S return to VSS_IN on a metal strap
+of their own; the two grounds meet only on the board. The wiring resistance
+that the extraction leaves out (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm,
+R_SBUS 0.08 ohm) is worked out from the drawn geometry and included. The
+drawn core is 584 by 269 um (doc/layout.rst).
 
-The macro has one VSS pin, and the figures hold with 0.2 nH and 0.1 ohm
-between it and ground, as a few parallel down-bonds give. VDD must be
-decoupled to ground right at the macro's pin, with under 0.1 nH from the pin
-to that decoupling, because C_DEC (147 pF on chip) ties VDD and VSS together
-at RF and the chip's ground then returns through both pins. With 0.2 nH
-there, S11 at ss_cold reads -9.4 dB and S22 at ff_cold -9.9 dB on the
-extracted core, which misses the specification
-(doc/failures/10-vdd-bond-with-return.rst, an exploration run outside CI).
+Every figure holds in this package, which every bench carries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Connection
+     - Default
+     - Range in which every row holds (make package-sweep)
+   * - VDD
+     - 1.0 nH and 0.1 ohm from a board supply decoupled to board ground
+     - 0 to 2 nH
+   * - VSS
+     - 0.3 nH and 0.1 ohm to board ground (several down-bonds)
+     - 0.25 to 0.3 nH
+   * - VSS_IN
+     - 0.5 nH and 0.1 ohm to board ground
+     - 0.25 to 0.5 nH
+   * - RFIN, RFOUT
+     - 50 ohm source and load on board ground
+     -
+
+The VSS connection is the tight one: C_DEC (147 pF on chip, half of it
+damped by R_DAMP) ties VDD to VSS at RF, so the die floats on the VSS and
+VDD bonds in parallel, and the output current returns through them. With
+0.5 nH on VSS, mu falls to 0.93 at ss_cold and S11 to -8.9 dB
+(doc/package_sweep.rst, a sweep outside CI). The integrator matches its own
+bond wires on RFIN and RFOUT.
+
+The macro protects RFIN and RFOUT itself: a 2 kV human-body-model zap on
+RFIN goes through L_ESD, and one on RFOUT through L_OUT, which lifts RFOUT
+to about 9.5 V; there only the plates of C_OUT and of the detector's
+coupling capacitor C1 see that voltage, and MP_RFG clamps the detector's
+gate. IREF, ATEST and the serial port take their protection from the
+integrator's pad ring.
 
 Hold RSTN low while VDD ramps. The select lines cannot open two mux gates in
 any state of the mode flops, but PD and DET_EN power up at random. RFOUT must

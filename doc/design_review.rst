@@ -8,8 +8,11 @@ The first whole circuit (commit 267a86f) was then read with its netlists,
 benches and documents, with single benches simulated where a doubt needed
 it and a fresh-clone run of .ci/run beside it (T1 to T7). The cases marked
 P are the project's own, met while those were mended and while the core was
-drawn. This table keeps each one with its failing case, what was done about
-it, the test or run that covers it, and where it stands. Figures are from the
+drawn. The finished circuit (commit a71e605) was then bonded into a package
+as a customer would, and read again (U1 to U7); U3, U4 and U6 belong to the
+protection and tester work that follows this design. This table keeps each
+one with its failing case, what was done about it, the test or run that
+covers it, and where it stands. Figures are from the
 extracted core (with the rail clamp's schematic beside it), in the
 fresh-clone run of .ci/run named in the README, unless another run is named.
 
@@ -264,3 +267,81 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        (doc/failures/14-finger-by-finger-extraction.rst).
      - the pex check of both configurations; the CI time
      - done
+   * - U1
+     - The match and the stability held only in an ideal fixture: 1 nH of
+       VDD bond with 0.2 nH of VSS return gave S11 -5.9 dB and mu 0.78 at
+       ss_cold, and with 0.5 nH of return S11 +1.9 dB and mu -0.13. C_DEC
+       ties VDD to VSS at RF, so the input loop shared its return with both
+       bonds and with the output current.
+     - high
+     - VSS_IN, a ground pin of its own for L_ESD and L_S; every RF and
+       transient bench carries the plan's package (spice/package.spice);
+       half of C_DEC sits behind R_DAMP against its resonance with the
+       bonds; less gain and a cascode bias of its own for stage 2 (U7); the
+       coils retuned in the package at all five corners
+       (doc/failures/21-package-island.rst).
+     - every row with the package; make package-sweep
+       (doc/package_sweep.rst)
+     - done at the default package: S11 @S11W@, mu @MUW@ at worst; the
+       sweep holds every row for 0 to 2 nH of VDD bond, 0.25 to 0.3 nH of
+       VSS and 0.25 to 0.5 nH of VSS_IN; mu above 1 and S11 under -10 dB
+       over the whole sweep is open (pending, package_range)
+   * - U2
+     - RFOUT had no ESD path: a 2 kV zap from RFOUT to VSS, unpowered, took
+       it to 474 V, with 0.96 A in R_O and 53 V on the detector's gate.
+     - high
+     - L_OUT (6 nH, Q 12) from RFOUT to VSS ends the output match and
+       carries the zap; R_O is gone; MP_RFG clamps the detector's gate to
+       VDD (doc/failures/23-detector-gate-zap.rst,
+       doc/failures/24-detector-clamp-device.rst).
+     - hbm_out bench, both polarities, every corner: rows on M4, M3, the
+       detector device and its switch and twin, and the rails, each at
+       3.5 V
+     - done: @HBMOUT@
+   * - U3
+     - A charged-device stand-in on RFIN takes M1's gate-source voltage to
+       +30 and -33 V.
+     - medium
+     - Secondary protection at G1, and a cdm bench; part of the protection
+       work that follows this design.
+     - cdm bench (to come)
+     - open, on the pending list (cdm)
+   * - U4
+     - The tester procedure read ATEST before it settled into a real
+       tester channel of 100 pF (about 17 kohm of source resistance).
+     - medium
+     - ATEST's source resistance stated and the settling time given for a
+       stated tester load; part of the tester work that follows.
+     - atest bench (to come)
+     - open, on the pending list (atest)
+   * - U5
+     - The model's IIP3 was 3 dB kinder than a two-tone transient of the
+       extracted core, its third-order term taken from single-tone
+       compression.
+     - medium
+     - Each stage's third-order term comes from a two-tone run of the
+       amplifier, and the model bench runs the whole chain's two-tone
+       transient to compare (doc/model.rst).
+     - twotone bench and row iip3_transistors at every corner; row
+       iip3_model_error (at most 1 dB)
+     - done: @IIP3ERR@
+   * - U6
+     - The rail clamp is unchecked in CI and undrawn; the clamp_block and
+       mux_block benches run in no row.
+     - medium
+     - Rows on the clamp bench and the clamp drawn; part of the protection
+       work that follows.
+     - clamp rows and signoff/rail_clamp.toml (to come)
+     - open, on the pending list (rail_clamp)
+   * - U7
+     - S21 of 18.9 dB at tt was gain the specification does not need; it
+       fed the package loop of U1 and cost IIP3, since stage 2 met its knee
+       at 37 mV of source EMF and M3 shared VC with M2.
+     - high
+     - Stage 2 at 4.5 mA (90 fingers, R_S3 of 52 ohm) with its cascode gate
+       on VC2 from a replica of its own, set for M3's swing at the slow
+       corners; the output network rebuilt around L_OUT
+       (doc/failures/22-output-match-with-l-out.rst); stage 1 detuned to
+       hold the input IP3 at ff_cold (doc/failures/26-gain-against-iip3.rst).
+     - twotone bench, model bench, sp and noise at every corner
+     - done: @U7@

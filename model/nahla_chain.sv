@@ -1,11 +1,11 @@
 // NAHLA receive chain at 2.44 GHz as a real-number model, cut at G1 into
 // the passive input network and a two-stage amplifier whose stages are
 // memoryless tanh laws, each with the third-order term of its two-tone
-// block run. Noise enters as input-referred available noise
-// power and is combined by Friis' formula, and the detector maps the
-// averaged RFOUT power to the ATEST level. Parameters come from a file of
-// "name value" lines given as +nahla_params=FILE, and a missing, unknown,
-// repeated or unreadable entry stops the run.
+// block run. Each block's noise enters as available noise power referred
+// to the source, and the detector maps the averaged RFOUT power to the
+// ATEST level. Parameters come from a file of "name value" lines given as
+// +nahla_params=FILE, and a missing, unknown, repeated or unreadable entry
+// stops the run.
 
 `timescale 1ps / 1fs
 
@@ -21,20 +21,18 @@ module nahla_chain (
     localparam real T0 = 290.0;
 
     // Parameters, in the order of the file's names below
-    localparam int COUNT = 15;
+    localparam int COUNT = 11;
     real parameter_value [0:COUNT-1];
     bit  parameter_seen [0:COUNT-1];
     bit  ready = 0;
 
-    real input_gain, input_zout_re, input_zout_im, input_noise_w_hz;
-    real amplifier_zin_re, amplifier_zin_im, amplifier_noise_w_hz;
+    real input_gain, input_noise_w_hz, amplifier_noise_w_hz;
     real stage1_gain, stage1_c3, stage2_gain, stage2_c3;
     real stage1_knee, stage2_knee;
     real det_v0, det_slope_v_w, det_psat_w, det_tau_s;
 
     string parameter_name [0:COUNT-1] = '{
-        "input_gain", "input_zout_re", "input_zout_im", "input_noise_w_hz",
-        "amplifier_zin_re", "amplifier_zin_im", "amplifier_noise_w_hz",
+        "input_gain", "input_noise_w_hz", "amplifier_noise_w_hz",
         "stage1_gain", "stage1_c3", "stage2_gain", "stage2_c3",
         "det_v0", "det_slope_v_w", "det_psat_w", "det_tau_s"};
 
@@ -86,26 +84,21 @@ module nahla_chain (
                 $fatal(1, "nahla_chain: %s lacks %s", path, parameter_name[i]);
 
         input_gain           = parameter_value[0];
-        input_zout_re        = parameter_value[1];
-        input_zout_im        = parameter_value[2];
-        input_noise_w_hz     = parameter_value[3];
-        amplifier_zin_re     = parameter_value[4];
-        amplifier_zin_im     = parameter_value[5];
-        amplifier_noise_w_hz = parameter_value[6];
-        stage1_gain          = parameter_value[7];
-        stage1_c3            = parameter_value[8];
-        stage2_gain          = parameter_value[9];
-        stage2_c3            = parameter_value[10];
-        det_v0               = parameter_value[11];
-        det_slope_v_w        = parameter_value[12];
-        det_psat_w           = parameter_value[13];
-        det_tau_s            = parameter_value[14];
+        input_noise_w_hz     = parameter_value[1];
+        amplifier_noise_w_hz = parameter_value[2];
+        stage1_gain          = parameter_value[3];
+        stage1_c3            = parameter_value[4];
+        stage2_gain          = parameter_value[5];
+        stage2_c3            = parameter_value[6];
+        det_v0               = parameter_value[7];
+        det_slope_v_w        = parameter_value[8];
+        det_psat_w           = parameter_value[9];
+        det_tau_s            = parameter_value[10];
 
         if (input_gain <= 0 || stage1_gain <= 0 || stage2_gain <= 0 || stage1_c3 < 0 || stage2_c3 < 0
-            || input_zout_re <= 0 || amplifier_zin_re <= 0 || input_noise_w_hz < 0 || amplifier_noise_w_hz < 0
+            || input_noise_w_hz < 0 || amplifier_noise_w_hz < 0
             || det_slope_v_w <= 0 || det_psat_w <= 0 || det_tau_s <= 0)
-            $fatal(1, "nahla_chain: %s holds a gain, third-order term, resistance, noise or detector value out of range",
-                   path);
+            $fatal(1, "nahla_chain: %s holds a gain, third-order term, noise or detector value out of range", path);
         stage1_knee = input_knee(stage1_c3);
         stage2_knee = input_knee(stage2_c3);
         ready = 1;
@@ -121,25 +114,14 @@ module nahla_chain (
         return knee > 0 ? gain * knee * $tanh(v_in / knee) : gain * v_in;
     endfunction
 
-    // Input network onto the amplifier: v_g1 = |H Zin / (Zout + Zin)| v_s
-    function automatic real input_transfer();
-        real sum_re, sum_im;
-        sum_re = input_zout_re + amplifier_zin_re;
-        sum_im = input_zout_im + amplifier_zin_im;
-        return input_gain * $sqrt((amplifier_zin_re ** 2 + amplifier_zin_im ** 2) / (sum_re ** 2 + sum_im ** 2));
-    endfunction
-
     // Small-signal S21 = 2 v_rfout / v_s
     function automatic real s21_db();
-        return 20.0 * $log10(2.0 * input_transfer() * stage1_gain * stage2_gain);
+        return 20.0 * $log10(2.0 * input_gain * stage1_gain * stage2_gain);
     endfunction
 
-    // Friis: F = 1 + N_in / kT0 + N_amp / (kT0 G_av), G_av = |H|^2 R0 / Re(Zout)
+    // Friis, each block referred to the source: F = 1 + (N_in + N_amp) / kT0
     function automatic real noise_figure_db();
-        real available_gain;
-        available_gain = input_gain ** 2 * R0 / input_zout_re;
-        return 10.0 * $log10(1.0 + input_noise_w_hz / (BOLTZMANN * T0)
-                             + amplifier_noise_w_hz / (BOLTZMANN * T0 * available_gain));
+        return 10.0 * $log10(1.0 + (input_noise_w_hz + amplifier_noise_w_hz) / (BOLTZMANN * T0));
     endfunction
 
     // Detector: ATEST = V0 + S P / (1 + P / Psat), P the RFOUT power through a first-order low-pass
@@ -159,7 +141,7 @@ module nahla_chain (
             power_w = power_w + (held_power_w - power_w) * (1.0 - $exp(-step_s / det_tau_s));
             last_time = $realtime;
 
-            g1 = input_transfer() * rfin;
+            g1 = input_gain * rfin;
             d1 = stage(g1, stage1_gain, stage1_knee);
             rfout = stage(d1, stage2_gain, stage2_knee);
             held_power_w = rfout ** 2 / R0;

@@ -10,12 +10,11 @@ import numpy as np
 
 from model.fit import cubic_terms, fit_detector, fit_knee, knee, knee_rms_db, tone
 from model.netlists import NetlistError, core_ports, logical_lines, top_cells
-from rf.noise import BOLTZMANN, T0, noise_figure
+from rf.noise import noise_figure
 from rf.readers import RfError, find_plot, read_raw
 from rf.twotone import from_raw, phasor, read_record, tones, whole_record
 
 FREQUENCY = 2.44e9
-OMEGA = 2 * math.pi * FREQUENCY
 R0 = 50.0
 
 # Available power of each step of the transient runs, dBm at RFIN
@@ -30,13 +29,13 @@ DETECTOR_STEP_NS = 160
 
 # Two-tone runs, settled and recorded as benches/twotone.sp does: 2 ps steps,
 # then a record on whole bins of both tones and of their spacing. The chain
-# and the model run at the bench's level, the amplifier well below its
+# and the model run at the bench's level, the blocks well below their
 # compression.
 TONES_HZ = (2.440e9, 2.445e9)
 SETTLE_NS = 120
 RECORD_NS = 200
 CHAIN_TONE_DBM = -40
-AMPLIFIER_TONE_DBM = -45
+BLOCK_TONE_DBM = -45
 
 
 class BenchError(Exception):
@@ -51,11 +50,12 @@ def emf(dbm):
 # Fixtures shared by every deck
 
 def macro(suffix, cell, rfin, rfout, extra="", detector=False):
-    """One instance of the chain or of its split copy, with the RF benches' surroundings.
+    """One instance of the chain or of its amplifier, with the RF benches' surroundings.
 
     The mode lines sit at their levels after reset through 1 kohm, or in
     detector mode with DET_EN and SEL3 high, and the pins are bonded
-    through the package of spice/package.spice at its default bonds.
+    through the package of spice/package.spice at its default bonds. The
+    amplifier has no RFIN, given as None.
     """
     high = {"det_en", "sel3"} if detector else set()
     lines = [f"* {cell} {suffix}",
@@ -63,8 +63,8 @@ def macro(suffix, cell, rfin, rfout, extra="", detector=False):
              f"Riref_{suffix} iref_{suffix} 0 10meg"]
     for line in ("pd", "det_en", "sel3", "sel2", "sel1", "sel0"):
         lines.append(f"R{line}_{suffix} {line}_{suffix} {'vdd' if line in high else '0'} 1k")
-    nodes = [rfin, rfout] + [f"{pin}_{suffix}" for pin in ("iref", "atest", "pd", "det_en", "sel3", "sel2",
-                                                           "sel1", "sel0")]
+    nodes = [rfin] * (rfin is not None) + [rfout]
+    nodes += [f"{pin}_{suffix}" for pin in ("iref", "atest", "pd", "det_en", "sel3", "sel2", "sel1", "sel0")]
     nodes += [f"vdd_{suffix}", f"vss_{suffix}", f"vssin_{suffix}"] + extra.split()
     lines += [f"Xpackage_{suffix} vdd vdd_{suffix} vss_{suffix} vssin_{suffix} package",
               " ".join([f"X{suffix}"] + nodes + [cell])]
@@ -103,104 +103,90 @@ def simulate(env, name, text):
     return output
 
 
-# Small signal: the chain and each block as S-parameters at 2.44 GHz
+# The blocks: the input network and the amplifier, each a cell of its own
+# (model/netlists.py), joined at every net they share in the chain: G1, the
+# VSS_IN bond that L_ESD and L_S return through, and the die's VDD and VSS.
+
+def blocks(source):
+    """The joined blocks, driven into RFIN from SOURCE (node src_b) through 50 ohm."""
+    body = macro("b", "nahla_amplifier", None, "rfout_b", "g1_b")
+    body += source + ["Rs_b src_b rfin_b 50 noisy=0", "Rl_b rfout_b 0 50 noisy=0",
+                      "Xnetwork_b rfin_b g1_b vdd_b vss_b vssin_b nahla_input_network"]
+    return body
+
 
 def small_signal(env):
     body = macro("c", "nahla_top", "rfin_c", "rfout_c")
     body += ["Vp1 rfin_c 0 dc 0 ac 1 portnum 1 z0 50",
              "Vp2 rfout_c 0 dc 0 ac 0 portnum 2 z0 50"]
-
-    # Input network, RFIN to G1; the core's G1 grounded at RF, since it is biased from VB1
-    body += macro("a", "nahla_top_split", "rfin_a", "rfout_a", "g1_a g1b_a")
-    body += ["Rout_a rfout_a 0 50", "Cground_a g1b_a vss_a 1u",
-             "Vp3 rfin_a 0 dc 0 ac 0 portnum 3 z0 50",
-             "Vp4 g1_a 0 dc 0 ac 0 portnum 4 z0 50"]
-
-    # Amplifier, G1 to RFOUT; the input network terminated
-    body += macro("b", "nahla_top_split", "rfin_b", "rfout_b", "g1_b g1b_b")
-    body += ["Rin_b rfin_b 0 50", "Rg_b g1_b vss_b 50",
-             "Vp5 p5 0 dc 0 ac 0 portnum 5 z0 50", "Cblock_b p5 g1b_b 1u",
-             "Vp6 rfout_b 0 dc 0 ac 0 portnum 6 z0 50"]
-
     control = [f"sp lin 1 {FREQUENCY} {FREQUENCY}", "write sp.raw"]
-    simulate(env, "small_signal", deck("NAHLA model: S-parameters of the chain and its blocks", env, body, control))
+    simulate(env, "small_signal", deck("NAHLA model: S-parameters of the chain", env, body, control))
 
     raw = os.path.join(env["dir"], "sp.raw")
-    plot = find_plot(raw, read_raw(raw), "s_1_1")
-    s = {}
-    for i in range(1, 7):
-        for j in range(1, 7):
-            name = plot.find(f"s_{i}_{j}")
-            if name is None:
-                raise BenchError(f"{raw}: no s_{i}_{j}")
-            value = complex(plot.vectors[name][0])
-            if not math.isfinite(abs(value)):
-                raise BenchError(f"{raw}: s_{i}_{j} is {value}")
-            s[i, j] = value
-    return s
+    plot = find_plot(raw, read_raw(raw), "s_2_1")
+    s21 = complex(plot.vectors[plot.find("s_2_1")][0])
+    if not abs(s21) > 0 or not math.isfinite(abs(s21)):
+        raise BenchError(f"{raw}: s_2_1 is {s21}")
+    return s21
 
 
-def block_figures(s):
-    """Thevenin view of the input network at G1 and the amplifier's input impedance."""
-    input_gain = s[4, 3] / (1 - s[4, 4])
-    input_zout = R0 * (1 + s[4, 4]) / (1 - s[4, 4])
-    amplifier_zin = R0 * (1 + s[5, 5]) / (1 - s[5, 5])
-    amplifier_gain = s[6, 5] / (1 + s[5, 5])
-    return {"input_gain": input_gain, "input_zout": input_zout, "amplifier_zin": amplifier_zin,
-            "amplifier_gain": amplifier_gain, "chain_s21": s[2, 1]}
+def block_of(element):
+    """The block that a noise element of the joined blocks belongs to, else None.
+
+    The amplifier takes the package and the bench's bias and mode lines.
+    """
+    parts = element.lower().split(".")
+    if "xnetwork_b" in parts:
+        return "input"
+    if any(part == "xb" or part.endswith("_b") for part in parts):
+        return "amplifier"
+    return None
 
 
-def source_impedance(name, node, source, impedance):
-    """A noiseless series R and L (or C) that gives IMPEDANCE at 2.44 GHz, DC-blocked into NODE."""
-    lines = [f"Rsrc_{name} {source} mid_{name} {impedance.real:.6g} noisy=0",
-             f"Cblock_{name} end_{name} {node} 1u"]
-    if impedance.imag >= 0:
-        lines.append(f"Lsrc_{name} mid_{name} end_{name} {max(impedance.imag, 1e-3) / OMEGA:.6g}")
-    else:
-        lines.append(f"Csrc_{name} mid_{name} end_{name} {-1 / (OMEGA * impedance.imag):.6g}")
-    return lines
+# Gains and noise: the chain, and the joined blocks with each block's noise
+# referred to the source EMF
 
-
-# Noise: the chain, the input network from 50 ohm, the amplifier from the
-# input network's output impedance
-
-def noise(env, blocks):
+def gains_and_noise(env):
     body = macro("c", "nahla_top", "rfin_c", "rfout_c")
     body += ["Vs_c src_c 0 dc 0 ac 1", "Rs_c src_c rfin_c 50 noisy=0", "Rl_c rfout_c 0 50 noisy=0"]
-    body += macro("a", "nahla_top_split", "rfin_a", "rfout_a", "g1_a g1b_a")
-    body += ["Vs_a src_a 0 dc 0 ac 1", "Rs_a src_a rfin_a 50 noisy=0", "Rout_a rfout_a 0 50 noisy=0",
-             "Cground_a g1b_a vss_a 1u", "* G1 left open, with a DC path past C_ESD", "Rdc_a g1_a 0 1g noisy=0"]
-    body += macro("b", "nahla_top_split", "rfin_b", "rfout_b", "g1_b g1b_b")
-    body += ["Rin_b rfin_b 0 50 noisy=0", "Rg_b g1_b vss_b 50 noisy=0",
-             "Vs_b src_b 0 dc 0 ac 1", "Rl_b rfout_b 0 50 noisy=0"]
-    body += source_impedance("b", "g1b_b", "src_b", blocks["input_zout"])
+    body += blocks(["Vs_b src_b 0 dc 0 ac 1"])
 
-    control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", "write ac.raw v(rfout_c) v(g1_a) v(rfout_b) v(g1b_b) v(xb.d1)"]
-    for number, (output, source) in enumerate([("rfout_c", "vs_c"), ("g1_a", "vs_a"), ("rfout_b", "vs_b")], 1):
+    nodes = ["rfout_c", "g1_b", "xb.d1", "rfout_b"]
+    control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", f"write ac.raw {' '.join(f'v({node})' for node in nodes)}"]
+    for number, (output, source) in enumerate([("rfout_c", "vs_c"), ("rfout_b", "vs_b")], 1):
         control += [f"noise v({output}) {source} lin 1 {FREQUENCY} {FREQUENCY} 1",
                     f"setplot noise{number}", f"write noise_{output}.raw"]
-    simulate(env, "noise", deck("NAHLA model: noise of the chain and its blocks", env, body, control, sparse=True))
+    simulate(env, "noise", deck("NAHLA model: gains and noise of the chain and its blocks", env, body, control,
+                                sparse=True))
 
     ac = os.path.join(env["dir"], "ac.raw")
-    results = {output: noise_figure(ac, os.path.join(env["dir"], f"noise_{output}.raw"), node=output,
-                                    frequency=FREQUENCY)
-               for output in ("rfout_c", "g1_a", "rfout_b")}
-    plot = find_plot(ac, read_raw(ac), "v(xb.d1)")
-    nodes = {name: complex(plot.vectors[plot.find(f"v({name})")][0]) for name in ("g1b_b", "xb.d1", "rfout_b")}
-    if not all(abs(value) > 0 for value in nodes.values()):
-        raise BenchError(f"{ac}: a node of the amplifier carries no signal")
+    plot = find_plot(ac, read_raw(ac), "v(rfout_b)")
+    voltage = {node: complex(plot.vectors[plot.find(f"v({node})")][0]) for node in nodes}
+    if not all(abs(value) > 0 and math.isfinite(abs(value)) for value in voltage.values()):
+        raise BenchError(f"{ac}: a node of the chain or of the blocks carries no signal")
 
-    network = results["g1_a"]
-    amplifier = results["rfout_b"]
-    return {"chain_nf_db": results["rfout_c"].nf_db,
-            "input_noise_w_hz": network.output_psd / abs(network.gain) ** 2 / (4 * R0),
-            "amplifier_noise_w_hz": amplifier.output_psd / abs(amplifier.gain) ** 2
-            / (4 * blocks["input_zout"].real),
-            "stage1_gain": abs(nodes["xb.d1"] / nodes["g1b_b"]),
-            "stage2_gain": abs(nodes["rfout_b"] / nodes["xb.d1"])}
+    chain = noise_figure(ac, os.path.join(env["dir"], "noise_rfout_c.raw"), node="rfout_c", frequency=FREQUENCY)
+    joined = noise_figure(ac, os.path.join(env["dir"], "noise_rfout_b.raw"), node="rfout_b", frequency=FREQUENCY)
+
+    # Each element's share of the output noise, summed by block; nothing else may add any
+    block = {"input": 0.0, "amplifier": 0.0}
+    for percent, element in joined.shares:
+        owner = block_of(element)
+        if owner:
+            block[owner] += percent / 100 * joined.output_psd
+        elif percent > 1e-4:
+            raise BenchError(f"noise_rfout_b.raw: {element} belongs to neither block")
+
+    referred = abs(joined.gain) ** 2 * 4 * R0
+    return {"chain_nf_db": chain.nf_db,
+            "input_gain": abs(voltage["g1_b"]),
+            "stage1_gain": abs(voltage["xb.d1"] / voltage["g1_b"]),
+            "stage2_gain": abs(voltage["rfout_b"] / voltage["xb.d1"]),
+            "input_noise_w_hz": block["input"] / referred,
+            "amplifier_noise_w_hz": block["amplifier"] / referred}
 
 
-# Compression: the amplifier on its own terminations, stepped in level
+# Compression: the joined blocks, stepped in level
 
 def staircase(name, levels, step, ramp=1e-9):
     points = ["0", "0"]
@@ -210,31 +196,31 @@ def staircase(name, levels, step, ramp=1e-9):
     return (f"B{name} src_{name} 0 V = pwl(time, {', '.join(points)}) * sin({2 * math.pi * FREQUENCY:.10g} * time)")
 
 
-def compression(env, blocks):
+def compression(env):
     step = STEP_NS * 1e-9
-    levels = [emf(dbm) * abs(blocks["input_gain"]) for dbm in COMPRESSION_DBM]
-    body = macro("b", "nahla_top_split", "rfin_b", "rfout_b", "g1_b g1b_b")
-    body += [staircase("b", levels, step), "Rin_b rfin_b 0 50", "Rg_b g1_b vss_b 50", "Rl_b rfout_b 0 50"]
-    body += source_impedance("b", "g1b_b", "src_b", blocks["input_zout"])
+    levels = [emf(dbm) for dbm in COMPRESSION_DBM]
+    body = blocks([staircase("b", levels, step)])
 
     stop = step * len(levels)
-    control = ["save v(g1b_b) v(xb.d1) v(rfout_b)", f"tran 2p {stop:.6g} 0 10p", "write compression.raw"]
-    simulate(env, "compression", deck("NAHLA model: compression of the amplifier", env, body, control))
+    names = ("g1_b", "xb.d1", "rfout_b")
+    control = [f"save {' '.join(f'v({name})' for name in names)}", f"tran 2p {stop:.6g} 0 10p",
+               "write compression.raw"]
+    simulate(env, "compression", deck("NAHLA model: compression of the blocks", env, body, control))
 
     raw = os.path.join(env["dir"], "compression.raw")
     plot = find_plot(raw, read_raw(raw), "v(rfout_b)")
     time = np.real(plot.scale)
     window = WINDOW_CYCLES / FREQUENCY
-    amplitudes = {name: [] for name in ("g1b_b", "xb.d1", "rfout_b")}
+    amplitudes = {name: [] for name in names}
     for index in range(len(levels)):
         end = (index + 1) * step
         for name, values in amplitudes.items():
             values.append(tone(time, np.real(plot.vectors[plot.find(f"v({name})")]), FREQUENCY, end - window, end))
-    return {"stage1": (amplitudes["g1b_b"], amplitudes["xb.d1"]),
+    return {"stage1": (amplitudes["g1_b"], amplitudes["xb.d1"]),
             "stage2": (amplitudes["xb.d1"], amplitudes["rfout_b"])}
 
 
-# Two tones: the amplifier's third-order terms, and the whole chain's IIP3
+# Two tones: the stages' third-order terms, and the whole chain's IIP3
 
 def two_tones(name, amplitude):
     return [f"Vtone1_{name} tone1_{name} 0 SIN(0 {amplitude:.6g} {TONES_HZ[0]:.6g})",
@@ -247,14 +233,11 @@ def two_tone_control(raw, vectors):
             f"write {raw} {saved}"]
 
 
-def cubic_run(env, blocks):
-    """Each stage's third-order term, from two tones through the amplifier as in the compression run."""
-    body = macro("b", "nahla_top_split", "rfin_b", "rfout_b", "g1_b g1b_b")
-    body += two_tones("b", emf(AMPLIFIER_TONE_DBM) * abs(blocks["input_gain"]))
-    body += ["Rin_b rfin_b 0 50", "Rg_b g1_b vss_b 50", "Rl_b rfout_b 0 50"]
-    body += source_impedance("b", "g1b_b", "src_b", blocks["input_zout"])
-    vectors = ["v(g1b_b)", "v(xb.d1)", "v(rfout_b)"]
-    simulate(env, "cubic", deck("NAHLA model: two tones through the amplifier", env, body,
+def cubic_run(env):
+    """Each stage's third-order term, from two tones through the joined blocks."""
+    body = blocks(two_tones("b", emf(BLOCK_TONE_DBM)))
+    vectors = ["v(g1_b)", "v(xb.d1)", "v(rfout_b)"]
+    simulate(env, "cubic", deck("NAHLA model: two tones through the blocks", env, body,
                                 two_tone_control("cubic.raw", vectors)))
 
     time, waves = read_record(os.path.join(env["dir"], "cubic.raw"), vectors)
@@ -354,41 +337,35 @@ def environment():
 def main():
     env = environment()
 
-    # The chain, and the chain cut at G1 into its input network and its amplifier
+    # The chain, and the same elements as the input network and the amplifier
     with open(env["netlist"]) as handle:
         lines = logical_lines(handle.read())
-    includes, chain, split = top_cells(os.path.join(env["root"], "spice/nahla_top.spice"), lines,
+    includes, chain, cells = top_cells(os.path.join(env["root"], "spice/nahla_top.spice"), lines,
                                        core_ports(lines, env["netlist"]))
     env["tops"] = os.path.join(env["dir"], "tops.spice")
     with open(env["tops"], "w") as handle:
         package = ".include " + os.path.join(env["root"], "spice/package.spice")
-        handle.write("\n".join(["* The chain and its blocks"] + includes + [package] + chain + split) + "\n")
+        handle.write("\n".join(["* The chain and its blocks"] + includes + [package] + chain + cells) + "\n")
 
-    blocks = block_figures(small_signal(env))
-    noise_figures = noise(env, blocks)
+    chain_s21 = small_signal(env)
+    small = gains_and_noise(env)
     # The larger product of each stage sets its term, as the worse product sets IIP3
-    terms = cubic_run(env, blocks)
+    terms = cubic_run(env)
     c3 = {stage: max(abs(value) for value in terms[stage]) for stage in ("stage1", "stage2")}
     knees = {stage: knee(value) for stage, value in c3.items()}
-    runs = compression(env, blocks)
-    single_tone = {stage: fit_knee(*runs[stage], noise_figures[f"{stage}_gain"]) for stage in runs}
+    runs = compression(env)
+    single_tone = {stage: fit_knee(*runs[stage], small[f"{stage}_gain"]) for stage in runs}
     det = detector(env)
     det_fit = fit_detector(det["powers"], det["atest"])
     chain = chain_two_tone(env)
 
-    # The amplifier's voltage gain from G1 is the product of its two stages
-    stage2_gain = abs(blocks["amplifier_gain"]) / noise_figures["stage1_gain"]
     parameters = {
-        "input_gain": abs(blocks["input_gain"]),
-        "input_zout_re": blocks["input_zout"].real,
-        "input_zout_im": blocks["input_zout"].imag,
-        "input_noise_w_hz": noise_figures["input_noise_w_hz"],
-        "amplifier_zin_re": blocks["amplifier_zin"].real,
-        "amplifier_zin_im": blocks["amplifier_zin"].imag,
-        "amplifier_noise_w_hz": noise_figures["amplifier_noise_w_hz"],
-        "stage1_gain": noise_figures["stage1_gain"],
+        "input_gain": small["input_gain"],
+        "input_noise_w_hz": small["input_noise_w_hz"],
+        "amplifier_noise_w_hz": small["amplifier_noise_w_hz"],
+        "stage1_gain": small["stage1_gain"],
         "stage1_c3": c3["stage1"],
-        "stage2_gain": stage2_gain,
+        "stage2_gain": small["stage2_gain"],
         "stage2_c3": c3["stage2"],
         "det_v0": det_fit["v0"],
         "det_slope_v_w": det_fit["slope"],
@@ -397,7 +374,7 @@ def main():
     }
     model = run_model(env, parameters, CHAIN_TONE_DBM)
 
-    chain_s21_db = 20 * math.log10(abs(blocks["chain_s21"]))
+    chain_s21_db = 20 * math.log10(abs(chain_s21))
     chain_rise_mv = 1000 * (det["atest"][DETECTOR_DBM.index(-20) + 1] - det["atest"][DETECTOR_DBM.index(-30) + 1])
     model_iip3_dbm = min(model["iip3_dbm"], model["iip3_swapped_dbm"])
     figures = [
@@ -409,7 +386,7 @@ def main():
         ("model_s21_db", model["s21_db"]),
         ("chain_s21_db", chain_s21_db),
         ("model_nf_db", model["nf_db"]),
-        ("chain_nf_db", noise_figures["chain_nf_db"]),
+        ("chain_nf_db", small["chain_nf_db"]),
         ("model_det_rise_mv", model["det_rise_mv"]),
         ("chain_det_rise_mv", chain_rise_mv),
         ("chain_gain_db", chain.gain_db),
@@ -419,8 +396,8 @@ def main():
         ("stage2_knee_mv", 1000 * knees["stage2"]),
         ("stage1_knee_rms_db", knee_rms_db(*runs["stage1"], knees["stage1"])),
         ("stage2_knee_rms_db", knee_rms_db(*runs["stage2"], knees["stage2"])),
-        ("stage1_single_tone_knee_mv", 1000 * single_tone["stage1"]["vsat"] / noise_figures["stage1_gain"]),
-        ("stage2_single_tone_knee_mv", 1000 * single_tone["stage2"]["vsat"] / noise_figures["stage2_gain"]),
+        ("stage1_single_tone_knee_mv", 1000 * single_tone["stage1"]["vsat"] / small["stage1_gain"]),
+        ("stage2_single_tone_knee_mv", 1000 * single_tone["stage2"]["vsat"] / small["stage2_gain"]),
         ("det_fit_rms_mv", 1000 * det_fit["rms"]),
     ]
     for name, value in figures:

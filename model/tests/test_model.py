@@ -15,10 +15,9 @@ MODEL = ROOT / "model" / "nahla_chain.sv"
 BENCH = ROOT / "model" / "nahla_chain_tb.sv"
 CUBIC = ROOT / "model" / "tests" / "cubic_chain.sv"
 
-# A linear chain: |Zin / (Zout + Zin)| = |25 - 10j| / 50, so S21 = 2 * 0.8 * 0.5385 * 10 * 0.5
+# A linear chain: S21 = 2 * 0.4 * 10 * 0.5
 LINEAR = {
-    "input_gain": 0.8, "input_zout_re": 25.0, "input_zout_im": 10.0, "input_noise_w_hz": 4.0e-21,
-    "amplifier_zin_re": 25.0, "amplifier_zin_im": -10.0, "amplifier_noise_w_hz": 8.0e-21,
+    "input_gain": 0.4, "input_noise_w_hz": 4.0e-21, "amplifier_noise_w_hz": 8.0e-21,
     "stage1_gain": 10.0, "stage1_c3": 0.0, "stage2_gain": 0.5, "stage2_c3": 0.0,
     "det_v0": 0.3, "det_slope_v_w": 1000.0, "det_psat_w": 1.0, "det_tau_s": 2e-8,
 }
@@ -57,24 +56,23 @@ def cubic_binary(tmp_path_factory):
 def test_linear_chain_gives_its_gain(model_binary, tmp_path):
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', LINEAR)}")
     assert result.returncode == 0, result.stdout + result.stderr
-    expected = 20 * math.log10(2 * 0.8 * abs(25 - 10j) / 50 * 10 * 0.5)
+    expected = 20 * math.log10(2 * 0.4 * 10 * 0.5)
     assert figures["s21_db"] == pytest.approx(expected, abs=1e-3)
     assert figures["s21_equation_db"] == pytest.approx(expected, abs=1e-6)
 
 
-def test_noise_figure_is_friis(model_binary, tmp_path):
+def test_noise_figure_adds_both_blocks_at_the_source(model_binary, tmp_path):
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', LINEAR)}")
     assert result.returncode == 0
     kt0 = 1.380649e-23 * 290
-    available_gain = 0.8 ** 2 * 50 / 25
-    expected = 10 * math.log10(1 + 4.0e-21 / kt0 + 8.0e-21 / (kt0 * available_gain))
+    expected = 10 * math.log10(1 + (4.0e-21 + 8.0e-21) / kt0)
     assert figures["nf_db"] == pytest.approx(expected, abs=1e-4)
 
 
 def test_detector_rise_follows_its_law(model_binary, tmp_path):
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', LINEAR)}")
     assert result.returncode == 0
-    gain = 0.8 * abs(25 - 10j) / 50 * 10 * 0.5
+    gain = 0.4 * 10 * 0.5
 
     def level(dbm):
         amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10)) * gain
@@ -107,7 +105,7 @@ def test_stage_gives_the_iip3_of_its_third_order_term(model_binary, tmp_path):
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', values)}",
                                 "+tone_dbm=-60")
     assert result.returncode == 0, result.stdout + result.stderr
-    in_front = 0.8 * abs(25 - 10j) / 50 * 10
+    in_front = 0.4 * 10
     expected = source_dbm(math.sqrt(4 / (3 * 40.0)) / in_front)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
     assert figures["iip3_swapped_dbm"] == pytest.approx(expected, abs=0.02)
@@ -120,7 +118,7 @@ def test_iip3_at_the_given_tone_level(model_binary, tmp_path):
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', values)}",
                                 "+tone_dbm=-30")
     assert result.returncode == 0, result.stdout + result.stderr
-    in_front = 0.8 * abs(25 - 10j) / 50 * 10
+    in_front = 0.4 * 10
     knee_v = 1 / math.sqrt(3 * 40.0)
     sample = np.arange(8000)
     amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (-30 / 10))
@@ -137,7 +135,7 @@ def test_stages_add_their_third_order_terms(model_binary, tmp_path):
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', values)}",
                                 "+tone_dbm=-60")
     assert result.returncode == 0, result.stdout + result.stderr
-    transfer = 0.8 * abs(25 - 10j) / 50
+    transfer = 0.4
     expected = source_dbm(math.sqrt(4 / (3 * (30.0 + 10.0 ** 2 * 0.5))) / transfer)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
 
@@ -148,7 +146,7 @@ def test_stage_compresses_as_a_tanh_of_its_knee(model_binary, tmp_path):
     values = dict(LINEAR, stage2_c3=40.0)
     result, figures = run_bench(model_binary, f"+nahla_params={write_parameters(tmp_path / 'p', values)}")
     assert result.returncode == 0
-    in_front = 0.8 * abs(25 - 10j) / 50 * 10
+    in_front = 0.4 * 10
     drive = math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10)) * in_front
     knee_v = 1 / math.sqrt(3 * 40.0)
     theta = (np.arange(1024) + 0.5) * 2 * math.pi / 1024

@@ -32,7 +32,7 @@ DETECTOR_STEP_NS = 160
 # and the model run at the bench's level, the blocks well below their
 # compression.
 TONES_HZ = (2.440e9, 2.445e9)
-SETTLE_NS = 120
+SETTLE_NS = 60
 RECORD_NS = 200
 CHAIN_TONE_DBM = -40
 BLOCK_TONE_DBM = -45

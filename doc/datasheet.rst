@@ -3,13 +3,12 @@ NAHLA datasheet
 
 NAHLA is a 2.44 GHz low-noise amplifier macro on SKY130 for the receive path
 of a low-energy radio, with an LC ESD network at its input that is part of the
-match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 8.3 mA.
+match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 9.9 mA.
 A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
 Every figure here comes from the fresh-clone run of .ci/run on commit
-ba8dce8 (1233 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
-signoff/nahla_core.toml), unless a line names another run. The RF and
+3f6e334 (@CITIME@), unless a line names another run. The RF and
 transient figures are simulated on the C-only extraction of the drawn core,
 with the pad, the coils and the rail clamp (a schematic) around it. The
 model's figures come from the chain model, whose parameters are block runs
@@ -128,70 +127,88 @@ at ss and low at ff.
      - Margin
    * - S21
      - 2.44 GHz
-     - 18.9 dB
-     - 16.8 dB (ff_hot)
+     - 13.37 dB
+     - 12.04 dB (ss_hot)
      - at least 11 dB
-     - 5.8 dB
+     - 1.04 dB
    * - Noise figure
      - 2.44 GHz, source at 290 K
-     - 3.39 dB
-     - 4.34 dB (ss_hot)
+     - 3.44 dB
+     - 4.56 dB (ss_hot)
      - at most 5.0 dB
-     - 0.66 dB
+     - 0.44 dB
    * - S11
      - 2.40 to 2.48 GHz
-     - -26.0 dB
-     - -15.1 dB (ff_cold)
+     - -15.1 dB
+     - -12.0 dB (ff_cold)
      - at most -10 dB
-     - 5.1 dB
+     - 2.0 dB
    * - S22
      - 2.40 to 2.48 GHz
-     - -20.1 dB
-     - -13.6 dB (ss_hot)
+     - -18.3 dB
+     - -14.2 dB (ff_hot)
      - at most -10 dB (the project's)
-     - 3.6 dB
+     - 4.2 dB
    * - Stability factor mu
      - 0.1 to 10 GHz
-     - 1.23
-     - 1.19 (ss_hot)
+     - 1.24
+     - 1.17 (ss_hot)
      - above 1
-     - 0.19
+     - 0.17
+   * - Input IP3
+     - two tones at 2.440 and 2.445 GHz, -40 dBm each, transient of the whole macro
+     - -7.12 dBm
+     - -9.80 dBm (ff_cold)
+     - at least -10 dBm (the project's)
+     - 0.20 dB
+   * - Input IP3 (model)
+     - as above, from the chain model
+     - -7.73 dBm
+     - -10.26 dBm (ff_cold)
+     - at least -10 dBm (stretch)
+     - not met, 0.26 dB short
    * - Transient gain
      - -30 dBm at 2.44 GHz, whole circuit with the controller
-     - 17.8 dB
-     - 16.4 dB (ff_hot)
+     - 13.26 dB
+     - 11.92 dB (ss_hot)
      - at least 11 dB
-     - 5.4 dB
+     - 0.92 dB
    * - Supply current
      - normal mode
-     - 8.30 mA
-     - 9.21 mA (ff_hot)
+     - 9.87 mA
+     - 10.90 mA (ff_hot)
      - at most 11 mA at tt
-     - 2.7 mA at tt
+     - 1.13 mA at tt
    * - Supply current
      - power-down
      -
-     - 0.12 uA (ff_hot)
+     - 0.13 uA (ff_hot)
      - at most 10 uA at ff_hot (stretch)
      - 9.9 uA
-   * - HBM gate-source peak
+   * - HBM gate-source peak, RFIN
      - 2 kV, either polarity, unpowered
-     - 1.38 V
-     - 1.46 V (ss_hot)
+     - 1.55 V
+     - 1.62 V (ss_hot)
      - at most 3.5 V
-     - 2.0 V
+     - 1.88 V
+   * - HBM peak on any thin-oxide device, RFOUT
+     - 2 kV, either polarity, unpowered
+     - 1.85 V (detector gate to source)
+     - 1.89 V (ss_cold)
+     - at most 3.5 V (the project's)
+     - 1.61 V
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
-     - 147.9 mV
-     - 116.5 mV (ff_hot)
+     - 141.4 mV
+     - 97.8 mV (ss_hot)
      - at least 15 mV
-     - 101 mV
+     - 82.8 mV
    * - Detector rise, 10 mismatch samples
      - as above, at tt
-     - 131.4 mV (worst)
+     - 122.7 mV (worst)
      -
      - at least 15 mV
-     - 116 mV
+     - 107.7 mV
    * - Detector device fT, and its bias twin
      - at the operating point (schematic, det_block bench)
      - 11.4, 10.2 GHz
@@ -200,22 +217,22 @@ at ss and low at ff.
      - 2.2 GHz
    * - Bias monitor error
      - ATEST against VB1, VB2 and VBD
-     - 0.64 mV
-     - 2.38 mV (ss_cold)
+     - 0.66 mV
+     - 2.40 mV (ss_cold)
      - at most 5 mV (the project's)
      - 2.6 mV
-   * - IIP3 (model)
-     - two tones at 2.440 and 2.445 GHz
-     - -19.1 dBm
-     - -20.0 dBm (ss_cold)
-     - at least -10 dBm (stretch)
-     - not met, 10.0 dB short
    * - Model against transistors
      - S21 at 2.44 GHz
-     - 0.12 dB
-     - 0.29 dB (ff_cold)
+     - 0.011 dB
+     - 0.016 dB (ff_cold)
      - at most 0.5 dB
-     - 0.21 dB
+     - 0.48 dB
+   * - Model against transistors
+     - input IP3
+     - 0.61 dB
+     - 0.70 dB (ss_hot)
+     - at most 1 dB (the project's)
+     - 0.30 dB
    * - Controller slack
      - setup and hold, slow and fast corners, 5 % derate, SCK at 50 MHz
      - 0.110 ns (hold, fast corner)
@@ -231,9 +248,11 @@ at ss and low at ff.
 
 Every mode line was right after every latch edge in all five transient
 benches at every corner they run, and the controller's bench, its reset test
-and its search for states that open two mux gates found nothing. IIP3 stays
-short of its stretch goal after three recorded attempts
-(doc/failures/17-iip3.rst).
+and its search for states that open two mux gates found nothing. The
+model's input IP3 stays 0.26 dB short of its stretch goal at ff_cold, where
+the transistors' two-tone run meets it; the model adds the stages'
+third-order terms in phase and reads 0.46 to 0.70 dB low (doc/model.rst,
+doc/failures/26-gain-against-iip3.rst).
 
 Curves
 ------
@@ -241,23 +260,27 @@ Curves
 .. image:: sparams.png
 
 S21, S11 and S22 from 2.0 to 2.9 GHz and mu from 0.1 to 10 GHz at the five
-corners, from the sp bench of the CI run of ba8dce8 (make plots).
+corners, from the sp bench of the CI run of 3f6e334 (make plots). Stage 1's
+tank is tuned below the band so that the input IP3 holds at ff_cold
+(doc/failures/26-gain-against-iip3.rst): S21 peaks near 2.0 to 2.1 GHz and
+falls by about 1.4 dB across the band, and the figures above are taken at
+2.44 GHz.
 
 .. image:: nf.png
 
 Noise figure and gain from 2.0 to 2.9 GHz at the five corners, from make
-nf-sweep on ba8dce8 (doc/curves.rst). The noise figure is specified at
+nf-sweep on 321ab95, the same circuit (doc/curves.rst). The noise figure is specified at
 2.44 GHz; it rises above 5 dB at the slow and fast hot corners well outside
 the band.
 
 .. image:: detector.png
 
 ATEST in detector mode against RF input power at 2.44 GHz at tt, and RFOUT
-beside it, from make det-sweep on ba8dce8 (doc/curves.rst).
+beside it, from make det-sweep on 71f4c2a, the same circuit (doc/curves.rst).
 
 .. image:: layout.png
 
-The drawn core (make picture on ba8dce8, doc/layout.rst).
+The drawn core (make picture on 3f6e334, doc/layout.rst).
 
 Test modes
 ----------
@@ -348,8 +371,7 @@ The DC windows below are the spread of the five corners and of the mismatch
 samples, all on the extracted core, with a margin of 10 % of the value on
 each side. The samples are the ten at tt in the CI run (the detector and the
 bias monitor) and, for the detector, the ten each at ss_hot and ff_hot of
-make mismatch on c90a00d (doc/corners.rst), whose core differs from
-ba8dce8's only in the metal of one VSS strap.
+make mismatch on 321ab95 (doc/corners.rst), the same circuit and core.
 
 .. list-table::
    :header-rows: 1
@@ -361,38 +383,38 @@ ba8dce8's only in the metal of one VSS strap.
      - Window
    * - 1
      - supply current, normal
-     - 8.30 mA
-     - 7.67 (ss_cold) to 9.21 mA (ff_hot)
-     - 6.9 to 10.1 mA
+     - 9.87 mA
+     - 9.12 (ss_cold) to 10.90 mA (ff_hot)
+     - 8.2 to 12.0 mA
    * - 2
      - ATEST at -30 dBm
-     - 420 mV
-     - 392 to 467 mV over the corners, 326 to 636 mV over the samples
-     - 293 to 700 mV
+     - 385 mV
+     - 338 to 448 mV over the corners, 316 to 530 mV over the samples
+     - 285 to 583 mV
    * - 2
      - ATEST rise, -30 to -20 dBm
-     - 147.9 mV
-     - 105.8 (ff_hot sample) to 197.4 mV (ff_cold)
+     - 141.4 mV
+     - 86.0 (ss_hot sample) to 240.1 mV (ff_cold)
      - at least 15 mV
    * - 3
      - VB1
      - 0.738 V
-     - 0.680 to 0.801 V over the corners, 0.732 to 0.748 V over the samples
+     - 0.680 to 0.801 V over the corners, 0.731 to 0.746 V over the samples
      - 0.61 to 0.88 V
    * - 3
      - VB2
-     - 1.064 V
-     - 1.007 to 1.130 V over the corners, 1.043 to 1.088 V over the samples
-     - 0.91 to 1.24 V
+     - 1.046 V
+     - 0.969 to 1.119 V over the corners, 1.019 to 1.071 V over the samples
+     - 0.87 to 1.23 V
    * - 3
      - VBD
-     - 0.749 V
-     - 0.677 to 0.816 V over the corners, 0.732 to 0.772 V over the samples
+     - 0.748 V
+     - 0.677 to 0.815 V over the corners, 0.730 to 0.751 V over the samples
      - 0.61 to 0.90 V
    * - 4
      - supply current, power-down
      -
-     - 0.12 uA at ff_hot, the leakiest corner (the only one run)
+     - 0.13 uA at ff_hot, the leakiest corner (the only one run)
      - at most 10 uA
 
 ATEST at -30 dBm spreads widely over the samples because the offset between

@@ -282,7 +282,7 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        (doc/failures/21-package-island.rst).
      - every row with the package; make package-sweep
        (doc/package_sweep.rst)
-     - done at the default package: S11 @S11W@, mu @MUW@ at worst; the
+     - done at the default package: S11 -12.0 dB (ff_cold), mu 1.17 (ss_hot) at worst; the
        sweep holds every row for 0 to 2 nH of VDD bond, 0.25 to 0.3 nH of
        VSS and 0.25 to 0.5 nH of VSS_IN; mu above 1 and S11 under -10 dB
        over the whole sweep is open (pending, package_range)
@@ -297,7 +297,10 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
      - hbm_out bench, both polarities, every corner: rows on M4, M3, the
        detector device and its switch and twin, and the rails, each at
        3.5 V
-     - done: @HBMOUT@
+     - done: every row held at every corner; the worst device is
+       the detector's gate to source at 1.89 V (ss_cold), M4 sees at most
+       0.82 V from drain to gate, and RFOUT peaks at 9.45 V with 1.23 A in
+       L_OUT and the VSS bond
    * - U3
      - A charged-device stand-in on RFIN takes M1's gate-source voltage to
        +30 and -33 V.
@@ -320,11 +323,18 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        compression.
      - medium
      - Each stage's third-order term comes from a two-tone run of the
-       amplifier, and the model bench runs the whole chain's two-tone
-       transient to compare (doc/model.rst).
+       input network and the amplifier, joined at every net they share
+       (G1, VDD, VSS and VSS_IN), and the model bench runs the whole
+       chain's two-tone transient to compare (doc/model.rst,
+       doc/failures/25-model-cut-with-vss-in.rst).
      - twotone bench and row iip3_transistors at every corner; row
        iip3_model_error (at most 1 dB)
-     - done: @IIP3ERR@
+     - done: the twotone bench gives -7.12 dBm at tt and
+       -9.80 dBm at ff_cold (row iip3_transistors, -10 dBm), and the model
+       parts from it by 0.46 to 0.70 dB (row iip3_model_error, 1 dB). The
+       model adds the stages' terms in phase and reads low, so the stretch
+       row misses at ff_cold (-10.26 dBm) and stays on the pending list
+       (iip3)
    * - U6
      - The rail clamp is unchecked in CI and undrawn; the clamp_block and
        mux_block benches run in no row.
@@ -344,4 +354,8 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        (doc/failures/22-output-match-with-l-out.rst); stage 1 detuned to
        hold the input IP3 at ff_cold (doc/failures/26-gain-against-iip3.rst).
      - twotone bench, model bench, sp and noise at every corner
-     - done: @U7@
+     - done: S21 13.37 dB at tt and 12.04 dB at ss_hot (row
+       11 dB), stage currents 5.16 and 4.46 mA, supply 9.87 mA at tt; the
+       gain plan's targets of about 15 dB at tt and 13 dB at every corner,
+       and the NF target of 4.5 dB (4.56 dB at ss_hot), are given up for
+       the input IP3 and stay on the pending list (gain_plan, nf_target)

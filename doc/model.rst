@@ -192,36 +192,34 @@ det_fit_rms_mv                both          detector law against its run
 Results
 -------
 
-From ``signoff sim signoff/nahla.toml model --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on commit a05813f, on the extracted
-core in its package. The drawn core still has the kit diode D_RFG at the
-detector's gate where the schematic now has the off PMOS MP_RFG, and
-signoff refuses an extraction that does not match its schematic, so the run
-took xschem/rf_detector.sch from commit c6810e3. The chain and the blocks
-are run on that one netlist, so every comparison below sees the same clamp.
-
-The model's figures are model_s21_db, model_nf_db and iip3_dbm, and the
-chain's are taken from the transistors in the same command.
+From the model bench of the fresh-clone CI run of commit 3f6e334
+(``signoff run signoff/nahla.toml``), on the extracted core in its
+package. The model's figures are model_s21_db, model_nf_db and iip3_dbm,
+and the chain's are taken from the transistors in the same command.
 
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
 Corner   Model S21  Chain S21  S21 err   Model NF  Chain NF  Model IIP3  Chain IIP3  IIP3 err
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
-tt       15.17 dB   15.16 dB   0.016 dB  3.369 dB  3.370 dB  -9.84 dBm   -9.35 dBm   0.50 dB
-ss_hot   13.87 dB   13.86 dB   0.012 dB  4.464 dB  4.465 dB  -10.02 dBm  -9.45 dBm   0.57 dB
-ss_cold  15.17 dB   15.16 dB   0.012 dB  2.911 dB  2.911 dB  -10.31 dBm  -9.75 dBm   0.56 dB
-ff_cold  17.15 dB   17.12 dB   0.023 dB  2.270 dB  2.270 dB  -12.55 dBm  -12.22 dBm  0.33 dB
-ff_hot   14.42 dB   14.40 dB   0.020 dB  3.701 dB  3.701 dB  -9.73 dBm   -9.32 dBm   0.41 dB
+tt       13.38 dB   13.37 dB   0.011 dB  3.435 dB  3.435 dB  -7.73 dBm   -7.11 dBm   0.61 dB
+ss_hot   12.04 dB   12.04 dB   0.009 dB  4.558 dB  4.559 dB  -7.86 dBm   -7.16 dBm   0.70 dB
+ss_cold  13.35 dB   13.34 dB   0.009 dB  2.971 dB  2.971 dB  -8.14 dBm   -7.48 dBm   0.66 dB
+ff_cold  15.29 dB   15.28 dB   0.016 dB  2.305 dB  2.305 dB  -10.26 dBm  -9.80 dBm   0.46 dB
+ff_hot   12.73 dB   12.72 dB   0.015 dB  3.771 dB  3.772 dB  -7.70 dBm   -7.16 dBm   0.54 dB
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
 
 =======  ============  ============  ==============  ==============  ==============
 Corner   c_1 (1/V^2)   c_2 (1/V^2)   Model det rise  Chain det rise  Det fit rms
 =======  ============  ============  ==============  ==============  ==============
-tt       35.6          0.429         189.2 mV        186.4 mV        3.8 mV
-ss_hot   42.4          0.580         112.7 mV        128.4 mV        10.8 mV
-ss_cold  42.7          0.499         189.1 mV        222.7 mV        30.6 mV
-ff_cold  60.3          0.448         332.5 mV        307.5 mV        1.1 mV
-ff_hot   33.8          0.394         138.3 mV        139.1 mV        3.0 mV
+tt       19.4          0.426         144.2 mV        138.5 mV        0.96 mV
+ss_hot   22.7          0.577         99.0 mV         92.7 mV         0.28 mV
+ss_cold  22.9          0.496         182.1 mV        170.6 mV        0.29 mV
+ff_cold  31.3          0.440         251.4 mV        240.1 mV        0.41 mV
+ff_hot   18.7          0.389         104.7 mV        103.3 mV        1.42 mV
 =======  ============  ============  ==============  ==============  ==============
+
+The model's IIP3 misses the stretch row iip3 (-10 dBm) at ff_cold by
+0.26 dB, where the chain's two-tone run meets the project's row
+iip3_transistors with 0.20 dB to spare; it stays on the pending list.
 
 The S21 error is the 1.9 fF that the cut leaves out, and the noise figures
 agree to 0.001 dB because the blocks' noise is the chain's noise divided
@@ -230,19 +228,22 @@ figure at -40 dBm at every corner, so at this level both stages are still in
 their third-order regime and the tone level no longer flatters the model.
 
 The IIP3 error comes from the in-phase sum. In the blocks' two-tone run
-the stages' terms differ in phase by 55 to 60 degrees at tt and the slow
-corners and by 42 to 48 degrees at the fast ones. Adding them in phase
-instead of as vectors lowers the IIP3 by 0.49 dB (tt), 0.56 dB (ss_hot),
-0.59 dB (ss_cold), 0.29 to 0.33 dB (ff_cold) and 0.35 to 0.37 dB (ff_hot),
-the range being that of the two products. That is the model's IIP3 error at
-each corner to within 0.06 dB.
+of commit a05813f (the same bench on the circuit with L_D1 at 7.8 nH,
+``signoff sim signoff/nahla.toml model`` at the five corners) the stages'
+terms differed in phase by 55 to 60 degrees at tt and the slow corners and
+by 42 to 48 degrees at the fast ones. Adding them in phase instead of as
+vectors lowered the IIP3 by 0.49 dB (tt), 0.56 dB (ss_hot), 0.59 dB
+(ss_cold), 0.29 to 0.33 dB (ff_cold) and 0.35 to 0.37 dB (ff_hot), the
+range being that of the two products, which was the model's IIP3 error of
+that run at each corner to within 0.06 dB. The phase analysis was not
+repeated on 3f6e334, whose errors are 0.46 to 0.70 dB.
 
-The model bench took 6.1 to 11.0 minutes a corner (mean 7.7) on a shared
-machine, one thread each. Of the 7.7 minutes at tt the blocks' two-tone
-run took 2.7, the detector's transient 2.6 and the chain's two-tone run
-2.2. The same detector deck took 1.6 minutes earlier in the day, so most of
-the difference from the 6 minutes of the former bench is the load on the
-machine.
+In the CI run of 3f6e334 the model bench took 5.9 to 6.2 minutes a corner
+with its six ngspice runs one after the other, the five corners and the
+other benches sharing the machine's 8 cores. The runs are independent, so
+the bench now starts three at a time (DECK_JOBS in model/run_model.py),
+each ngspice on one thread: at tt on an idle machine that took it from 4.5
+to 2.0 minutes with the same figures.
 
 Limits of the model
 -------------------
@@ -252,12 +253,13 @@ The model leaves out:
 * the 1.9 fF of extraction capacitance from RFIN and ESD_OUT to the
   amplifier's own nets,
 * phase. Every gain and term is a magnitude, and the model adds the two
-  stages' terms in phase, which reads the IIP3 0.3 to 0.6 dB low (see
-  above),
+  stages' terms in phase, which reads the IIP3 low (0.46 to 0.70 dB in
+  the CI run of 3f6e334, see above),
 * memory, since the stages are memoryless,
 * the shape of each stage's compression beyond one knee. The knee follows
-  the two-tone term. Stage 1 fits its single-tone compression within
-  0.06 dB rms at tt and 0.47 dB at ff_cold, stage 2 within 0.4 to 0.7 dB rms,
+  the two-tone term. In the CI run of 3f6e334 stage 1 fits its
+  single-tone compression within 0.03 dB rms at tt and 0.24 dB at ff_cold,
+  stage 2 within 0.29 to 0.56 dB rms,
 * noise in the time domain. The noise figure comes from Friis' formula
   alone, and the two-tone records are noiseless,
 * the frequency response. Every parameter is taken at 2.44 GHz.

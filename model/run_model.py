@@ -1,5 +1,6 @@
 """Model bench: block runs of the chain at one corner, then the SystemVerilog model."""
 
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import re
@@ -36,6 +37,10 @@ SETTLE_NS = 60
 RECORD_NS = 200
 CHAIN_TONE_DBM = -40
 BLOCK_TONE_DBM = -45
+
+# ngspice runs of one corner that go at once; at tt on an idle machine three
+# took the bench from 4.5 to 2.0 minutes with the same figures
+DECK_JOBS = 3
 
 
 class BenchError(Exception):
@@ -347,17 +352,20 @@ def main():
         package = ".include " + os.path.join(env["root"], "spice/package.spice")
         handle.write("\n".join(["* The chain and its blocks"] + includes + [package] + chain + cells) + "\n")
 
-    chain_s21 = small_signal(env)
-    small = gains_and_noise(env)
+    # The six decks are independent: they run DECK_JOBS at a time, the
+    # longest first, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=DECK_JOBS) as pool:
+        started = {name: pool.submit(run, env) for name, run in (
+            ("terms", cubic_run), ("det", detector), ("chain", chain_two_tone),
+            ("runs", compression), ("small", gains_and_noise), ("chain_s21", small_signal))}
+        done = {name: future.result() for name, future in started.items()}
+    chain_s21, small, terms, runs, det, chain = (done[name] for name in
+                                                 ("chain_s21", "small", "terms", "runs", "det", "chain"))
     # The larger product of each stage sets its term, as the worse product sets IIP3
-    terms = cubic_run(env)
     c3 = {stage: max(abs(value) for value in terms[stage]) for stage in ("stage1", "stage2")}
     knees = {stage: knee(value) for stage, value in c3.items()}
-    runs = compression(env)
     single_tone = {stage: fit_knee(*runs[stage], small[f"{stage}_gain"]) for stage in runs}
-    det = detector(env)
     det_fit = fit_detector(det["powers"], det["atest"])
-    chain = chain_two_tone(env)
 
     parameters = {
         "input_gain": small["input_gain"],

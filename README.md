@@ -29,73 +29,86 @@ RFIN --+-- C_ESD -- L_G ----- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
 
 The core (both stages, the bias, the detector, the mux and C_ESD) is drawn
 in Magic (doc/layout.rst) and every transistor-level row below runs on its
-C-only extraction, with the rail clamp, the pad and the coils around it as
-SPICE. The figures come from the sign-off runs `signoff run
-signoff/nahla.toml` and `signoff run signoff/nahla_core.toml` that `.ci/run`
-made on a fresh clone of commit ba8dce8 (1233 s on 8 cores, SIGNOFF PASS for
-both), except where a row names another run. signoff's own table calls the
-rows of nahla.toml "met on the schematic" because the rail clamp is still a
-schematic. Every RF bench carries a VSS return of 0.2 nH and 0.1 ohm between
-the macro and ground. Limits are the specification's; s22, det_ft,
-bias_monitor, idd_corners and the mode-line rows are the project's own. The
-last column gives the schematic's figure from the CI run of 4849c65, before
-the core was drawn and the coils L_G and L_D2 were retuned on the extraction
-(doc/failures/13-match-after-extraction.rst).
+C-only extraction, with the rail clamp, the pad and the six coils around it
+as SPICE, and with the package between the macro and the board in every RF
+and transient bench: VDD through 1.0 nH and 0.1 ohm from a board supply
+decoupled to board ground, VSS through 0.3 nH and 0.1 ohm, and VSS_IN, the
+input loop's own ground, through 0.5 nH and 0.1 ohm (spice/package.spice).
+The figures come from the sign-off runs `signoff run signoff/nahla.toml`
+and `signoff run signoff/nahla_core.toml` that `.ci/run` made on a fresh
+clone of commit 3f6e334 (@CITIME@), except where a row names another run.
+signoff's own table calls the rows of nahla.toml "met on the schematic"
+because the rail clamp is still a schematic. Limits are the
+specification's; s22, det_ft, bias_monitor, idd_corners, iip3_transistors,
+iip3_model_error, the hbm_out rows and the mode-line rows are the
+project's own.
 
-| Row | Limit | tt | Worst corner | Margin | Source | Schematic, tt / worst |
-|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 11 dB | 18.9 dB | 16.8 dB (ff_hot) | 5.8 dB | extracted | 19.7 / 17.6 dB |
-| NF at 2.44 GHz | <= 5.0 dB | 3.39 dB | 4.34 dB (ss_hot) | 0.66 dB | extracted | 3.35 / 4.23 dB |
-| S11, 2.40 to 2.48 GHz | <= -10 dB | -26.0 dB | -15.1 dB (ff_cold) | 5.1 dB | extracted | -24.5 / -12.9 dB |
-| mu, 0.1 to 10 GHz | > 1 | 1.23 | 1.19 (ss_hot) | 0.19 | extracted | 1.23 / 1.19 |
-| S22, 2.40 to 2.48 GHz | <= -10 dB | -20.1 dB | -13.6 dB (ss_hot) | 3.6 dB | extracted | -20.6 / -13.2 dB |
-| HBM peak Vgs, 2 kV | <= 3.5 V | 1.38 V | 1.46 V (ss_hot) | 2.0 V | extracted | 1.41 / 1.49 V |
-| Supply current, normal | <= 11 mA at tt | 8.30 mA | 9.21 mA (ff_hot) | 2.7 mA | extracted | 8.32 mA |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 147.9 mV | 116.5 mV (ff_hot) | 101 mV | extracted | 176.5 / 140.0 mV |
-| Detector rise, 10 samples at tt | >= 15 mV | 131.4 mV worst | | 116 mV | extracted | 149.4 mV |
-| Detector rise, 10 samples each at ss_hot, ff_hot | >= 15 mV | | 105.8 mV (ff_hot) | 91 mV | extracted, make mismatch on c90a00d | 121.2 mV |
-| Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic (det_block bench) | same |
-| Bias monitor error | <= 5 mV | 0.64 mV | 2.38 mV (ss_cold) | 2.6 mV | extracted | 0.66 / 2.34 mV |
-| Bias monitor error, 10 samples at tt | <= 5 mV | 0.66 mV worst | | 4.3 mV | extracted | |
-| Transient gain (function) | >= 11 dB | 17.8 dB | 16.4 dB (ff_hot) | 5.4 dB | extracted | 18.7 / 17.1 dB |
-| Wrong mode lines, five transient benches | 0 | 0 | 0 | | extracted, RTL in d_cosim | 0 |
-| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.12 uA (ff_hot) | 9.9 uA | extracted | 0.12 uA |
-| Model against transistors, S21 | <= 0.5 dB | 0.12 dB | 0.29 dB (ff_cold) | 0.21 dB | model and extracted | |
-| IIP3 (stretch) | >= -10 dBm | -19.1 dBm | -20.0 dBm (ss_cold) | not met | model | |
-| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus | |
-| Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | 0.110 ns | routed layout, OpenROAD flow | |
-| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.39 dB | 4.34 dB (ss_hot) | 0.66 dB | extracted | 3.35 / 4.23 dB |
+| Row | Limit | tt | Worst corner | Margin | Source |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | >= 11 dB | 13.37 dB | 12.04 dB (ss_hot) | 1.04 dB | extracted |
+| NF at 2.44 GHz | <= 5.0 dB | 3.44 dB | 4.56 dB (ss_hot) | 0.44 dB | extracted |
+| S11, 2.40 to 2.48 GHz | <= -10 dB | -15.1 dB | -12.0 dB (ff_cold) | 2.0 dB | extracted |
+| mu, 0.1 to 10 GHz | > 1 | 1.24 | 1.17 (ss_hot) | 0.17 | extracted |
+| S22, 2.40 to 2.48 GHz | <= -10 dB | -18.3 dB | -14.2 dB (ff_hot) | 4.2 dB | extracted |
+| HBM peak Vgs of M1, 2 kV on RFIN | <= 3.5 V | 1.55 V | 1.62 V (ss_hot) | 1.88 V | extracted |
+| HBM on RFOUT, worst device (detector gate to source) | <= 3.5 V | 1.85 V | 1.89 V (ss_cold) | 1.61 V | extracted |
+| HBM on RFOUT, M4 drain to source and to gate | <= 3.5 V | 0.72, 0.76 V | 0.76, 0.82 V (ss_hot) | 2.68 V | extracted |
+| Supply current, normal | <= 11 mA at tt | 9.87 mA | 10.90 mA (ff_hot) | 1.13 mA at tt | extracted |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 141.4 mV | 97.8 mV (ss_hot) | 82.8 mV | extracted |
+| Detector rise, 10 samples at tt | >= 15 mV | 122.7 mV worst | | 107.7 mV | extracted |
+| Detector rise, 10 samples each at ss_hot, ff_hot | >= 15 mV | | 86.0 mV (ss_hot) | 71.0 mV | extracted, make mismatch on 321ab95 |
+| Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic (det_block bench) |
+| Bias monitor error | <= 5 mV | 0.66 mV | 2.40 mV (ss_cold) | 2.6 mV | extracted |
+| Bias monitor error, 10 samples at tt | <= 5 mV | 0.68 mV worst | | 4.3 mV | extracted |
+| Transient gain (function) | >= 11 dB | 13.26 dB | 11.92 dB (ss_hot) | 0.92 dB | extracted |
+| Wrong mode lines, five transient benches | 0 | 0 | 0 | | extracted, RTL in d_cosim |
+| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.13 uA (ff_hot) | 9.9 uA | extracted |
+| IIP3, two-tone transient | >= -10 dBm | -7.12 dBm | -9.80 dBm (ff_cold) | 0.20 dB | extracted |
+| IIP3 (stretch) | >= -10 dBm | -7.73 dBm | -10.26 dBm (ff_cold) | not met, 0.26 dB short | model |
+| Model against transistors, S21 | <= 0.5 dB | 0.011 dB | 0.016 dB (ff_cold) | 0.48 dB | model and extracted |
+| Model against transistors, IIP3 | <= 1 dB | 0.61 dB | 0.70 dB (ss_hot) | 0.30 dB | model and extracted |
+| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus |
+| Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | 0.110 ns | routed layout, OpenROAD flow |
+| Core noise figure (nahla_core.toml) | <= 5.0 dB | @CORENF@ | | | extracted |
 
-The drawn core is 157,087 um^2 (584 by 269 um, most of it the 147 pF of
-C_DEC) and its extraction holds 9,124 fF of wiring capacitance
-(nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints them). DRC
-(KLayout's deck and Magic's full rules) finds nothing, LVS matches, and the
-planted layout fault (a missing gate via on a replica) fails LVS. The
-detector's fT rows are taken on the det_block bench, which still simulates
-the detector and its twin from their schematics, because the extraction
-merges and renumbers devices.
+The drawn core is @AREA@ and its extraction holds @WIRING@ of wiring
+capacitance (nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints
+them). DRC (KLayout's deck and Magic's full rules) finds nothing, LVS
+matches, and the planted layout fault (a missing gate via on a replica)
+fails LVS. The detector's fT rows are taken on the det_block bench, which
+still simulates the detector and its twin from their schematics, because
+the extraction merges and renumbers devices.
 
-The chain's real-number model (doc/model.rst) takes its parameters from
-block runs of the extraction at each corner and agrees with the transistors
-on S21 within 0.29 dB; its IIP3 of -20.0 dBm at worst misses the stretch
-goal of -10 dBm, and three recorded attempts at the circuit did not reach it
-without breaking other rows (doc/failures/17-iip3.rst). The controller goes
-through the OpenROAD flow on sky130hd at its slow and fast corners with a
-5 % derate (doc/flow.rst).
+Stage 1 runs at 5.16 mA and stage 2 at 4.46 mA at tt (idd bench) with its cascode
+gate on VC2, a bias of its own. The output match ends in L_OUT from RFOUT
+to VSS, which carries a zap on RFOUT: 2 kV from RFOUT takes the pin to
+9.5 V and puts 1.23 A through L_OUT and the VSS bond, while the detector's
+gate is clamped to VDD by MP_RFG. The stage-1 tank (L_D1 9 nH) is detuned
+below the band so that the input IP3 holds at ff_cold, the corner of the
+most gain; that gives up part of the gain plan, whose targets were about
+15 dB at tt and 13 dB at every corner, and leaves the worst NF 0.06 dB over
+its target of 4.5 dB (doc/failures/26-gain-against-iip3.rst, both on the
+pending list). The chain's real-number model (doc/model.rst) takes its
+parameters from block runs of the extraction, with the input network and
+the amplifier joined at every net they share, and agrees with the
+transistors within 0.016 dB on S21 and 0.70 dB on IIP3; its IIP3 reads
+0.5 to 0.7 dB below the transistors' because it adds the stages' third-order
+terms in phase, so the stretch row misses at ff_cold by 0.26 dB while the
+two-tone transient meets -10 dBm there. The controller goes through the
+OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate
+(doc/flow.rst).
 
-The noise figure without the hand estimates of gate, input wiring and source
-bus resistance is 3.12 dB at tt and 4.03 dB at ss_hot. The stage currents are
-5.13 mA and 2.97 mA against targets of 5.0 and 3.0 mA. The crossings of slow
-transistors with fast passives, the detector mismatch at the hot corners and
-a sweep of the VSS return from 0 to 0.5 nH were run again on the extraction
-and held every row (doc/corners.rst); the worst crossing is NF 4.48 dB with
-slow transistors, fast passives and 85 C. Every RF row holds
-while VDD is decoupled to ground at the macro's pin, as the benches model it:
-with a VDD bond of 0.2 nH as well, S11 misses at ss_cold and S22 at ff_cold on
-the extracted core, while 0.1 nH holds (case P1 of the design review, on the
-pending list). The plots below show the match and mu over the five corners
-from the sp bench of the CI run (make plots), and the drawn core (make
-picture); the datasheet adds the noise figure and the detector's curve.
+`make package-sweep` (doc/package_sweep.rst) holds every row for a VDD bond
+of 0 to 2 nH, a VSS bond of 0.25 to 0.3 nH and a VSS_IN bond of 0.25 to
+0.5 nH; mu above 1 and S11 at or under -10 dB over the whole sweep, each
+bond to 2 nH and all three at 1.5 times the default, is not met and stays on
+the pending list (package_range). The crossings of slow transistors with
+fast passives and the detector mismatch at the hot corners were run again on
+the package design and held every row (doc/corners.rst); the worst crossing
+is S21 11.56 dB with fast transistors, slow passives and 85 C. The plots
+below show the match and mu over the five corners from the sp bench of the
+CI run (make plots), and the drawn core (make picture); the datasheet adds
+the noise figure and the detector's curve.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
 

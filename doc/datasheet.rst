@@ -8,7 +8,8 @@ A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
 Every figure here comes from the fresh-clone run of .ci/run on commit
-3f6e334 (@CITIME@), unless a line names another run. The RF and
+f285480 (1589 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
+signoff/nahla_core.toml), unless a line names another run. The RF and
 transient figures are simulated on the C-only extraction of the drawn core,
 with the pad, the coils and the rail clamp (a schematic) around it. The
 model's figures come from the chain model, whose parameters are block runs
@@ -200,9 +201,9 @@ at ss and low at ff.
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
      - 141.4 mV
-     - 97.8 mV (ss_hot)
+     - 97.7 mV (ss_hot)
      - at least 15 mV
-     - 82.8 mV
+     - 82.7 mV
    * - Detector rise, 10 mismatch samples
      - as above, at tt
      - 122.7 mV (worst)
@@ -260,7 +261,7 @@ Curves
 .. image:: sparams.png
 
 S21, S11 and S22 from 2.0 to 2.9 GHz and mu from 0.1 to 10 GHz at the five
-corners, from the sp bench of the CI run of 3f6e334 (make plots). Stage 1's
+corners, from the sp bench of the CI run of f285480 (make plots). Stage 1's
 tank is tuned below the band so that the input IP3 holds at ff_cold
 (doc/failures/26-gain-against-iip3.rst): S21 peaks near 2.0 to 2.1 GHz and
 falls by about 1.4 dB across the band, and the figures above are taken at
@@ -280,7 +281,7 @@ beside it, from make det-sweep on 71f4c2a, the same circuit (doc/curves.rst).
 
 .. image:: layout.png
 
-The drawn core (make picture on 3f6e334, doc/layout.rst).
+The drawn core (make picture on f285480, doc/layout.rst).
 
 Test modes
 ----------

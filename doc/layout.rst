@@ -112,7 +112,7 @@ the row of NMOS switches.
 
 The detector's gate clamp MP_RFG (pfet_01v8, W 0.42 um, L 0.15 um) is placed
 4.7 um under XM1 in an n-well of its own. Its drain goes up to XM1's gate
-lead on metal2, a lead of about 3 um. Its gate and source are tied to the
+wire on metal2, a wire of about 3 um. Its gate and source are tied to the
 left side of its ring, and the right side of the ring goes to the
 detector's VDD track. The nearest other n-well (the detector's inverters)
 is 6.4 um away, so the well spacing rules do not come near it. No PMOS on

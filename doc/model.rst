@@ -192,7 +192,7 @@ det_fit_rms_mv                both          detector law against its run
 Results
 -------
 
-From the model bench of the fresh-clone CI run of commit 3f6e334
+From the model bench of the fresh-clone CI run of commit f285480
 (``signoff run signoff/nahla.toml``), on the extracted core in its
 package. The model's figures are model_s21_db, model_nf_db and iip3_dbm,
 and the chain's are taken from the transistors in the same command.
@@ -236,14 +236,15 @@ vectors lowered the IIP3 by 0.49 dB (tt), 0.56 dB (ss_hot), 0.59 dB
 (ss_cold), 0.29 to 0.33 dB (ff_cold) and 0.35 to 0.37 dB (ff_hot), the
 range being that of the two products, which was the model's IIP3 error of
 that run at each corner to within 0.06 dB. The phase analysis was not
-repeated on 3f6e334, whose errors are 0.46 to 0.70 dB.
+repeated on f285480, whose errors are 0.46 to 0.70 dB.
 
 In the CI run of 3f6e334 the model bench took 5.9 to 6.2 minutes a corner
 with its six ngspice runs one after the other, the five corners and the
 other benches sharing the machine's 8 cores. The runs are independent, so
 the bench now starts three at a time (DECK_JOBS in model/run_model.py),
 each ngspice on one thread: at tt on an idle machine that took it from 4.5
-to 2.0 minutes with the same figures.
+to 2.0 minutes with the same figures, and in the CI run of f285480 it took
+2.7 to 3.6 minutes a corner.
 
 Limits of the model
 -------------------
@@ -254,10 +255,10 @@ The model leaves out:
   amplifier's own nets,
 * phase. Every gain and term is a magnitude, and the model adds the two
   stages' terms in phase, which reads the IIP3 low (0.46 to 0.70 dB in
-  the CI run of 3f6e334, see above),
+  the CI run of f285480, see above),
 * memory, since the stages are memoryless,
 * the shape of each stage's compression beyond one knee. The knee follows
-  the two-tone term. In the CI run of 3f6e334 stage 1 fits its
+  the two-tone term. In the CI run of f285480 stage 1 fits its
   single-tone compression within 0.03 dB rms at tt and 0.24 dB at ff_cold,
   stage 2 within 0.29 to 0.56 dB rms,
 * noise in the time domain. The noise figure comes from Friis' formula

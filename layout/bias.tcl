@@ -603,7 +603,7 @@ proc bias_block {} {
     bias_rise D rfg $xg [expr {$yn - 1.885}]
 
     # Clamp MP_RFG under XM1, an off PMOS in its own well: drain up to the
-    # gate lead in metal2, gate and source to the left side of its ring, and
+    # gate wire in metal2, gate and source to the left side of its ring, and
     # the right side of the ring out to a VDD riser clear of the gate riser
     set yc [expr {$yn - 4.7}]
     set xc [expr {$xm1 - 0.22}]

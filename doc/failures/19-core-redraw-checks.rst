@@ -21,10 +21,10 @@ was itself 0.39 um from the well of XMP_DEN after a first shift. Wells on
 the same net must still be 1.27 um apart unless they merge. XMP_PD now sits
 at 48.0 um and XMP_DEN at 51.4 um, with 1.3 and 1.29 um between the wells.
 
-**A notch in XM1's gate lead.** The same run failed m1.2 and met1.2 at the
-via that joins D_RFG's anode lead to XM1's gate. Its metal1 pad sat 0.01 um
+**A notch in XM1's gate wire.** The same run failed m1.2 and met1.2 at the
+via that joins D_RFG's anode wire to XM1's gate. Its metal1 pad sat 0.01 um
 above the horizontal gate bar, which left a 0.01 um slot beside the
-vertical lead. The via moved down 0.1 um so that the pad overlaps the bar.
+vertical wire. The via moved down 0.1 um so that the pad overlaps the bar.
 
 The second run passed DRC in both decks, and LVS matched 97 devices and
 17 ports.

@@ -23,7 +23,7 @@ drain junction and its channel. Its junctions are given as for every MOSFET
 
 In the layout MP_RFG takes the place of D_RFG, 4.7 um under XM1, drawn by
 the kit's pfet generator in an n-well of its own. Its drain lies right under
-XM1's gate lead, so the metal2 lead runs straight down to it, and its gate
+XM1's gate wire, so the metal2 wire runs straight down to it, and its gate
 and source are tied to the left side of its ring in metal1. The well is 2.1
 by 2.3 um and the nearest other well is 6.4 um away, so the nwell.2a and
 hvi.5 spacings of doc/failures/19-core-redraw-checks.rst did not come up.

@@ -36,7 +36,8 @@ decoupled to board ground, VSS through 0.3 nH and 0.1 ohm, and VSS_IN, the
 input loop's own ground, through 0.5 nH and 0.1 ohm (spice/package.spice).
 The figures come from the sign-off runs `signoff run signoff/nahla.toml`
 and `signoff run signoff/nahla_core.toml` that `.ci/run` made on a fresh
-clone of commit 3f6e334 (@CITIME@), except where a row names another run.
+clone of commit f285480 (1589 s on 8 cores, SIGNOFF PASS for both), except
+where a row names another run.
 signoff's own table calls the rows of nahla.toml "met on the schematic"
 because the rail clamp is still a schematic. Limits are the
 specification's; s22, det_ft, bias_monitor, idd_corners, iip3_transistors,
@@ -54,7 +55,7 @@ project's own.
 | HBM on RFOUT, worst device (detector gate to source) | <= 3.5 V | 1.85 V | 1.89 V (ss_cold) | 1.61 V | extracted |
 | HBM on RFOUT, M4 drain to source and to gate | <= 3.5 V | 0.72, 0.76 V | 0.76, 0.82 V (ss_hot) | 2.68 V | extracted |
 | Supply current, normal | <= 11 mA at tt | 9.87 mA | 10.90 mA (ff_hot) | 1.13 mA at tt | extracted |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 141.4 mV | 97.8 mV (ss_hot) | 82.8 mV | extracted |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 141.4 mV | 97.7 mV (ss_hot) | 82.7 mV | extracted |
 | Detector rise, 10 samples at tt | >= 15 mV | 122.7 mV worst | | 107.7 mV | extracted |
 | Detector rise, 10 samples each at ss_hot, ff_hot | >= 15 mV | | 86.0 mV (ss_hot) | 71.0 mV | extracted, make mismatch on 321ab95 |
 | Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic (det_block bench) |
@@ -69,18 +70,18 @@ project's own.
 | Model against transistors, IIP3 | <= 1 dB | 0.61 dB | 0.70 dB (ss_hot) | 0.30 dB | model and extracted |
 | Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus |
 | Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | 0.110 ns | routed layout, OpenROAD flow |
-| Core noise figure (nahla_core.toml) | <= 5.0 dB | @CORENF@ | | | extracted |
+| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.44 dB | 4.56 dB (ss_hot) | 0.44 dB | extracted |
 
-The drawn core is @AREA@ and its extraction holds @WIRING@ of wiring
-capacitance (nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints
+The drawn core is 157,087 um^2 (584 by 269 um, most of it the 147 pF of
+C_DEC) and its extraction holds 10,044 fF of wiring capacitance (nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints
 them). DRC (KLayout's deck and Magic's full rules) finds nothing, LVS
 matches, and the planted layout fault (a missing gate via on a replica)
 fails LVS. The detector's fT rows are taken on the det_block bench, which
 still simulates the detector and its twin from their schematics, because
 the extraction merges and renumbers devices.
 
-Stage 1 runs at 5.16 mA and stage 2 at 4.46 mA at tt (idd bench) with its cascode
-gate on VC2, a bias of its own. The output match ends in L_OUT from RFOUT
+Stage 1 runs at 5.16 mA and stage 2 at 4.46 mA at tt (idd bench), stage 2
+with its cascode gate on VC2, a bias of its own. The output match ends in L_OUT from RFOUT
 to VSS, which carries a zap on RFOUT: 2 kV from RFOUT takes the pin to
 9.5 V and puts 1.23 A through L_OUT and the VSS bond, while the detector's
 gate is clamped to VDD by MP_RFG. The stage-1 tank (L_D1 9 nH) is detuned
@@ -92,7 +93,7 @@ pending list). The chain's real-number model (doc/model.rst) takes its
 parameters from block runs of the extraction, with the input network and
 the amplifier joined at every net they share, and agrees with the
 transistors within 0.016 dB on S21 and 0.70 dB on IIP3; its IIP3 reads
-0.5 to 0.7 dB below the transistors' because it adds the stages' third-order
+0.46 to 0.70 dB below the transistors' because it adds the stages' third-order
 terms in phase, so the stretch row misses at ff_cold by 0.26 dB while the
 two-tone transient meets -10 dBm there. The controller goes through the
 OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate

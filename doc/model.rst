@@ -145,7 +145,8 @@ cover 63 % of its first step. ATEST is loaded by the tester's 1 Mohm without
 its 10 pF in that run, because the 10 pF changes only how long the level
 takes to settle.
 
-The same command runs the whole chain through .sp, .noise and a two-tone
+The same command runs the whole chain through .ac and .noise (S21 is
+twice V(RFOUT) per volt of EMF, with 50 ohm at both ends) and a two-tone
 transient set up as benches/twotone.sp does it (-40 dBm a tone, 60 ns to
 settle, then a 200 ns record read by rf/twotone.py), so the transistors'
 S21, noise figure, detector rise and IIP3 are printed beside the model's.
@@ -243,7 +244,9 @@ with its six ngspice runs one after the other, the five corners and the
 other benches sharing the machine's 8 cores. The runs are independent, so
 the bench now starts three at a time (DECK_JOBS in model/run_model.py),
 each ngspice on one thread: at tt on an idle machine that took it from 4.5
-to 2.0 minutes with the same figures, and in the CI run of f285480 it took
+to 2.0 minutes with the same figures. The chain's own S-parameter run was
+dropped after that, since the .ac run of the noise deck gives the same S21
+(to 1e-12 at tt), and in the CI run of f285480 it took
 2.7 to 3.6 minutes a corner.
 
 Limits of the model

@@ -174,9 +174,8 @@ def top_cells(top_path, netlist_lines, core_ports, core="nahla_core", return_coi
             core_lines.append(line)
         elif set(parts[1]) <= allowed:
             named = [outer.get(node, node) for node in parts[1]]
-            inputs.append(with_nodes(f"{line.split()[0][0]}CORE{line.split()[0][1:]} " + " ".join(line.split()[1:]),
-                                     named))
-        elif line.split()[0][0].lower() != "c":
+            inputs.append(with_nodes(" ".join([f"{tokens[0][0]}CORE{tokens[0][1:]}"] + tokens[1:]), named))
+        elif tokens[0][0].lower() != "c":
             raise NetlistError(f"the signoff netlist: {parts[0]} of {core} joins RFIN or ESD_OUT to another net")
     kept = [pin for pin in core_ports if pin not in pins]
     cells = [" ".join([".subckt", f"{core}_amplifier"] + kept)] + core_lines + [f".ends {core}_amplifier"]

@@ -120,21 +120,6 @@ def blocks(source):
     return body
 
 
-def small_signal(env):
-    body = macro("c", "nahla_top", "rfin_c", "rfout_c")
-    body += ["Vp1 rfin_c 0 dc 0 ac 1 portnum 1 z0 50",
-             "Vp2 rfout_c 0 dc 0 ac 0 portnum 2 z0 50"]
-    control = [f"sp lin 1 {FREQUENCY} {FREQUENCY}", "write sp.raw"]
-    simulate(env, "small_signal", deck("NAHLA model: S-parameters of the chain", env, body, control))
-
-    raw = os.path.join(env["dir"], "sp.raw")
-    plot = find_plot(raw, read_raw(raw), "s_2_1")
-    s21 = complex(plot.vectors[plot.find("s_2_1")][0])
-    if not abs(s21) > 0 or not math.isfinite(abs(s21)):
-        raise BenchError(f"{raw}: s_2_1 is {s21}")
-    return s21
-
-
 def block_of(element):
     """The block that a noise element of the joined blocks belongs to, else None.
 
@@ -183,7 +168,9 @@ def gains_and_noise(env):
             raise BenchError(f"noise_rfout_b.raw: {element} belongs to neither block")
 
     referred = abs(joined.gain) ** 2 * 4 * R0
-    return {"chain_nf_db": chain.nf_db,
+    # S21 of the chain: 1 V of EMF through 50 ohm into a 50 ohm load
+    return {"chain_s21": 2 * voltage["rfout_c"],
+            "chain_nf_db": chain.nf_db,
             "input_gain": abs(voltage["g1_b"]),
             "stage1_gain": abs(voltage["xb.d1"] / voltage["g1_b"]),
             "stage2_gain": abs(voltage["rfout_b"] / voltage["xb.d1"]),
@@ -352,15 +339,12 @@ def main():
         package = ".include " + os.path.join(env["root"], "spice/package.spice")
         handle.write("\n".join(["* The chain and its blocks"] + includes + [package] + chain + cells) + "\n")
 
-    # The six decks are independent: they run DECK_JOBS at a time, the
+    # The five decks are independent: they run DECK_JOBS at a time, the
     # longest first, each ngspice on one thread
     with ThreadPoolExecutor(max_workers=DECK_JOBS) as pool:
-        started = {name: pool.submit(run, env) for name, run in (
-            ("terms", cubic_run), ("det", detector), ("chain", chain_two_tone),
-            ("runs", compression), ("small", gains_and_noise), ("chain_s21", small_signal))}
-        done = {name: future.result() for name, future in started.items()}
-    chain_s21, small, terms, runs, det, chain = (done[name] for name in
-                                                 ("chain_s21", "small", "terms", "runs", "det", "chain"))
+        futures = [pool.submit(run, env) for run in (cubic_run, detector, chain_two_tone, compression,
+                                                     gains_and_noise)]
+        terms, det, chain, runs, small = (future.result() for future in futures)
     # The larger product of each stage sets its term, as the worse product sets IIP3
     c3 = {stage: max(abs(value) for value in terms[stage]) for stage in ("stage1", "stage2")}
     knees = {stage: knee(value) for stage, value in c3.items()}
@@ -382,7 +366,7 @@ def main():
     }
     model = run_model(env, parameters, CHAIN_TONE_DBM)
 
-    chain_s21_db = 20 * math.log10(abs(chain_s21))
+    chain_s21_db = 20 * math.log10(abs(small["chain_s21"]))
     chain_rise_mv = 1000 * (det["atest"][DETECTOR_DBM.index(-20) + 1] - det["atest"][DETECTOR_DBM.index(-30) + 1])
     model_iip3_dbm = min(model["iip3_dbm"], model["iip3_swapped_dbm"])
     figures = [

@@ -32,9 +32,11 @@ Xctl sck sdi sle rstn pd det_en sel3 sel2 sel1 sel0 vdd 0 ctl_cosim
 Brf source 0 V = (emf_low + (emf_high - emf_low) * (uramp(time - step_time) - uramp(time - step_time - 20n)) / 20n)
 + * sin(2 * pi * freq * time)
 Rsource source rfin 50
-* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
-.param lvdd=1n lvss=0.3n lvssin=0.5n
-XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+* Package: bonds on VDD, VSS and VSS_IN, the coupled down-bonds on the
+* paddle, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n kbond=0.3 lpaddle=0.05n
+XPKG vdd_board vdd vss vss_in 0 package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
++ kbond={kbond} lpaddle={lpaddle}
 XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 
 * RFOUT terminated as by a receiver or tester; ATEST into the tester load

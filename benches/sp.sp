@@ -16,9 +16,11 @@ Rsel2 sel2 0 1k
 Rsel1 sel1 0 1k
 Rsel0 sel0 0 1k
 
-* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
-.param lvdd=1n lvss=0.3n lvssin=0.5n
-XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+* Package: bonds on VDD, VSS and VSS_IN, the coupled down-bonds on the
+* paddle, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n kbond=0.3 lpaddle=0.05n
+XPKG vdd_board vdd vss vss_in 0 package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
++ kbond={kbond} lpaddle={lpaddle}
 XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 Ratest atest 0 1meg
 Catest atest 0 10p

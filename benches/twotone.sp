@@ -23,9 +23,11 @@ Vtone1 tone1 0 SIN(0 {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))} {f1})
 Vtone2 tone2 tone1 SIN(0 {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))} {f2})
 Rsource tone2 rfin 50
 
-* Package: bonds on VDD, VSS and VSS_IN, source and load on board ground
-.param lvdd=1n lvss=0.3n lvssin=0.5n
-XPKG vdd_board vdd vss vss_in package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
+* Package: bonds on VDD, VSS and VSS_IN, the coupled down-bonds on the
+* paddle, source and load on board ground
+.param lvdd=1n lvss=0.3n lvssin=0.5n kbond=0.3 lpaddle=0.05n
+XPKG vdd_board vdd vss vss_in 0 package lvdd={lvdd} lvss={lvss} lvssin={lvssin}
++ kbond={kbond} lpaddle={lpaddle}
 XDUT rfin rfout iref atest pd det_en sel3 sel2 sel1 sel0 vdd vss vss_in nahla_top
 Rload rfout 0 50
 Ratest atest 0 1meg

@@ -71,7 +71,7 @@ def macro(suffix, cell, rfin, rfout, extra="", detector=False):
     nodes = [rfin] * (rfin is not None) + [rfout]
     nodes += [f"{pin}_{suffix}" for pin in ("iref", "atest", "pd", "det_en", "sel3", "sel2", "sel1", "sel0")]
     nodes += [f"vdd_{suffix}", f"vss_{suffix}", f"vssin_{suffix}"] + extra.split()
-    lines += [f"Xpackage_{suffix} vdd vdd_{suffix} vss_{suffix} vssin_{suffix} package",
+    lines += [f"Xpackage_{suffix} vdd vdd_{suffix} vss_{suffix} vssin_{suffix} 0 package",
               " ".join([f"X{suffix}"] + nodes + [cell])]
     if not detector:
         lines += [f"Ratest_{suffix} atest_{suffix} 0 1meg", f"Catest_{suffix} atest_{suffix} 0 10p"]

@@ -13,7 +13,7 @@ C {ipin.sym} -500 -580 0 0 {name=p5 lab=VC}
 C {iopin.sym} -500 -550 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -520 0 0 {name=p7 lab=VSS}
 
-T {input device} -200 -480 0 0 0.3 0.3 {}
+T {input device, in an isolated p-well on S1} -200 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -380 0 0 {name=M1
 L=0.15
 W=1000
@@ -31,7 +31,7 @@ spiceprefix=X
 C {lab_pin.sym} -80 -410 0 1 {name=l1 sig_type=std_logic lab=d0}
 C {lab_pin.sym} -120 -380 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -80 -350 0 1 {name=l3 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -80 -380 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -380 0 1 {name=l4 sig_type=std_logic lab=S1}
 T {5 mA at 5 uA/um: 0.66 pF of Cgs, fT near 12 GHz.
 200 fingers of 5 um, gate contacted at both ends.
 Smaller and denser than 2000 um because the drain
@@ -62,9 +62,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -80 -630 0 1 {name=l9 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -120 -600 0 0 {name=l10 sig_type=std_logic lab=VC}
+C {lab_pin.sym} -120 -600 0 0 {name=l10 sig_type=std_logic lab=vc_filtered}
 C {lab_pin.sym} -80 -570 0 1 {name=l11 sig_type=std_logic lab=d0}
-C {lab_pin.sym} -80 -600 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -600 0 1 {name=l12 sig_type=std_logic lab=S1}
 T {half of M1: less capacitance on d0, whose noise
 the cascode passes, for 0.2 V more Vgs} 0 -640 0 0 0.2 0.2 {layer=4}
 
@@ -75,23 +75,24 @@ L=8.66
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -630 0 1 {name=l13 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 400 -630 0 1 {name=l13 sig_type=std_logic lab=vb1_filtered}
 C {lab_pin.sym} 400 -570 0 1 {name=l14 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 380 -600 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {4.6 kohm: bleeds the gate after an HBM step,
 and loads the 20 ohm gate loop by under 0.1 dB} 440 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -460 0 0 {name=C_VB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -490 0 1 {name=l16 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 400 -430 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {1.8 pF: RF ground for R_B1 and a sink for the
-HBM charge that R_B1 bleeds off the gate} 440 -470 0 0 0.2 0.2 {layer=4}
+C {lab_pin.sym} 400 -490 0 1 {name=l16 sig_type=std_logic lab=vb1_filtered}
+C {lab_pin.sym} 400 -430 0 1 {name=l17 sig_type=std_logic lab=S1}
+T {1.8 pF to S1: RF ground for R_B1 on stage 1's own
+reference, and a sink for the HBM charge that R_B1
+bleeds off the gate} 440 -470 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -340 0 0 {name=C_VC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -370 0 1 {name=l18 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 400 -310 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {local ground for the cascode gate, so VC
-couples little between the stages} 440 -350 0 0 0.2 0.2 {layer=4}
+C {lab_pin.sym} 400 -370 0 1 {name=l18 sig_type=std_logic lab=vc_filtered}
+C {lab_pin.sym} 400 -310 0 1 {name=l19 sig_type=std_logic lab=S1}
+T {the cascode gate held to S1, not to the die's VSS,
+which moves with the output current} 440 -350 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 400 -220 0 0 {name=R_SH1
 W=1.41
@@ -119,3 +120,30 @@ C {lab_pin.sym} 0 -90 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {capa.sym} 100 -120 0 0 {name=CW_S1 m=1 value=15f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 100 -150 0 1 {name=l29 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 100 -90 0 1 {name=l30 sig_type=std_logic lab=VSS}
+
+T {bias line filters} 700 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_FVB1
+W=0.35
+L=9.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -630 0 1 {name=l31 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 800 -570 0 1 {name=l32 sig_type=std_logic lab=vb1_filtered}
+C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -460 0 0 {name=R_FVC
+W=0.35
+L=9.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -490 0 1 {name=l34 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 800 -430 0 1 {name=l35 sig_type=std_logic lab=vc_filtered}
+C {lab_pin.sym} 780 -460 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {10 kohm each. VB1 and VC reach the bias block,
+where they sit on VSS, so stage 1's decoupling to
+S1 would bridge the two grounds without them} 840 -550 0 0 0.2 0.2 {layer=4}
+
+C {capa.sym} 200 -120 0 0 {name=CW_PWELL m=1 value=150f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 200 -150 0 1 {name=l37 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 200 -90 0 1 {name=l38 sig_type=std_logic lab=VDD}

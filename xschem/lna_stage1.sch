@@ -13,7 +13,7 @@ C {ipin.sym} -500 -580 0 0 {name=p5 lab=VC}
 C {iopin.sym} -500 -550 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -520 0 0 {name=p7 lab=VSS}
 
-T {input device, in an isolated p-well on S1} -200 -480 0 0 0.3 0.3 {}
+T {input device, in an isolated p-well on S1; the cascode stays on the substrate} -200 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -380 0 0 {name=M1
 L=0.15
 W=1000
@@ -62,9 +62,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -80 -630 0 1 {name=l9 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -120 -600 0 0 {name=l10 sig_type=std_logic lab=vc_filtered}
+C {lab_pin.sym} -120 -600 0 0 {name=l10 sig_type=std_logic lab=VC}
 C {lab_pin.sym} -80 -570 0 1 {name=l11 sig_type=std_logic lab=d0}
-C {lab_pin.sym} -80 -600 0 1 {name=l12 sig_type=std_logic lab=S1}
+C {lab_pin.sym} -80 -600 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {half of M1: less capacitance on d0, whose noise
 the cascode passes, for 0.2 V more Vgs} 0 -640 0 0 0.2 0.2 {layer=4}
 
@@ -89,10 +89,10 @@ reference, and a sink for the HBM charge that R_B1
 bleeds off the gate} 440 -470 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -340 0 0 {name=C_VC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -370 0 1 {name=l18 sig_type=std_logic lab=vc_filtered}
-C {lab_pin.sym} 400 -310 0 1 {name=l19 sig_type=std_logic lab=S1}
-T {the cascode gate held to S1, not to the die's VSS,
-which moves with the output current} 440 -350 0 0 0.2 0.2 {layer=4}
+C {lab_pin.sym} 400 -370 0 1 {name=l18 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 400 -310 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {local ground for the cascode gate. On S1 it would
+feed D1's swing through M2's Cgd into the input loop} 440 -350 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 400 -220 0 0 {name=R_SH1
 W=1.41
@@ -121,7 +121,7 @@ C {capa.sym} 100 -120 0 0 {name=CW_S1 m=1 value=15f footprint=1206 device="wire 
 C {lab_pin.sym} 100 -150 0 1 {name=l29 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 100 -90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 
-T {bias line filters} 700 -700 0 0 0.3 0.3 {}
+T {bias line filter} 700 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_FVB1
 W=0.35
 L=9.5
@@ -131,18 +131,8 @@ mult=1}
 C {lab_pin.sym} 800 -630 0 1 {name=l31 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 800 -570 0 1 {name=l32 sig_type=std_logic lab=vb1_filtered}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -460 0 0 {name=R_FVC
-W=0.35
-L=9.5
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 800 -490 0 1 {name=l34 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 800 -430 0 1 {name=l35 sig_type=std_logic lab=vc_filtered}
-C {lab_pin.sym} 780 -460 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {10 kohm each. VB1 and VC reach the bias block,
-where they sit on VSS, so stage 1's decoupling to
-S1 would bridge the two grounds without them} 840 -550 0 0 0.2 0.2 {layer=4}
+T {10 kohm: VB1 sits on VSS in the bias block, so
+C_VB1 on S1 would bridge the two grounds without it} 840 -550 0 0 0.2 0.2 {layer=4}
 
 C {capa.sym} 200 -120 0 0 {name=CW_PWELL m=1 value=150f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 200 -150 0 1 {name=l37 sig_type=std_logic lab=S1}

@@ -6,10 +6,9 @@ import sys
 import numpy as np
 
 from rf.cli import figure, run, signoff_dir
+from rf.netlist import CORE, CORE_INSTANCE, core_subcircuit, kit_devices
 from rf.readers import RfError, read_raw
 
-CORE = "nahla_core"
-CORE_INSTANCE = "xdut.xcore"
 POLARITIES = ["pos", "neg"]
 
 # Nets of the extracted core that a zap on RFOUT reaches
@@ -26,36 +25,10 @@ NAMES = {
 
 def core_resistors(path):
     """Resistors of the flat core in a netlist: (instance, first net, second net), lower case."""
-    try:
-        with open(path) as handle:
-            text = handle.read().lower()
-    except OSError as error:
-        raise RfError(f"{path}: cannot be read ({error.strerror})") from None
-
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    body = None
-    resistors = []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == CORE:
-            body = True
-        elif words[0] == ".ends" and body:
-            break
-        elif body and words[0].startswith("x"):
-            plain = [word for word in words if "=" not in word]
-            if len(plain) >= 4 and plain[-1].startswith("sky130_fd_pr__res_"):
-                resistors.append((words[0], plain[1], plain[2]))
-    if body is None:
-        raise RfError(f"{path}: holds no subcircuit {CORE}; the bench reads the extracted core only")
-    return resistors
+    _, elements = core_subcircuit(path)
+    return [(instance, nets[0], nets[1])
+            for instance, nets, _ in kit_devices(elements, "sky130_fd_pr__res_")
+            if len(nets) >= 2]
 
 
 def path_groups(resistors):

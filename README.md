@@ -41,8 +41,11 @@ where a row names another run.
 signoff's own table calls the rows of nahla.toml "met on the schematic"
 because the rail clamp is still a schematic. Limits are the
 specification's; s22, det_ft, bias_monitor, idd_corners, iip3_transistors,
-iip3_model_error, the hbm_out rows and the mode-line rows are the
-project's own.
+iip3_model_error, the hbm_out rows, the zaps to VDD, op_margin and the
+mode-line rows are the project's own. The zaps from RFIN and RFOUT to VDD
+(the hbm and hbm_out benches, with VSS and VSS_IN floating) and the
+saturation margin of the op bench came after that run, so the table does not
+list them yet; op_margin is not met and stands in the pending list.
 
 | Row | Limit | tt | Worst corner | Margin | Source |
 |---|---|---|---|---|---|

@@ -44,7 +44,7 @@ Catest atest 0 10p
 .control
 set num_threads=1
 save v(rfin) v(xdut.g1) v(xdut.s1) v(vdd) i(lhbm)
-+ i(lhbm_vdd) v(xdut.d1) v(xdut.xcore.d0) v(xdut.xcore.vc_filtered) l.xpkg.l_vdd#branch
++ i(lhbm_vdd) v(xdut.d1) v(xdut.xcore.d0) v(xdut.xcore.vc) l.xpkg.l_vdd#branch
 define swing(a, b) vecmax(abs(a - b))
 define larger(a, b) (a + b + abs(a - b)) / 2
 
@@ -87,8 +87,8 @@ foreach zap 2000 -2000
   tran 0.1n 600n 0 0.2n uic
   let m1_vgs_vdd_{$polarity}_v = swing(v(xdut.g1), v(xdut.s1))
   let m2_vds_vdd_{$polarity}_v = swing(v(xdut.d1), v(xdut.xcore.d0))
-  let m2_vdg_vdd_{$polarity}_v = swing(v(xdut.d1), v(xdut.xcore.vc_filtered))
-  let m2_vgs_vdd_{$polarity}_v = swing(v(xdut.xcore.vc_filtered), v(xdut.xcore.d0))
+  let m2_vdg_vdd_{$polarity}_v = swing(v(xdut.d1), v(xdut.xcore.vc))
+  let m2_vgs_vdd_{$polarity}_v = swing(v(xdut.xcore.vc), v(xdut.xcore.d0))
   print m1_vgs_vdd_{$polarity}_v m2_vds_vdd_{$polarity}_v m2_vdg_vdd_{$polarity}_v m2_vgs_vdd_{$polarity}_v
 
   * Pad to VDD, and the zap's current in the tester and the VDD bond

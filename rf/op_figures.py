@@ -20,7 +20,7 @@ MODE_LINES = {"pd", "det_en", "sel3", "sel2", "sel1", "sel0"}
 # gate where the layout labels it
 NAMED = {
     "m1": ("n", {"d0", "s1"}, "g1"),
-    "m2": ("n", {"d1", "d0"}, "vc_filtered"),
+    "m2": ("n", {"d1", "d0"}, "vc"),
     "m3": ("n", {"d3", "s3"}, None),
     "m4": ("n", {"d2", "d3"}, "vc2"),
     "mp_c2": ("p", {"vc2", "vdd"}, None),
@@ -35,7 +35,6 @@ VECTORS = {
     "d1": "v(xdut.d1)",
     "d2": "v(xdut.d2)",
     "d0": "v(xdut.xcore.d0)",
-    "vc_filtered": "v(xdut.xcore.vc_filtered)",
     "d3": "v(xdut.xcore.d3)",
     "s3": "v(xdut.xcore.s3)",
     "vc2": "v(xdut.xcore.vc2)",

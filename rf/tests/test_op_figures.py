@@ -22,7 +22,7 @@ def test_margins(tmp_path):
     assert values["devices"] == 6
     assert values["margin_min_mv"] == pytest.approx(-50.0, abs=0.2)
     assert values["m1_margin_mv"] == pytest.approx(200.0, abs=0.2)
-    assert values["m2_margin_mv"] == pytest.approx(700.0, abs=0.2)
+    assert values["m2_margin_mv"] == pytest.approx(900.0, abs=0.2)
     assert values["m3_margin_mv"] == pytest.approx(150.0, abs=0.2)
     assert values["m4_margin_mv"] == pytest.approx(650.0, abs=0.2)
     assert values["mp_c2_margin_mv"] == pytest.approx(-50.0, abs=0.2)
@@ -83,7 +83,7 @@ def test_device_missing_from_dump(tmp_path):
 def test_unlabelled_net(tmp_path):
     folder = operating_point(tmp_path)
     cells = folder / "cells.spice"
-    cells.write_text(cells.read_text().replace("X0 D1 vc_filtered d0", "X0 D1 a_6371_35000# d0"))
+    cells.write_text(cells.read_text().replace("X0 D1 VC d0", "X0 D1 a_6371_35000# d0"))
     result = run_script("rf.op_figures", folder)
     assert_fails(result)
     assert "0 MOSFETs of nahla_core between d0 and d1 stand for m2, expected 1" in result.stderr

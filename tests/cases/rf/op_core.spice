@@ -3,7 +3,7 @@
 .subckt nahla_core G1 S1 D1 D2 PD VDD VSS
 * Stage 1 and stage 2, M3 with its drain and source listed the other way
 X2 d0 G1 S1 S1 sky130_fd_pr__nfet_01v8
-X0 D1 vc_filtered d0 S1 sky130_fd_pr__nfet_01v8
+X0 D1 VC d0 VSS sky130_fd_pr__nfet_01v8
 X3 s3 g3 d3 VSS sky130_fd_pr__nfet_01v8
 X24 D2 VC2 d3 VSS sky130_fd_pr__nfet_01v8
 * Bias sources of VC2 and VC
@@ -20,7 +20,6 @@ X19 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8
 R1 VB2 VSS 1k
 
 Vd0 d0 0 pwl(0 0 1u {d0})
-Vvcf vc_filtered 0 pwl(0 0 1u 1.4)
 Vs3 s3 0 pwl(0 0 1u 0.2)
 Vg3 g3 0 pwl(0 0 1u 1.05)
 Vd3 d3 0 pwl(0 0 1u 0.7)

@@ -33,7 +33,7 @@ XDUT vdd pd top
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.s1) v(xdut.d1) v(xdut.d2) v(xdut.xcore.d0) v(xdut.xcore.vc_filtered)
+save v(vdd) v(xdut.s1) v(xdut.d1) v(xdut.d2) v(xdut.xcore.d0)
 + v(xdut.xcore.d3) v(xdut.xcore.s3) v(xdut.xcore.vc2) v(xdut.xcore.vc) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 tran 10n 12u 0 50n uic
 write op.raw

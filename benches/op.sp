@@ -30,7 +30,7 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.s1) v(xdut.d1) v(xdut.d2) v(xdut.xcore.d0) v(xdut.xcore.vc)
+save v(vdd) v(xdut.s1) v(xdut.d1) v(xdut.d2) v(xdut.xcore.d0)
 + v(xdut.xcore.d3) v(xdut.xcore.s3) v(xdut.xcore.vc2) v(xdut.xcore.vc) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 
 * The transient starts from zero with the supply, so no .op is tried: a

@@ -1,4 +1,4 @@
-NAHLA noise figure at 2.44 GHz with the source held at 290 K
+NAHLA noise figure from 2.40 to 2.48 GHz with the source held at 290 K
 .include ../spice/nahla_top.spice
 .include ../spice/package.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -33,21 +33,23 @@ Catest atest 0 10p
 
 .control
 set num_threads=1
-ac lin 1 2.44g 2.44g
+* 10 MHz steps put 2.44 GHz on the grid
+ac lin 9 2.40g 2.48g
 write ac.raw v(rfout)
-noise v(rfout) vs lin 1 2.44g 2.44g 1
+noise v(rfout) vs lin 9 2.40g 2.48g 1
 setplot noise1
 write noise.raw
 
-* Again without the hand estimates of gate poly, input wiring and source bus
-* resistance
+* Again at 2.44 GHz without the hand estimates of gate poly, input wiring and
+* source bus resistance
 alter r.xdut.r_wire_in = 1m
 alter r.xdut.r_gpoly = 1m
 alter r.xdut.r_sbus = 1m
 ac lin 1 2.44g 2.44g
 write ac_bare.raw v(rfout)
 noise v(rfout) vs lin 1 2.44g 2.44g 1
-setplot noise2
+* The band's run left its integrated noise in noise2
+setplot noise3
 write noise_bare.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-NAHLA two-tone intermodulation at 2.440 and 2.445 GHz, package in place
+NAHLA two-tone intermodulation at four tone pairs in and below the band, package in place
 .include ../spice/nahla_top.spice
 .include ../spice/package.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -37,10 +37,34 @@ Catest atest 0 10p
 set num_threads=1
 save v(rfout) v(tone2)
 
-* 60 ns to settle, then a record of 200 ns, a whole number of periods of
-* both tones and of their 5 MHz spacing
+* Each pair settles for 60 ns, then a record of 200 ns, a whole number of
+* periods of both tones and of their 5 MHz spacing
 tran 2p 260n 60n 2p
 linearize v(rfout) v(tone2)
 write twotone.raw v(rfout) v(tone2)
+
+* The band edges, then a pair below the band. reset reloads the
+* circuit with the new tones, so every pair starts from its own operating
+* point.
+alterparam f1=2.400e9
+alterparam f2=2.405e9
+reset
+tran 2p 260n 60n 2p
+linearize v(rfout) v(tone2)
+write twotone_2g4.raw v(rfout) v(tone2)
+
+alterparam f1=2.475e9
+alterparam f2=2.480e9
+reset
+tran 2p 260n 60n 2p
+linearize v(rfout) v(tone2)
+write twotone_2g475.raw v(rfout) v(tone2)
+
+alterparam f1=1.900e9
+alterparam f2=1.905e9
+reset
+tran 2p 260n 60n 2p
+linearize v(rfout) v(tone2)
+write twotone_1g9.raw v(rfout) v(tone2)
 .endc
 .end

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rf.readers import RfError, find_plot, read_raw
+from rf.sparams import band_indices
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -149,3 +150,9 @@ def noise_figure_curve(ac_path, noise_path, node="rfout", source_ohms=50.0):
     if len(results) < 2:
         raise RfError(f"{noise_path}: a curve needs two frequencies or more, the plot holds {len(results)}")
     return results
+
+
+def worst_noise_figure(curve, low, high, max_step=None):
+    """Point of the highest noise figure from low to high, the grid checked to cover the band."""
+    inside = band_indices([point.frequency for point in curve], low, high, max_step)
+    return max((curve[index] for index in inside), key=lambda point: point.nf_db)

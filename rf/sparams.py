@@ -22,9 +22,13 @@ def point_at(network, frequency):
     return index
 
 
-def band_points(network, low, high, max_step=None):
-    """Indices of the grid points from low to high, with a check that the grid covers the band."""
-    frequencies = network.f
+def band_indices(frequencies, low, high, max_step=None):
+    """Indices of the frequencies from low to high, with a check that the grid covers the band."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0:
+        raise RfError("the frequency grid is empty")
+    if np.any(np.diff(frequencies) <= 0):
+        raise RfError("the frequencies of the grid do not rise from point to point")
     if frequencies[0] > low + TOLERANCE_HZ or frequencies[-1] < high - TOLERANCE_HZ:
         raise RfError(f"the grid ({frequencies[0] / 1e9:.6f} to {frequencies[-1] / 1e9:.6f} GHz) "
                       f"does not cover {low / 1e9:.6f} to {high / 1e9:.6f} GHz")
@@ -45,6 +49,11 @@ def band_points(network, low, high, max_step=None):
     return inside
 
 
+def band_points(network, low, high, max_step=None):
+    """Indices of the grid points from low to high, with a check that the grid covers the band."""
+    return band_indices(network.f, low, high, max_step)
+
+
 def db(values):
     with np.errstate(divide="ignore"):
         return 20 * np.log10(np.abs(values))
@@ -55,22 +64,32 @@ def s21_db(network, frequency):
     return float(db(network.s[point_at(network, frequency), 1, 0]))
 
 
-def _worst_reflection(network, row, low, high, max_step):
+def _extreme(network, row, column, low, high, max_step, pick):
     _check_two_port(network)
     inside = band_points(network, low, high, max_step)
-    values = db(network.s[inside, row, row])
-    worst = int(np.argmax(values))
-    return float(values[worst]), float(network.f[inside[worst]])
+    values = db(network.s[inside, row, column])
+    index = int(pick(values))
+    return float(values[index]), float(network.f[inside[index]])
 
 
 def s11_max_db(network, low, high, max_step=None):
     """Largest S11 in dB over a band, and its frequency in Hz."""
-    return _worst_reflection(network, 0, low, high, max_step)
+    return _extreme(network, 0, 0, low, high, max_step, np.argmax)
 
 
 def s22_max_db(network, low, high, max_step=None):
     """Largest S22 in dB over a band, and its frequency in Hz."""
-    return _worst_reflection(network, 1, low, high, max_step)
+    return _extreme(network, 1, 1, low, high, max_step, np.argmax)
+
+
+def s21_min_db(network, low, high, max_step=None):
+    """Least S21 in dB over a band, and its frequency in Hz."""
+    return _extreme(network, 1, 0, low, high, max_step, np.argmin)
+
+
+def s21_max_db(network, low, high, max_step=None):
+    """Largest S21 in dB over a band, and its frequency in Hz."""
+    return _extreme(network, 1, 0, low, high, max_step, np.argmax)
 
 
 def _parts(network):

@@ -12,6 +12,8 @@ R0 = 50.0
 BIN_TOLERANCE = 1e-6
 # Uniform steps within this fraction of the mean step
 STEP_TOLERANCE = 1e-6
+# Least share of the source record's power that its two tones must carry
+TONE_SHARE = 0.99
 
 
 @dataclass
@@ -91,7 +93,15 @@ def measure(time, emf, output, f1, f2):
     f1, f2, low, high = tones(f1, f2)
     time, (emf, output) = whole_record(time, [emf, output], f1, f2)
 
-    available = [amplitude(time, emf, f) ** 2 / (8 * R0) for f in (f1, f2)]
+    # A record of other tones would give the two tones near-zero levels that
+    # still agree with each other
+    emf_amplitudes = [amplitude(time, emf, f) for f in (f1, f2)]
+    share = sum(value ** 2 / 2 for value in emf_amplitudes) / max(np.mean(emf ** 2), np.finfo(float).tiny)
+    if share < TONE_SHARE:
+        raise RfError(f"the tones at {f1 / 1e9:.6f} and {f2 / 1e9:.6f} GHz carry {100 * share:.3g} % "
+                      f"of the source's power, not the whole of it")
+
+    available = [value ** 2 / (8 * R0) for value in emf_amplitudes]
     pin_dbm = dbm(sum(available) / 2)
     if abs(dbm(available[0]) - dbm(available[1])) > 0.1:
         raise RfError("the two tones differ in level by more than 0.1 dB")

@@ -17,6 +17,17 @@ def attenuator_noise(tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="package")
+def attenuator_noise_band(tmp_path_factory):
+    def band(text):
+        assert text.count("lin 1 2.44G 2.44G") == 2
+        return text.replace("lin 1 2.44G 2.44G", "lin 9 2.40G 2.48G")
+
+    folder = tmp_path_factory.mktemp("attenuator_noise_band")
+    run_ngspice("attenuator_noise.sp", folder, ["ac.raw", "noise.raw"], edit=band)
+    return folder
+
+
 @pytest.fixture
 def signoff_dir(tmp_path):
     folder = tmp_path / "signoff"

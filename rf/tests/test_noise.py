@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rf.noise import display_name, element_totals, noise_figure
+from rf.noise import NoiseResult, display_name, element_totals, noise_figure, worst_noise_figure
 from rf.readers import RfError, read_raw
 from rf.tests.support import CASES, run_ngspice
 
@@ -101,3 +101,44 @@ def test_element_names_with_underscores():
                      "onoise_rb_1", "onoise_rb_1_thermal", "onoise_rb_1_1overf", "onoise_spectrum"]
 
     assert sorted(element_totals("hand-built", Plot)) == ["rb", "rb_1"]
+
+
+# Worst noise figure over the band
+
+def curve(frequencies_ghz, nf_db):
+    """Points whose noise figure is set through the output noise, with a gain of 1."""
+    source = 4 * 1.380649e-23 * 290 * 50
+    return [NoiseResult(ghz * 1e9, 1 + 0j, source * (10 ** (nf / 10) - 1), source, [])
+            for ghz, nf in zip(frequencies_ghz, nf_db)]
+
+
+BAND_GHZ = [2.39, 2.40, 2.41, 2.42, 2.43, 2.44, 2.45, 2.46, 2.47, 2.48, 2.49]
+BAND_NF = [9.0, 3.1, 3.3, 4.2, 3.0, 3.4, 3.9, 3.2, 3.6, 3.5, 8.0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_noise_figure_in_band(reverse):
+    # The points outside the band are worse still and must be left out
+    values = BAND_NF[::-1] if reverse else BAND_NF
+    worst = worst_noise_figure(curve(BAND_GHZ, values), 2.40e9, 2.48e9, max_step=10e6)
+    assert worst.nf_db == pytest.approx(4.2, abs=1e-9)
+    assert worst.frequency == pytest.approx(2.46e9 if reverse else 2.42e9)
+
+
+def test_worst_noise_figure_band_edges_count():
+    values = [3.0, 4.5, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6, 3.7, 3.8, 3.0]
+    assert worst_noise_figure(curve(BAND_GHZ, values), 2.40e9, 2.48e9).frequency == pytest.approx(2.40e9)
+    worst = worst_noise_figure(curve(BAND_GHZ, values[::-1]), 2.40e9, 2.48e9)
+    assert worst.frequency == pytest.approx(2.48e9)
+
+
+def test_worst_noise_figure_coarse_grid():
+    coarse = curve([2.40, 2.42, 2.44, 2.46, 2.48], [3.0] * 5)
+    assert worst_noise_figure(coarse, 2.40e9, 2.48e9, max_step=20e6).nf_db == pytest.approx(3.0)
+    with pytest.raises(RfError, match="coarser than"):
+        worst_noise_figure(coarse, 2.40e9, 2.48e9, max_step=10e6)
+
+
+def test_worst_noise_figure_band_not_covered():
+    with pytest.raises(RfError, match="does not cover"):
+        worst_noise_figure(curve(BAND_GHZ[2:], BAND_NF[2:]), 2.40e9, 2.48e9)

@@ -3,7 +3,7 @@ import pytest
 import skrf
 
 from rf.readers import RfError, read_touchstone
-from rf.sparams import mu, mu_min, mu_prime, mu_prime_min, s11_max_db, s21_db, s22_max_db
+from rf.sparams import band_indices, mu, mu_min, mu_prime, mu_prime_min, s11_max_db, s21_db, s21_max_db, s21_min_db, s22_max_db
 from rf.tests.support import run_ngspice
 
 BAND = (2.40e9, 2.48e9)
@@ -46,6 +46,57 @@ def test_s21_off_grid():
     ramp = network(GRID_GHZ, s21=from_db([1, 2, 3, 4, 5, 6, 7]))
     with pytest.raises(RfError, match="not on the frequency grid"):
         s21_db(ramp, 2.44e9 + 20e3)
+
+
+# S21 over the band and beyond it
+
+S21_IN_BAND = [14, 12.5, 13.2, 11.8, 15]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_s21_in_band(reverse):
+    # The points outside the band are lower still and must be left out
+    ports = network(GRID_GHZ, s21=from_db(with_band(S21_IN_BAND[::-1] if reverse else S21_IN_BAND, 5)))
+    assert s21_min_db(ports, *BAND) == pytest.approx((11.8, 2.42e9 if reverse else 2.46e9))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_s21_peak(reverse):
+    values = [3, 9, 12, 16.5, 14, 13, 11, 2]
+    frequencies = [0.1, 1.0, 1.9, 2.0, 2.40, 2.44, 2.48, 10.0]
+    if reverse:
+        values = [3, 11, 13, 14, 16.5, 12, 9, 2]
+        frequencies = [0.1, 2.40, 2.44, 2.48, 2.9, 3.0, 5.0, 10.0]
+    ports = network(frequencies, s21=from_db(values))
+    assert s21_max_db(ports, 0.1e9, 10e9) == pytest.approx((16.5, 2.9e9 if reverse else 2.0e9))
+    assert s21_min_db(ports, *BAND) == pytest.approx((11, 2.40e9 if reverse else 2.48e9))
+
+
+def test_s21_band_edges_count():
+    ports = network(GRID_GHZ, s21=from_db(with_band([10.5, 12, 13, 14, 12.5], 20)))
+    assert s21_min_db(ports, *BAND) == pytest.approx((10.5, 2.40e9))
+    ports = network(GRID_GHZ, s21=from_db(with_band([12, 12, 13, 14, 10.9], 20)))
+    assert s21_min_db(ports, *BAND) == pytest.approx((10.9, 2.48e9))
+
+
+def test_s21_over_a_coarse_grid_fails():
+    coarse = network([2.38, 2.40, 2.42, 2.44, 2.46, 2.48, 2.50], s21=3)
+    assert s21_min_db(coarse, *BAND, max_step=20e6)[0] == pytest.approx(20 * np.log10(3))
+    with pytest.raises(RfError, match="coarser than"):
+        s21_min_db(coarse, *BAND, max_step=10e6)
+    with pytest.raises(RfError, match="coarser than"):
+        s21_max_db(coarse, 2.38e9, 2.50e9, max_step=10e6)
+
+
+def test_s21_peak_needs_the_whole_span():
+    short = network(GRID_GHZ, s21=3)
+    with pytest.raises(RfError, match="does not cover"):
+        s21_max_db(short, 0.1e9, 10e9)
+
+
+def test_band_grid_must_rise():
+    with pytest.raises(RfError, match="do not rise"):
+        band_indices(np.array([2.30, 2.40, 2.44, 2.42, 2.48, 2.60]) * 1e9, *BAND)
 
 
 # Worst reflection over the band

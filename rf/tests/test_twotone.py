@@ -129,6 +129,13 @@ def test_tones_of_unequal_level_fail(second_db):
         measure(time, source, cubic(2.0, -50.0, source), F1, F2)
 
 
+def test_source_of_other_tones_fails():
+    time, source = record(-30)
+    other = emf(-30) * (np.sin(2 * np.pi * 2.400e9 * time) + np.sin(2 * np.pi * 2.405e9 * time + 0.7))
+    with pytest.raises(RfError, match="carry .* of the source's power"):
+        measure(time, other, cubic(2.0, -50.0, other), F1, F2)
+
+
 def test_record_with_a_value_not_finite_fails():
     time, source = record(-30)
     output = cubic(2.0, -50.0, source)
@@ -165,7 +172,7 @@ def test_cubic_through_ngspice(cubic_raw):
 
 def test_post_script_prints_the_figures(cubic_raw, signoff_dir):
     (signoff_dir / "twotone.raw").write_bytes(cubic_raw.read_bytes())
-    result = run_script("rf.twotone_figures", signoff_dir)
+    result = run_script("rf.twotone_figures", signoff_dir, "--centre")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pin_dbm", "gain_db",
@@ -187,14 +194,14 @@ def test_ac_raw_fails(attenuator_noise):
 def test_missing_raw_fails(signoff_dir):
     with pytest.raises(RfError, match="cannot be read"):
         from_raw(signoff_dir / "twotone.raw", F1, F2)
-    assert_fails(run_script("rf.twotone_figures", signoff_dir))
+    assert_fails(run_script("rf.twotone_figures", signoff_dir, "--centre"))
 
 
 def test_empty_raw_fails(signoff_dir):
     (signoff_dir / "twotone.raw").write_bytes(b"")
     with pytest.raises(RfError, match="empty"):
         from_raw(signoff_dir / "twotone.raw", F1, F2)
-    assert_fails(run_script("rf.twotone_figures", signoff_dir))
+    assert_fails(run_script("rf.twotone_figures", signoff_dir, "--centre"))
 
 
 @pytest.mark.parametrize("damage", ["cut", "flags", "points"])
@@ -211,4 +218,101 @@ def test_garbled_raw_fails(cubic_raw, signoff_dir, damage):
     (signoff_dir / "twotone.raw").write_bytes(data)
     with pytest.raises(RfError):
         from_raw(signoff_dir / "twotone.raw", F1, F2)
-    assert_fails(run_script("rf.twotone_figures", signoff_dir))
+    assert_fails(run_script("rf.twotone_figures", signoff_dir, "--centre"))
+
+
+# The bench's four pairs: a cubic of its own at each, run as the bench runs them
+
+PAIR_CUBES = {"": -50, "2g4": -80, "2g475": -120, "1g9": -400}
+PAIR_TONES = {"": (2.440e9, 2.445e9), "2g4": (2.400e9, 2.405e9), "2g475": (2.475e9, 2.480e9),
+              "1g9": (1.900e9, 1.905e9)}
+
+
+def swap_band_edges(text):
+    assert text.count("alterparam a3=-80") == 1 and text.count("alterparam a3=-120") == 1
+    return text.replace("a3=-80", "a3=swap").replace("a3=-120", "a3=-80").replace("a3=swap", "a3=-120")
+
+
+@pytest.fixture(scope="module", params=["upper edge worst", "lower edge worst"])
+def pairs_run(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cubic_pairs")
+    swapped = request.param == "lower edge worst"
+    run_ngspice("cubic_twotone_pairs.sp", folder,
+                ["twotone.raw", "twotone_2g4.raw", "twotone_2g475.raw", "twotone_1g9.raw"],
+                edit=swap_band_edges if swapped else None)
+    cubes = dict(PAIR_CUBES, **({"2g4": -120, "2g475": -80} if swapped else {}))
+    return folder, cubes
+
+
+def test_pairs_through_ngspice(pairs_run):
+    folder, cubes = pairs_run
+    for tag, (f1, f2) in PAIR_TONES.items():
+        result = from_raw(folder / (f"twotone_{tag}.raw" if tag else "twotone.raw"), f1, f2)
+        assert result.iip3_dbm == pytest.approx((measured_dbm(2, cubes[tag], -30),) * 2, abs=0.01)
+
+
+def test_post_script_prints_every_pair(pairs_run):
+    folder, cubes = pairs_run
+    result = run_script("rf.twotone_figures", folder)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    tagged = [f"{stem}_{tag}_{unit}" for tag in ["2g4", "2g475", "1g9"]
+              for stem, unit in [("iip3", "dbm"), ("iip3", "low_dbm"), ("iip3", "high_dbm"), ("pin", "dbm"),
+                                 ("gain", "db")]]
+    assert list(values) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pin_dbm", "gain_db", "im3_low_dbm",
+                            "im3_high_dbm", *tagged, "iip3_band_dbm", "iip3_band_ghz"]
+    assert values["iip3_dbm"] == pytest.approx(measured_dbm(2, cubes[""], -30), abs=0.01)
+    for tag in ["2g4", "2g475", "1g9"]:
+        assert values[f"iip3_{tag}_dbm"] == pytest.approx(measured_dbm(2, cubes[tag], -30), abs=0.01)
+        assert values[f"pin_{tag}_dbm"] == pytest.approx(-30, abs=0.01)
+
+    # The pair below the band is the worst of all and must stay out of the band's figure
+    worst = min(["", "2g4", "2g475"], key=lambda tag: measured_dbm(2, cubes[tag], -30))
+    assert values["iip3_band_dbm"] == pytest.approx(measured_dbm(2, cubes[worst], -30), abs=0.01)
+    assert values["iip3_band_ghz"] == pytest.approx(PAIR_TONES[worst][0] / 1e9, abs=1e-6)
+    assert values["iip3_1g9_dbm"] < values["iip3_band_dbm"] - 3
+
+
+def test_centre_alone(pairs_run, signoff_dir):
+    folder, cubes = pairs_run
+    (signoff_dir / "twotone.raw").write_bytes((folder / "twotone.raw").read_bytes())
+    result = run_script("rf.twotone_figures", signoff_dir, "--centre")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pin_dbm", "gain_db", "im3_low_dbm",
+                            "im3_high_dbm"]
+    assert values["iip3_dbm"] == pytest.approx(measured_dbm(2, cubes[""], -30), abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["twotone.raw", "twotone_2g4.raw", "twotone_2g475.raw", "twotone_1g9.raw"])
+def test_each_pair_is_needed(pairs_run, signoff_dir, name):
+    folder, _ = pairs_run
+    for path in folder.glob("twotone*.raw"):
+        if path.name != name:
+            (signoff_dir / path.name).write_bytes(path.read_bytes())
+    result = run_script("rf.twotone_figures", signoff_dir)
+    assert_fails(result)
+    assert f"{name}: cannot be read" in result.stderr
+
+
+def test_garbled_pair_fails(pairs_run, signoff_dir):
+    folder, _ = pairs_run
+    for path in folder.glob("twotone*.raw"):
+        data = path.read_bytes()
+        if path.name == "twotone_2g475.raw":
+            data = data[: len(data) // 2]
+        (signoff_dir / path.name).write_bytes(data)
+    result = run_script("rf.twotone_figures", signoff_dir)
+    assert_fails(result)
+    assert "twotone_2g475.raw" in result.stderr
+
+
+def test_record_of_another_pair_fails(pairs_run, signoff_dir):
+    # The 2.440 GHz record in place of the 2.400 GHz one holds no tones at 2.400 and 2.405 GHz
+    folder, _ = pairs_run
+    for path in folder.glob("twotone*.raw"):
+        (signoff_dir / path.name).write_bytes(path.read_bytes())
+    (signoff_dir / "twotone_2g4.raw").write_bytes((folder / "twotone.raw").read_bytes())
+    result = run_script("rf.twotone_figures", signoff_dir)
+    assert_fails(result)
+    assert "the tones at 2.400000 and 2.405000 GHz carry" in result.stderr

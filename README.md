@@ -99,17 +99,26 @@ two-tone transient meets -10 dBm there. The controller goes through the
 OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate
 (doc/flow.rst).
 
-`make package-sweep` (doc/package_sweep.rst) holds every row for a VDD bond
-of 0 to 2 nH, a VSS bond of 0.25 to 0.3 nH and a VSS_IN bond of 0.25 to
-0.5 nH; mu above 1 and S11 at or under -10 dB over the whole sweep, each
-bond to 2 nH and all three at 1.5 times the default, is not met and stays on
-the pending list (package_range). The crossings of slow transistors with
-fast passives and the detector mismatch at the hot corners were run again on
-the package design and held every row (doc/corners.rst); the worst crossing
-is S21 11.56 dB with fast transistors, slow passives and 85 C. The plots
-below show the match and mu over the five corners from the sp bench of the
-CI run (make plots), and the drawn core (make picture); the datasheet adds
-the noise figure and the detector's curve.
+The rows over the whole band (s21_band, s21_peak, s21_reject, nf_band,
+iip3_band and iip3_1g9) and the rows of the heavy package (mu_heavy and
+s11_heavy, every bond at 1.5 times its default, the down-bonds coupled by
+0.5 and a 0.2 nH paddle path) are newer than the CI run of f285480 and have
+no figures in the table yet. The twotone bench runs four tone pairs (2.400,
+2.440, 2.475 and 1.900 GHz, each with a second tone 5 MHz above), and the
+noise bench runs from 2.40 to 2.48 GHz in 10 MHz steps.
+
+The last `make package-sweep` (doc/package_sweep.rst), on 08af8f4 and before
+the down-bonds were coupled, held every row for a VDD bond of 0 to 2 nH, a
+VSS bond of 0.25 to 0.3 nH and a VSS_IN bond of 0.25 to 0.5 nH; mu above 1
+and S11 at or under -10 dB over the whole sweep, each bond to 2 nH and all
+three at 1.5 times the default, is not met and stays on the pending list
+(package_range). The crossings of slow transistors with fast passives and
+the detector mismatch at the hot corners were run again on the package
+design and held every row (doc/corners.rst); the worst crossing is S21 11.56
+dB with fast transistors, slow passives and 85 C. The plots below show the
+match and mu over the five corners from the sp bench of the CI run (make
+plots), and the drawn core (make picture); the datasheet adds the noise
+figure and the detector's curve.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
 

@@ -178,13 +178,23 @@ det-sweep: all venv
 clean:
 	rm -rf $(BUILD)
 
-# Package sweep (not part of CI): sp and noise at every corner for each bond
-# alone from 0 to 2 nH, the other two at their defaults (lvdd 1 nH, lvss
-# 0.3 nH, lvssin 0.5 nH), then all three at 1.5 times their defaults. Each
-# setting gets its own run folder, and its corners run in parallel.
-PACKAGE_NH       := 0 0.25 0.5 1 1.5 2
-PACKAGE_TOGETHER := lvdd=1.5n,lvss=0.45n,lvssin=0.75n
-PACKAGE_SETTINGS := $(foreach bond,lvdd lvss lvssin,$(PACKAGE_NH:%=$(bond)=%n)) $(PACKAGE_TOGETHER)
+# Package sweep (not part of CI): the sp and noise benches and the two-tone
+# run of the 2.440 and 2.445 GHz pair alone, at every corner, over the
+# package window an integrator can hold. Each parameter is swept alone with
+# the others at their defaults (lvdd 1 nH, lvss 0.3 nH, lvssin 0.5 nH, kbond
+# 0.3, lpaddle 0.05 nH), then every bond at 1.5 times its default with kbond
+# 0.5 and lpaddle 0.2 nH, as the sp_heavy bench has it. Each setting gets
+# its own run folder, and its corners run in parallel.
+PACKAGE_CONFIG   := signoff/package.toml
+PACKAGE_BENCHES  := sp noise twotone_centre
+PACKAGE_LVDD     := 0n 0.25n 0.5n 1n 1.5n 2n
+PACKAGE_LVSS     := 0.2n 0.3n 0.4n 0.5n 0.6n
+PACKAGE_LVSSIN   := 0.35n 0.45n 0.5n 0.55n 0.65n
+PACKAGE_KBOND    := 0 0.1 0.2 0.3 0.4 0.5
+PACKAGE_LPADDLE  := 0n 0.05n 0.1n 0.15n 0.2n
+PACKAGE_HEAVY    := lvdd=1.5n,lvss=0.45n,lvssin=0.75n,kbond=0.5,lpaddle=0.2n
+PACKAGE_SETTINGS := $(PACKAGE_LVDD:%=lvdd=%) $(PACKAGE_LVSS:%=lvss=%) $(PACKAGE_LVSSIN:%=lvssin=%) \
+                    $(PACKAGE_KBOND:%=kbond=%) $(PACKAGE_LPADDLE:%=lpaddle=%) $(PACKAGE_HEAVY)
 PACKAGE_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 PACKAGE_DIR      := $(BUILD)/package_sweep
 
@@ -199,11 +209,11 @@ package-sweep: all venv
 	mkdir -p $(PACKAGE_DIR)
 	for setting in $(PACKAGE_SETTINGS); do \
 	  run=$$(echo $$setting | tr '=,' '__'); \
-	  signoff sim -j $(JOBS) $(CONFIG) sp noise --corner $(subst $(space),$(comma),$(PACKAGE_CORNERS)) \
+	  signoff sim -j $(JOBS) $(PACKAGE_CONFIG) $(PACKAGE_BENCHES) --corner $(subst $(space),$(comma),$(PACKAGE_CORNERS)) \
 	    $$(echo $$setting | sed 's/^/--at /; s/,/ --at /g') \
 	    --out $(PACKAGE_DIR)/$$run > $(PACKAGE_DIR)/$$run.log 2>&1; \
 	  [ $$? -le 1 ] || { cat $(PACKAGE_DIR)/$$run.log; exit 1; }; \
 	  rm -f $(PACKAGE_DIR)/$$run/cells/*/flat.gds; \
 	done
 	$(PYTHON) benches/package_sweep.py $(PACKAGE_DIR) --corners $(PACKAGE_CORNERS) --settings $(PACKAGE_SETTINGS) \
-	  > $(PACKAGE_DIR)/table.rst; status=$$?; cat $(PACKAGE_DIR)/table.rst; exit $$status
+	  --csv $(PACKAGE_DIR)/figures.csv > $(PACKAGE_DIR)/table.rst; status=$$?; cat $(PACKAGE_DIR)/table.rst; exit $$status

@@ -7,9 +7,13 @@ import os
 import sys
 from dataclasses import dataclass
 
-# Row, column title, and which end of the corners is the worst
-ROWS = [("s21", "S21 (dB)", min), ("s11", "S11 (dB)", max), ("s22", "S22 (dB)", max),
-        ("mu", "mu", min), ("nf", "NF (dB)", max)]
+# Rows shown in the table, with their column titles. Every other row of the
+# runs still counts among the rows missed.
+ROWS = [("s21", "S21 (dB)"), ("s21_band", "S21 band (dB)"), ("s11", "S11 (dB)"), ("s22", "S22 (dB)"),
+        ("mu", "mu"), ("nf", "NF (dB)"), ("nf_band", "NF band (dB)"), ("iip3_centre", "IIP3 (dBm)")]
+
+# Which end of the corners is the worst, by the limit's words in table.md
+PICKS = {"at least": min, "at most": max}
 
 # Design targets beside the limits, which signoff judges
 TARGETS = {"s11": (max, -12.0, "S11 at most -12 dB"), "mu": (min, 1.1, "mu at least 1.1")}
@@ -86,7 +90,7 @@ def read_table(folder):
 
 
 def worst_figures(folder, setting, corners):
-    """Worst of each row over the corners, with signoff's verdict on it."""
+    """Worst of each row over the corners, with signoff's verdict on it, and every figure read."""
     values = read_values(folder, setting)
     table = read_table(folder)
 
@@ -95,20 +99,24 @@ def worst_figures(folder, setting, corners):
         raise SweepError(f"{folder}: values.csv holds {len(values)} rows and table.md {len(table)}")
     verdicts = dict(zip(values, table))
 
-    worst = {}
-    for row, _, pick in ROWS:
+    for row, _ in ROWS:
         if row not in values:
             raise SweepError(f"{folder}: no figure of row {row}")
+
+    worst = {}
+    for row, verdict in verdicts.items():
         missing = [corner for corner in corners if corner not in values[row]]
         if missing:
             raise SweepError(f"{folder}: row {row} has no figure at {', '.join(missing)}")
         extra = [corner for corner in values[row] if corner not in corners]
         if extra:
             raise SweepError(f"{folder}: row {row} was also run at {', '.join(extra)}")
-        corner = pick(corners, key=lambda name: values[row][name])
+        words = " ".join(verdict["Limit"].split()[:2])
+        if words not in PICKS:
+            raise SweepError(f"{folder}: row {row} has the limit {verdict['Limit']!r}")
+        corner = PICKS[words](corners, key=lambda name: values[row][name])
         value = values[row][corner]
 
-        verdict = verdicts[row]
         try:
             listed = float(verdict["Worst"])
         except ValueError:
@@ -120,7 +128,7 @@ def worst_figures(folder, setting, corners):
             raise SweepError(f"{folder}: row {row} has the status {status!r}")
         limit = f"{verdict['Limit']} {verdict['Unit']}".strip()
         worst[row] = Worst(value, corner, status.startswith("met"), limit)
-    return worst
+    return worst, values
 
 
 def misses_target(row, worst):
@@ -139,10 +147,22 @@ def spans(steps):
     return [(first, last) for first, last, holds in runs if holds]
 
 
-def nanohenries(text):
-    if not text.endswith("n"):
-        raise SweepError(f"the step {text} is not given in nH")
-    return text[:-1]
+def step_value(text):
+    """A step as given to --at: a number, or a number of nH written with a trailing n."""
+    unit = " nH" if text.endswith("n") else ""
+    number = text[:-1] if unit else text
+    try:
+        value = float(number)
+    except ValueError:
+        raise SweepError(f"the step {text} is not a number or a number of nH") from None
+    return value, number, unit
+
+
+def write_figures(path, figures):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["setting", "corner", "row", "value"])
+        writer.writerows(figures)
 
 
 def main():
@@ -151,29 +171,33 @@ def main():
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--settings", nargs="+", required=True,
                         help="NAME=VALUE, or several joined by commas, as given to --at")
+    parser.add_argument("--csv", help="also write every figure of every run here, a line a setting, corner and row")
     options = parser.parse_args()
 
-    header = ["Setting"] + [title for _, title, _ in ROWS] + ["Rows missed", "Targets missed"]
+    header = ["Setting"] + [title for _, title in ROWS] + ["Rows missed", "Targets missed"]
     table = []
+    figures = []
     holds = {}
     limits = {}
     broken = []
     for setting in options.settings:
         folder = os.path.join(options.folder, run_name(setting))
         try:
-            worst = worst_figures(folder, setting, options.corners)
+            worst, values = worst_figures(folder, setting, options.corners)
         except SweepError as error:
             broken.append(str(error))
             table.append([setting.replace(",", " ")] + ["no result"] * len(ROWS) + ["no result", ""])
             holds[setting] = False
             continue
-        missed = [row for row, _, _ in ROWS if not worst[row].met]
+        figures += [[setting, corner, row, f"{values[row][corner]:.6g}"]
+                    for row in values for corner in options.corners]
+        missed = [row for row in worst if not worst[row].met]
         off_target = [row for row in TARGETS if misses_target(row, worst[row])]
-        cells = [f"{worst[row].value:.2f} {worst[row].corner}" for row, _, _ in ROWS]
+        cells = [f"{worst[row].value:.2f} {worst[row].corner}" for row, _ in ROWS]
         table.append([setting.replace(",", " ")] + cells + [", ".join(missed) or "none",
                                                              ", ".join(off_target) or "none"])
         holds[setting] = not missed
-        for row, _, _ in ROWS:
+        for row, _ in ROWS:
             limits.setdefault(row, set()).add(worst[row].limit)
 
     widths = [max(len(row[i]) for row in [header] + table) for i in range(len(header))]
@@ -187,34 +211,42 @@ def main():
     print()
 
     # Limits as signoff gave them, then the targets
-    for row, title, _ in ROWS:
+    for row, title in ROWS:
         if len(limits.get(row, ())) > 1:
             broken.append(f"row {row} has more than one limit across the runs: {', '.join(sorted(limits[row]))}")
-    stated = [f"{title.split(' (')[0]} {next(iter(limits[row]))}" for row, title, _ in ROWS if row in limits]
+    stated = [f"{title.split(' (')[0]} {next(iter(limits[row]))}" for row, title in ROWS if row in limits]
     if stated:
         print(f"Limits: {', '.join(stated)}. Targets: {', '.join(text for _, _, text in TARGETS.values())}.")
         print()
 
-    # Each bond swept alone: the steps at which every row holds at every corner
-    bonds = {}
+    # Each parameter swept alone: the steps at which every row holds at every corner
+    sweeps = {}
     for setting in options.settings:
         if "," not in setting:
-            name, _, value = setting.partition("=")
+            name, _, text = setting.partition("=")
             try:
-                step = nanohenries(value)
-                bonds.setdefault(name, []).append((float(step), step, holds[setting]))
-            except (SweepError, ValueError):
-                broken.append(f"the setting {setting} is not NAME=VALUE with VALUE in nH")
-    for name, steps in bonds.items():
+                value, number, unit = step_value(text)
+            except SweepError as error:
+                broken.append(f"the setting {setting}: {error}")
+                continue
+            sweeps.setdefault(name, []).append((value, number, unit, holds[setting]))
+    for name, steps in sweeps.items():
+        units = {unit for _, _, unit, _ in steps}
+        if len(units) > 1:
+            broken.append(f"the steps of {name} are given both with and without nH")
+            continue
+        unit = units.pop()
         steps.sort()
-        found = spans([(text, ok) for _, text, ok in steps])
+        found = spans([(number, ok) for _, number, _, ok in steps])
         if not found:
-            listed = ", ".join(text for _, text, _ in steps)
-            print(f"No step of {name} ({listed} nH) holds every row.")
+            listed = ", ".join(number for _, number, _, _ in steps)
+            print(f"No step of {name} ({listed}{unit}) holds every row.")
         else:
-            ranges = [f"{first} nH" if first == last else f"{first} to {last} nH" for first, last in found]
+            ranges = [f"{first}{unit}" if first == last else f"{first} to {last}{unit}" for first, last in found]
             print(f"Every row holds at every corner with {name} at {' and '.join(ranges)}.")
 
+    if options.csv:
+        write_figures(options.csv, figures)
     for line in dict.fromkeys(broken):
         print(f"no result: {line}", file=sys.stderr)
     return 1 if broken else 0

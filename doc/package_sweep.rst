@@ -3,59 +3,95 @@ Package sweep
 
 The macro sits in a package, and every RF and transient bench carries it
 (spice/package.spice). VDD comes from a decoupled board supply through one
-bond, and VSS and VSS_IN, the input loop's own ground, go down to the board
-through bonds of their own. Each bond is an inductor and 0.1 ohm in series.
-The integrator sets the lengths and the number of parallel bonds, so we
-sweep each inductance to see how far it can move before a row is lost.
+bond, and VSS and VSS_IN, the input loop's own ground, go down to the
+paddle through bonds of their own. The two down-bonds run side by side, so
+they are coupled, and the paddle reaches board ground through its vias.
+Each bond is an inductor and 0.1 ohm in series. The integrator sets the
+lengths and the number of parallel bonds, so we sweep each parameter over
+the window an integrator can hold and see which rows it costs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bond
+   * - Part
      - Parameter
      - Default
+     - Swept
      - Between
-   * - VDD
+   * - VDD bond
      - ``lvdd``
      - 1 nH
+     - 0, 0.25, 0.5, 1, 1.5 and 2 nH
      - the board supply and the VDD pin
-   * - VSS
+   * - VSS bond
      - ``lvss``
      - 0.3 nH
-     - the VSS pin and board ground
-   * - VSS_IN
+     - 0.2 to 0.6 nH in 0.1 nH steps
+     - the VSS pin and the paddle
+   * - VSS_IN bond
      - ``lvssin``
      - 0.5 nH
-     - the VSS_IN pin and board ground
+     - 0.35, 0.45, 0.5, 0.55 and 0.65 nH
+     - the VSS_IN pin and the paddle
+   * - Coupling of the two down-bonds
+     - ``kbond``
+     - 0.3
+     - 0 to 0.5 in steps of 0.1
+     - L_VSS and L_VSS_IN
+   * - Paddle path
+     - ``lpaddle``
+     - 0.05 nH
+     - 0 to 0.2 nH in 0.05 nH steps
+     - the paddle and board ground
 
 Running it
 ----------
 
-``make package-sweep`` runs the sp and noise benches at the five corners for
-each bond alone at 0, 0.25, 0.5, 1, 1.5 and 2 nH, with the other two at their
-defaults, and then for all three at 1.5 times their defaults (1.5, 0.45 and
-0.75 nH). That makes 19 settings and 190 runs. Each setting is one run of
-``signoff sim signoff/nahla.toml sp noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
---at lvss=0.25n`` with its own folder (here ``build/package_sweep/lvss_0.25n``),
-and its corners run in parallel on ``JOBS`` cores, 6 by default. A bond of
-0 nH is kept as 1 fH in the package model.
+``make package-sweep`` runs the sp and noise benches and a two-tone run at
+the five corners for each parameter alone at the steps above, with the
+others at their defaults, and then for the heavy package: every bond at
+1.5 times its default (1.5, 0.45 and 0.75 nH), ``kbond`` 0.5 and
+``lpaddle`` 0.2 nH, as the sp_heavy bench has it. That makes 28 settings
+and 420 runs. A parameter of 0 is kept as 1 fH in the package model.
+
+The twotone bench runs four tone pairs one after another, which would take
+hours over the sweep, so the sweep reads IIP3 from benches/twotone_centre.sp,
+the 2.440 and 2.445 GHz pair alone with the same settling and record. It is
+registered in signoff/package.toml, which includes signoff/nahla.toml and
+adds that bench and its row (iip3_centre, at least -10 dBm). A test keeps
+the deck equal to the first pair of benches/twotone.sp. Each setting is one
+run of ``signoff sim signoff/package.toml sp noise twotone_centre --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --at kbond=0.1`` with its own folder (here
+``build/package_sweep/kbond_0.1``), and its corners run in parallel on
+``JOBS`` cores, 6 by default. The two-tone run takes about 95 s a corner at
+tt and sp and noise a few seconds, so the whole sweep takes about half an
+hour on 6 cores.
 
 benches/package_sweep.py takes each row's worst figure over the corners
 from the run's values.csv, checks it against signoff's own table.md, and
-writes ``build/package_sweep/table.rst``. For each setting, the table gives
-the worst S21, S11, S22, mu and NF with their corners, the rows that signoff
-found missed, and the design targets that are missed (S11 at most -12 dB,
-mu at least 1.1). Below the table, it lists for each bond the steps at which
-every row holds at every corner. It exits non-zero when a run left a figure
-out, so a crashed run never reads as a pass. Other steps can be given on the
-command line, for example ``make package-sweep PACKAGE_NH="0 0.1 0.2"``.
+writes ``build/package_sweep/table.rst`` and every figure of every run,
+setting by setting and corner by corner, to
+``build/package_sweep/figures.csv``. For each setting, the table gives the
+worst S21 at 2.44 GHz and over the band, S11, S22, mu, NF at 2.44 GHz and
+over the band, and IIP3 at 2.44 GHz, with their corners, then every row
+that signoff found missed (s21_peak and s21_reject count, though the table
+does not show them), and the design targets that are missed (S11 at most
+-12 dB, mu at least 1.1). Below the table, it lists for each parameter the
+steps at which every row holds at every corner. It exits non-zero when a
+run left a figure out, so a crashed run never reads as a pass. Other steps
+can be given on the command line, for example ``make package-sweep
+PACKAGE_LVSS="0.25n 0.3n 0.35n"``, and a single setting at one corner with
+``make package-sweep PACKAGE_SETTINGS=kbond=0.5 PACKAGE_CORNERS=tt JOBS=2``.
 
 Results
 -------
 
-The table below is the output of ``make package-sweep JOBS=4`` on commit
-08af8f4, the design as drawn and tuned (extracted core, coils of
-spice/nahla_top.spice), written by benches/package_sweep.py.
+The sweep over the window above has not been run yet. The table below is
+the output of the earlier sweep, ``make package-sweep JOBS=4`` on commit
+08af8f4 (extracted core, coils of spice/nahla_top.spice), written by the
+reader of that time. It swept each bond from 0 to 2 nH with a package that
+had no coupling between the down-bonds and no paddle path, and it had no
+band figures and no IIP3.
 
 =================================  ============  ==============  ==============  =============  ===========  =================  ==============
 Setting                            S21 (dB)      S11 (dB)        S22 (dB)        mu             NF (dB)      Rows missed        Targets missed

@@ -154,9 +154,9 @@ run` on signoff/nahla.toml and signoff/nahla_core.toml, and prints the pending
 list. `make bench BENCH=det CORNER=ss_hot` runs one bench at one corner, and
 `make layout` draws and extracts the core alone. Five sweeps stay outside CI,
 and their results are recorded in doc/: `make crossings` and `make mismatch`
-(doc/corners.rst), `make package-sweep`, each bond of the package from 0 to
-2 nH (doc/package_sweep.rst), and `make nf-sweep` and `make det-sweep`, the
-datasheet's curves (doc/curves.rst).
+(doc/corners.rst), `make package-sweep`, each parameter of the package over
+the window an integrator can hold (doc/package_sweep.rst), and `make
+nf-sweep` and `make det-sweep`, the datasheet's curves (doc/curves.rst).
 
 ## Test modes
 

@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 
@@ -38,6 +39,30 @@ def run_name(setting):
     return setting.replace("=", "_").replace(",", "_")
 
 
+# signoff writes the --at values back in its own form (kbond=0 reads
+# kbond=0.0) and by name, so settings are compared as numbers
+NUMBER = re.compile(r"^(?P<number>[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?)(?P<suffix>meg|[fpnumkg])?$", re.IGNORECASE)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def assignments(words, where):
+    """NAME=VALUE words as a name -> number mapping, with SPICE's suffixes."""
+    found = {}
+    for word in words:
+        name, _, text = word.partition("=")
+        match = NUMBER.match(text)
+        if not name or not match or name in found:
+            raise SweepError(f"{where}: cannot read the setting {word!r}")
+        suffix = (match.group("suffix") or "").lower()
+        found[name] = float(match.group("number")) * SUFFIXES.get(suffix, 1.0)
+    return found
+
+
+def same_setting(first, second):
+    return first.keys() == second.keys() and all(
+        math.isclose(first[name], second[name], rel_tol=1e-9, abs_tol=1e-30) for name in first)
+
+
 def read_values(folder, setting):
     """Figures of one run folder: row -> corner -> value, rows in the order signoff wrote them."""
     path = os.path.join(folder, "spec", "values.csv")
@@ -55,7 +80,7 @@ def read_values(folder, setting):
         if not row or len(where) < 2:
             raise SweepError(f"{path}: cannot read the line {line}")
         corner, at = where[0], where[1:]
-        if at != setting.split(","):
+        if not same_setting(assignments(at, path), assignments(setting.split(","), setting)):
             raise SweepError(f"{path}: row {row} was run at {' '.join(at)}, not at {setting}")
         try:
             value = float(line["value"])

@@ -63,9 +63,10 @@ the deck equal to the first pair of benches/twotone.sp. Each setting is one
 run of ``signoff sim signoff/package.toml sp noise twotone_centre --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --at kbond=0.1`` with its own folder (here
 ``build/package_sweep/kbond_0.1``), and its corners run in parallel on
-``JOBS`` cores, 6 by default. The two-tone run takes about 95 s a corner at
-tt and sp and noise a few seconds, so the whole sweep takes about half an
-hour on 6 cores.
+``JOBS`` cores, 6 by default. A setting takes about as long as its slowest
+two-tone run, since sp and noise take a few seconds. The two-tone run took
+about 75 s at tt, so we expect the whole sweep to take 40 to 50 minutes on
+6 cores; it has not been timed.
 
 benches/package_sweep.py takes each row's worst figure over the corners
 from the run's values.csv, checks it against signoff's own table.md, and
@@ -86,7 +87,9 @@ PACKAGE_LVSS="0.25n 0.3n 0.35n"``, and a single setting at one corner with
 Results
 -------
 
-The sweep over the window above has not been run yet. The table below is
+The sweep over the window above has not been run yet. Only single settings
+at tt have been run through the target, as a check of the target and the
+reader. The table below is
 the output of the earlier sweep, ``make package-sweep JOBS=4`` on commit
 08af8f4 (extracted core, coils of spice/nahla_top.spice), written by the
 reader of that time. It swept each bond from 0 to 2 nH with a package that

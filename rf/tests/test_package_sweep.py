@@ -18,11 +18,20 @@ GOOD = {"s21": 18.0, "nf": 3.4, "s11": -20.0, "mu": 1.2, "s22": -15.0, "s21_band
         "s21_reject": 6.5, "nf_band": 3.6, "iip3_centre": -7.5}
 
 
+def signoff_form(setting):
+    """The setting as signoff writes it in values.csv: sorted by name, a plain number as a float."""
+    words = []
+    for word in sorted(setting.split(",")):
+        name, _, value = word.partition("=")
+        words.append(f"{name}={value if value.endswith('n') else float(value)}")
+    return " ".join(words)
+
+
 def sweep_run(folder, setting, figures):
     """Write the spec folder of one signoff sim run; figures maps row -> corner -> value."""
     spec = folder / setting.replace("=", "_").replace(",", "_") / "spec"
     spec.mkdir(parents=True)
-    at = setting.replace(",", " ")
+    at = signoff_form(setting)
     values = ["row,where,value,unit,netlist"]
     table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -86,6 +95,19 @@ def test_rows_outside_the_table_count(tmp_path, row, value):
     assert result.returncode == 0, result.stderr
     assert lines_of(result, "kbond=0.2")[0][-2:] == [row, "none"]
     assert "No step of kbond (0.2) holds every row." in result.stdout
+
+
+def test_settings_as_signoff_writes_them(tmp_path):
+    setting = "lvdd=1.5n,lvss=0.45n,lvssin=0.75n,kbond=0.5,lpaddle=0.2n"
+    sweep_run(tmp_path, setting, at_corners(tt={}))
+    sweep_run(tmp_path, "kbond=0", at_corners(tt={}))
+    values = (tmp_path / "kbond_0" / "spec" / "values.csv").read_text()
+    assert "tt kbond=0.0," in values
+    assert "kbond=0.5 lpaddle=0.2n lvdd=1.5n lvss=0.45n lvssin=0.75n" in \
+        (tmp_path / "lvdd_1.5n_lvss_0.45n_lvssin_0.75n_kbond_0.5_lpaddle_0.2n" / "spec" / "values.csv").read_text()
+    result = gather(tmp_path, ["tt"], [setting, "kbond=0"])
+    assert result.returncode == 0, result.stderr
+    assert lines_of(result, "lvdd=1.5n")[0][-2:] == ["none", "none"]
 
 
 def test_steps_without_a_unit(tmp_path):
@@ -166,6 +188,11 @@ def other_setting(spec):
     path.write_text(path.read_text().replace("lvdd=0n", "lvdd=0.5n"))
 
 
+def unreadable_setting(spec):
+    path = spec / "values.csv"
+    path.write_text(path.read_text().replace("lvdd=0n", "lvdd=zero", 1))
+
+
 def disagree(spec):
     path = spec / "table.md"
     path.write_text(path.read_text().replace("| 18 |", "| 17.5 |", 1))
@@ -198,6 +225,7 @@ def odd_limit(spec):
     (garble_value, "row s21 at tt reads '18.0.1'"),
     (drop_corner, "row nf has no figure at ss_hot"),
     (other_setting, "was run at lvdd=0.5n, not at lvdd=0n"),
+    (unreadable_setting, "cannot read the setting 'lvdd=zero'"),
     (disagree, "row s21 reads 17.5 in table.md and 18.0 in values.csv"),
     (cut_table, "values.csv holds 10 rows and table.md 2"),
     (odd_status, "row s21 has the status 'failed'"),

@@ -43,9 +43,8 @@ tran 2p 260n 60n 2p
 linearize v(rfout) v(tone2)
 write twotone.raw v(rfout) v(tone2)
 
-* The band edges, then a pair below the band. reset reloads the
-* circuit with the new tones, so every pair starts from its own operating
-* point.
+* The band edges, then a pair below the band. reset reloads the circuit
+* with the new tones, so every pair starts from its own operating point.
 alterparam f1=2.400e9
 alterparam f2=2.405e9
 reset

@@ -28,8 +28,9 @@ It is made of four cells, each in a file of its own:
      - Place
    * - stage1_block
      - layout/stage1.tcl
-     - M1, M2, C_GS, R_B1, C_VB1, C_VC1, R_SH1, C_ESD (two metal3 MIMs,
-       each under a stacked metal4 MIM) and the replicas MN_1R and MN_2R
+     - M1 and M2 in an isolated p-well, C_GS, R_B1, C_VB1, C_VC1, R_SH1,
+       the bias filters R_FVB1 and R_FVC, C_ESD (two metal3 MIMs, each
+       under a stacked metal4 MIM) and the replicas MN_1R and MN_2R
      - top left
    * - stage2_block
      - layout/stage2.tcl
@@ -65,8 +66,9 @@ Matching and RF practice
 ------------------------
 
 - M1 is four rows of 50 fingers of 5 um, M2 two rows, all on one row pitch
-  so that the generators' substrate rings of neighbouring rows coincide and
-  M1 sits in a ring mesh tied to VSS. Each gate finger is contacted at both
+  so that the generators' tap rings of neighbouring rows coincide and M1
+  and M2 sit in a ring mesh tied to S1 (see the isolated p-well below).
+  Each gate finger is contacted at both
   ends (the generator's ``min_allc 0``), and metal1 and metal2 gate bars
   along both ends of each row are fed from spines at both row ends.
 - Source and drain stripes rise into alternating metal3 and metal4 bands
@@ -131,6 +133,122 @@ with ``res_to_endcont 0.2``.
 Dummies have every terminal on VSS (VDD for a PMOS); LVS drops them as
 shorted devices.
 
+Stage 1's isolated p-well
+-------------------------
+
+M1 and M2 have their bodies on S1, so the six rows of the array sit in a
+p-well of their own: a deep n-well under the array, an n-well ring around
+it that meets the deep n-well, and the rows' own tap rings as the p-well
+taps. The ring carries an n-tap all round, with metal1 along its top side,
+and a metal2 line takes VDD to it from the VDD head of XR_SH1, up past the
+D1 bar. The seven tap lines of the array are joined by metal1 spines at
+both row ends, and the left spine rises to the S1 spine on metal3 above the
+G1 spine. The replicas MN_1R and MN_2R keep their bodies on VSS outside the
+ring, with a metal1 spine of their own down to the VSS bus, and so do
+XR_B1 and the two filter resistors.
+
+The rows' p-wells merge into one box of 25.67 by 39.95 um (x 31.165 to
+56.835 um, y 8.45 to 48.4 um in stage1_block). The n-well ring is 1.6 um
+wide with its inner edge on that box, and the deep n-well edge lies 0.4 um
+inside the ring's outer edge, so the deep n-well is 28.07 by 42.35 um
+(1189 um\ :sup:`2`). These rules set the sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Asks for
+     - Drawn
+   * - dnwell.2 (Magic), dnwell.1 (KLayout)
+     - deep n-well at least 3.0 um wide
+     - 28.07 um
+   * - nwell.5a and nwell.7 (Magic)
+     - n-well over the deep n-well edge from 0.4 um outside to 1.03 um
+       inside
+     - 0.4 and 1.2 um
+   * - nwell.6 (KLayout)
+     - deep n-well around the n-well's hole by 1.03 um
+     - 1.2 um
+   * - nwell.7 (Magic)
+     - 4.5 um from the deep n-well to an n-well on another net
+     - the nearest is in the bias block, over 50 um away
+   * - difftap.9
+     - n-diffusion 0.34 um from an n-well
+     - 0.69 um
+   * - p-tap to n-well (Magic)
+     - 0.13 um
+     - 0.18 um
+   * - n-tap in n-well (Magic)
+     - 0.18 um of n-well round the n-tap
+     - 0.5 um
+   * - nwell.4 (Magic)
+     - a metal-connected n-tap in every n-well
+     - metal1 along the ring's top side
+   * - dnwell.5 (Magic)
+     - no p-diffusion across the deep n-well edge
+     - every p-tap of the array is inside
+   * - Magic's latch-up check
+     - every n-diffusion in a deep n-well within about 14 um of a p-tap in
+       the same well
+     - each row lies between two tap lines 6.57 um apart
+
+Outside the ring the nearest substrate devices are XR_B1 under the array,
+whose p-tap is 0.455 um from the n-well, and the replicas, 7.7 um to the
+right. No rule ties them to the deep n-well.
+
+C_VB1 and C_VC1 keep their place at the right edge. Their bottom plates end
+on a metal4 bar that goes to S1 through a metal5 strap 4 um wide from band 1.
+The strap meets band 1 near the array's right end only, because it crosses
+the d0 spine on its way. XR_FVB1 stands between the replicas and C_VB1,
+from the VB1 pin's metal4 to the top plate of C_VB1, which also takes the
+far end of XR_B1. XR_FVC stands above MN_2R, from the VC route to the top
+plate of C_VC1, and vc_filtered runs on metal3 to the right gate spine of
+the M2 rows, which rises to meet it. MN_2R keeps its drain on VB1 and its
+gate on VC, ahead of the filters.
+
+Magic's sky130 technology extracts no junction devices for the wells. It
+writes the p-well over the deep n-well as a capacitor of
+0.12 fF/um\ :sup:`2` between S1 and VDD, and the deep n-well's bottom as
+0.12 fF/um\ :sup:`2` from VDD to the substrate (VSS). The side junction
+between the n-well ring and the isolated p-well is not extracted. The gate
+wiring and the tap lines over the array now couple to S1 where they coupled
+to VSS before. The sums of the extracted capacitors on each net, in the
+extraction of this layout (``make layout``, build/layout/nahla_core.spice)
+and in that of the layout of commit 9b8aac8 before it, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before, fF
+     - Isolated well, fF
+     - Main change
+   * - S1
+     - 317.5
+     - 807.7
+     - d0 (229, was 206), G1 (181, was 95), VDD (135, the p-well), the
+       two filtered bias lines (211, mostly the plate overlap of C_VB1 and
+       C_VC1), VSS (45, mostly their bottom plates)
+   * - G1
+     - 251.0
+     - 258.7
+     - 85 fF moved from VSS to S1
+   * - d0
+     - 406.9
+     - 419.4
+     - 23 fF more to S1, 11 fF less to VSS
+   * - D1
+     - 287.6
+     - 291.2
+     -
+
+VDD to VSS grew by 160 fF, of which about 143 fF is the deep n-well's
+bottom (1189 um\ :sup:`2` at 0.12 fF/um\ :sup:`2`). The schematic's
+wire-load estimate for the p-well (CW_PWELL) is 150 fF. On this extraction
+the core's noise row misses at ss_hot (5.68 dB), mostly because of stage 1's
+new connections rather than the well
+(doc/failures/28-noise-with-stage1-on-s1.rst).
+
 Ports
 -----
 
@@ -160,7 +278,8 @@ and order are those of spice/nahla_core.spice.
      - metal3
 
 The mode-line nets that the transient benches read (pd_b, det_b, en_b and
-sel3_b to sel0_b), the bias lines (VB1, VB2, VC, VC2, VBD) and stage 2's
+sel3_b to sel0_b), the bias lines (VB1, VB2, VC, VC2, VBD), stage 1's
+cascode node and filtered cascode bias (d0, vc_filtered) and stage 2's
 source and cascode nets (s3, d3) are also labelled in the top cell, so that
 the extraction names them. The detector gate keeps the bias block's own
 label (bias_block_0.rfg).
@@ -173,9 +292,10 @@ the core, and ngspice then spends most of a transient on M1's 200 fingers
 (doc/failures/14-finger-by-finger-extraction.rst). layout/extract.tcl
 therefore flattens the core, extracts it with capacitance only as signoff
 does, and lets ext2spice merge fingers whose terminals and sizes are equal
-into one device with M. The result, build/layout/nahla_core.spice, has 202
-devices and the same 10043 fF of wiring capacitance as Magic's
-finger-by-finger netlist. Both configurations name it as the core's
+into one device with M. The result, build/layout/nahla_core.spice, has 204
+devices and the same 10424 fF of wiring capacitance as Magic's
+finger-by-finger netlist (``make layout`` and ``signoff run
+signoff/nahla_core.toml`` on the isolated-well layout). Both configurations name it as the core's
 extraction; signoff matches it against the schematic and simulates it in
 every row. The leaves' wire-load estimates are used only in the block
 benches, which still simulate the detector, the mux and the clamp from

@@ -166,5 +166,10 @@ foreach track {M:pd_b M:det_b M:sel3_b M:sel2_b M:sel1_b M:sel0_b D:en_b} {
 core_label s3 metal2 170 204.8 171 205.8
 core_label d3 metal2 170 214.8 171 215.8
 
+# Stage 1's inner nets: d0 on its lowest band (stage1.tcl, metal3 at y 9.0
+# to 11.8), vc_filtered on its metal3 run to the array (y 58.75 to 59.75)
+core_label d0 metal3 40 170 41 171
+core_label vc_filtered metal3 62 218.9 63 219.6
+
 gds write nahla_core.gds
 quit -noprompt

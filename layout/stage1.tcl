@@ -85,10 +85,52 @@ proc stage1_tap {x y i side} {
     stage1_rect via2 [expr {$sx - 0.14}] [expr {$lo + 0.08}] [expr {$sx + 0.14}] [expr {$hi - 0.08}]
 }
 
-# Substrate strap on a shared ring line of the array
+# P-well strap on a shared ring line of the array
 proc stage1_ring_tap {x y} {
     stage1_rect metal1 [expr {$x - 15.6}] [expr {$y - 0.145}] [expr {$x + 15.6}] [expr {$y + 0.145}]
     stage1_rect mcon [expr {$x - 12.1}] [expr {$y - 0.085}] [expr {$x + 12.1}] [expr {$y + 0.085}]
+}
+
+# Isolated p-well round a box (the array's p-well): deep n-well under it,
+# and an n-well ring whose inner edge is the box, with an n-tap all round
+# and metal1 on its top side. The deep n-well edge lies 0.4 um inside the
+# ring's outer edge and 1.2 um inside its inner edge (the rules ask 0.4
+# and 1.03 um).
+proc stage1_isolated_well {x1 y1 x2 y2} {
+    stage1_rect dnwell [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.2}]
+    foreach {a b c d} [list \
+            [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] $x1 [expr {$y2 + 1.6}] \
+            $x2 [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}] \
+            $x1 [expr {$y1 - 1.6}] $x2 $y1 \
+            $x1 $y2 $x2 [expr {$y2 + 1.6}]] {
+        stage1_rect nwell $a $b $c $d
+    }
+
+    # n-tap 0.5 um wide along the middle of the ring
+    set lo [expr {$x1 - 1.1}]
+    set hi [expr {$x2 + 1.1}]
+    set bo [expr {$y1 - 1.1}]
+    set to [expr {$y2 + 1.1}]
+    foreach {a b c d} [list $lo $bo [expr {$lo + 0.5}] $to \
+            [expr {$hi - 0.5}] $bo $hi $to \
+            $lo $bo $hi [expr {$bo + 0.5}] \
+            $lo [expr {$to - 0.5}] $hi $to] {
+        stage1_rect nsubdiff $a $b $c $d
+        stage1_rect locali $a $b $c $d
+    }
+    foreach {a b c d} [list [expr {$lo + 0.1}] [expr {$bo + 0.3}] [expr {$lo + 0.4}] [expr {$to - 0.3}] \
+            [expr {$hi - 0.4}] [expr {$bo + 0.3}] [expr {$hi - 0.1}] [expr {$to - 0.3}] \
+            [expr {$lo + 0.3}] [expr {$bo + 0.1}] [expr {$hi - 0.3}] [expr {$bo + 0.4}] \
+            [expr {$lo + 0.3}] [expr {$to - 0.4}] [expr {$hi - 0.3}] [expr {$to - 0.1}]] {
+        stage1_rect nsubdiffcont $a $b $c $d
+    }
+    stage1_rect mcon [expr {$lo + 0.3}] [expr {$to - 0.37}] [expr {$hi - 0.3}] [expr {$to - 0.13}]
+}
+
+# Resistor head of a 0.35 um res_high_po at (x, y): its metal1 is 0.25 um
+# wide, too narrow for a via1, so a wider pad goes over it
+proc stage1_head_pad {x y} {
+    stage1_rect metal1 [expr {$x - 0.35}] [expr {$y - 1.0}] [expr {$x + 0.35}] [expr {$y + 1.0}]
 }
 
 proc stage1_block {} {
@@ -168,8 +210,15 @@ proc stage1_block {} {
     }
     stage1_rect metal2 [expr {$xa - 13.6}] [expr {$vchi - 0.6}] [expr {$xa + 13.6}] $vchi
 
-    # Substrate straps on every ring line, joined by metal1 spines outside
-    # the gate spines
+    # M1 and M2 sit in an isolated p-well on S1. The rows' own p-wells
+    # merge into one from 31.165 to 56.835 um and 8.45 to 48.4 um, and the
+    # n-well ring goes round that.
+    stage1_isolated_well [expr {$xa - 12.835}] [expr {$y(1) - 3.55}] \
+        [expr {$xa + 12.835}] [expr {$y(6) + 3.55}]
+
+    # P-well straps on every ring line, joined by metal1 spines outside the
+    # gate spines. The left spine rises to the S1 spine on metal3 above the
+    # G1 spine.
     for {set k 1} {$k <= 6} {incr k} {
         stage1_ring_tap $xa [expr {$y($k) - 3.285}]
     }
@@ -177,9 +226,17 @@ proc stage1_block {} {
     foreach s {-1 1} {
         set x1 [expr {$xa + $s * 14.6}]
         set x2 [expr {$xa + $s * 15.6}]
-        stage1_rect metal1 [expr {min($x1, $x2)}] 0.6 [expr {max($x1, $x2)}] [expr {$y(6) + 3.43}]
-        stage1_stack metal1 metal3 [expr {min($x1, $x2)}] 0.6 [expr {max($x1, $x2)}] 3.4
+        stage1_rect metal1 [expr {min($x1, $x2)}] [expr {$y(1) - 3.43}] [expr {max($x1, $x2)}] [expr {$y(6) + 3.43}]
     }
+    stage1_stack metal1 metal3 [expr {$xa - 15.6}] 35.5 [expr {$xa - 14.6}] 40.0
+    stage1_rect metal3 [expr {$xa - 17.5}] [lindex $band(3) 1] [expr {$xa - 12.8}] 40.3
+
+    # VDD to the ring: metal1 along its top side, then metal2 up past the D1
+    # bar to the head of XR_SH1
+    stage1_rect metal1 [expr {$xa - 14.035}] [expr {$y(6) + 4.1}] 60.0 [expr {$y(6) + 4.7}]
+    stage1_rect via1 59.2 [expr {$y(6) + 4.25}] 59.8 [expr {$y(6) + 4.55}]
+    stage1_rect metal2 59.0 [expr {$y(6) + 4.05}] 60.0 93.0
+    stage1_rect metal2 59.0 91.5 70.0 93.0
 
     # S1 strap to the left edge on metal3, metal4 and metal5. From the pin to
     # the spine it is 26.5 um long and 10.8 um wide, 2.45 squares. Metal3 and
@@ -232,30 +289,61 @@ proc stage1_block {} {
     stage1_rect metal5 0 92.4 3.36 96.0
     stage1_rect via4 0.19 92.59 26.6 95.81
 
-    # VC from the array's right gate spine and from MN_2R out to its route
-    stage1_rect metal2 [expr {$xa + 13.0}] [expr {$y(5) - 0.5}] 63.8 [expr {$y(5) + 0.5}]
+    # VC from its pin to MN_2R's gate and to XR_FVC above the replicas
     stage1_stack metal2 metal4 62.2 [expr {$y(5) - 0.78}] 63.8 [expr {$y(5) + 3.02}]
-    stage1_rect metal4 62.0 0 64.0 44.0
-    stage1_rect metal4 63.0 40.0 77.6 44.0
+    stage1_rect metal4 62.0 0 64.0 48.75
+    stage1_device sky130_fd_pr__res_high_po_0p35 XR_FVC 67.0 53.5 0 l 9.5
+    stage1_head_pad 67.0 47.75
+    stage1_stack metal1 metal4 66.65 46.75 67.35 48.75
+    stage1_rect metal4 62.0 46.75 67.35 48.75
 
-    # C_VB1 below C_VC1 at the right edge, bottom plates on a VSS bar
+    # vc_filtered from XR_FVC to C_VC1's top plate, and on metal3 to the
+    # array's right gate spine, which rises to meet it
+    stage1_head_pad 67.0 59.25
+    stage1_stack metal1 metal4 66.65 58.25 67.35 60.25
+    stage1_rect metal4 66.65 58.25 77.6 60.25
+    stage1_rect metal3 57.0 58.75 67.35 59.75
+    stage1_stack metal2 metal3 57.0 58.75 58.0 59.75
+    stage1_rect metal2 57.0 [expr {$y(6) + 3.7}] 58.0 59.75
+
+    # C_VB1 below C_VC1 at the right edge, bottom plates on an S1 bar
     stage1_device sky130_fd_pr__cap_mim_m3_1 C_VB1 93.0 21.0 0 w 30 l 30
     stage1_device sky130_fd_pr__cap_mim_m3_1 C_VC1 93.0 52.8 0 w 30 l 30
-    stage1_rect metal4 108.4 0.6 110.0 67.7
-    stage1_stack metal3 metal4 108.4 0.6 110.0 3.4
-    stage1_rect metal4 80.0 0 84.0 6.5
-    stage1_rect metal4 67.9 10.0 77.6 14.0
-    stage1_stack metal2 metal4 67.9 11.0 69.2 13.0
+    stage1_rect metal4 108.4 5.0 110.0 67.7
+
+    # S1 to the bar on metal5 from band 1. The strap is kept narrow and
+    # meets band 1 only near the array's right end, since it crosses the d0
+    # spine and runs beside the d0 bands.
+    stage1_rect metal5 50.0 13.3 110.0 17.3
+    stage1_rect via4 50.2 13.5 56.2 17.1
+    stage1_rect via4 108.6 13.5 109.8 17.1
 
     # VSS bus along the bottom edge
     stage1_rect metal3 27.5 0 110.0 4.0
 
-    # XR_B1 under the array, from the G1 link to the VB1 route
+    # XR_B1 under the array, from the G1 link to vb1_filtered
     stage1_device sky130_fd_pr__res_high_po_0p69 XR_B1 44.0 5.4 90 l 8.66
     stage1_rect via1 37.8 5.135 39.5 5.665
     stage1_rect metal2 37.7 5.0 39.6 8.3
     stage1_rect via1 48.45 5.135 50.2 5.665
-    stage1_rect metal2 48.35 4.9 68.69 5.9
+    stage1_rect metal2 48.35 4.9 65.6 5.9
+
+    # VB1 from its pin to MN_2R's drain and to XR_FVB1
+    stage1_rect metal4 72.0 0 84.0 2.0
+    stage1_rect metal4 72.0 0 74.0 6.6
+    stage1_stack metal2 metal4 72.0 4.6 74.0 6.6
+    stage1_rect metal2 68.4 4.9 75.65 5.9
+    stage1_device sky130_fd_pr__res_high_po_0p35 XR_FVB1 75.3 12.0 0 l 9.5
+    stage1_head_pad 75.3 6.25
+    stage1_rect via1 75.15 5.35 75.45 7.15
+    stage1_rect metal2 74.95 4.9 75.65 7.25
+
+    # vb1_filtered from XR_FVB1 and XR_B1 to C_VB1's top plate
+    stage1_head_pad 75.3 17.75
+    stage1_stack metal1 metal4 74.95 16.75 75.65 18.75
+    stage1_rect metal2 64.6 4.9 65.6 19.0
+    stage1_stack metal2 metal4 64.6 16.0 66.2 19.0
+    stage1_rect metal4 64.6 16.0 77.6 19.0
 
     # Replicas beside their stage devices, same 5 um fingers, a dummy at each end
     set yr1 $y(2)
@@ -278,9 +366,11 @@ proc stage1_block {} {
             stage1_rect mcon [expr {min($r1, $r2)}] [expr {$cy - 1.5}] [expr {max($r1, $r2)}] [expr {$cy + 1.5}]
         }
     }
-    # Replica rings to the VSS spine
-    stage1_rect metal1 [expr {$xa + 14.6}] [expr {$yr1 - 0.5}] 66.5 [expr {$yr1 + 0.5}]
-    stage1_rect metal1 [expr {$xa + 14.6}] [expr {$yr2 - 0.5}] 66.5 [expr {$yr2 + 0.5}]
+    # Replica rings to a VSS spine of their own, down to the VSS bus
+    stage1_rect metal1 60.5 0.6 61.5 [expr {$yr2 + 0.5}]
+    stage1_stack metal1 metal3 60.5 0.6 61.5 3.4
+    stage1_rect metal1 60.5 [expr {$yr1 - 0.5}] 66.5 [expr {$yr1 + 0.5}]
+    stage1_rect metal1 60.5 [expr {$yr2 - 0.5}] 66.5 [expr {$yr2 + 0.5}]
 
     # MN_1R: outer stripes to the ring, middle stripe (mid1) and gate bars
     stage1_rect metal1 67.835 [expr {$yr1 - 0.5}] 68.635 [expr {$yr1 + 0.5}]

@@ -67,7 +67,7 @@ T {1:1, 10 uA into the PMOS diode} -60 -800 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -660 0 0 {name=MP_REF
 L=1
-W=4
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,8 +83,10 @@ C {lab_pin.sym} -80 -630 0 1 {name=l13 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -120 -660 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -80 -690 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 -660 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {LVT: 0.75 V of Vsg at 10 uA leaves the
-VC source in saturation at 1.7 V} -60 -680 0 0 0.2 0.2 {layer=4}
+T {W 24, six times the old unit: the mirror runs
+near weak inversion, so every PMOS source keeps
+its Vdsat near 0.15 V and VC2's source stays in
+saturation at 1.7 V} -60 -680 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -540 0 0 {name=C_PB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} -100 -570 0 1 {name=l17 sig_type=std_logic lab=VDD}
@@ -94,7 +96,7 @@ T {0.2 pF filter on the mirror gates} -60 -550 0 0 0.2 0.2 {layer=4}
 T {stage 1 replica, 1/100 of M1 and M2} 300 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -900 0 0 {name=MP_1
 L=1
-W=4
+W=22.08
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,7 +112,8 @@ C {lab_pin.sym} 420 -870 0 1 {name=l19 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 380 -900 0 0 {name=l20 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 420 -930 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -900 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {5 x 10 uA: 50 uA, 5 mA in M1} 500 -920 0 0 0.2 0.2 {layer=4}
+T {5 x 9.2 uA: 46 uA, 4.6 mA in M1, trimmed so the
+supply stays under 11 mA at the fast and hot corner} 500 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 -780 0 0 {name=MN_2R
 L=0.15
@@ -156,7 +159,7 @@ T {two fingers of M1} 500 -680 0 0 0.2 0.2 {layer=4}
 T {stage 2 replica, 1/90 of M3, M4 and R_S3} 900 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -900 0 0 {name=MP_2
 L=1
-W=4
+W=22.08
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,7 +175,7 @@ C {lab_pin.sym} 1020 -870 0 1 {name=l31 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 980 -900 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1020 -930 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -900 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {50 uA: 4.5 mA in M3} 1100 -920 0 0 0.2 0.2 {layer=4}
+T {5 x 9.2 uA: 46 uA, 4.1 mA in M3} 1100 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=MN_4R
 L=0.15
@@ -223,8 +226,8 @@ mult=1}
 C {lab_pin.sym} 1000 -590 0 1 {name=l43 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 1000 -530 0 1 {name=l44 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 980 -560 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {five R_S3 units in series: 4.7 kohm,
-the same W 1.41 L 2.85 unit as R_S3} 1040 -570 0 0 0.2 0.2 {layer=4}
+T {three R_S3 units in series: 2.8 kohm, the same
+W 1.41 L 2.85 unit as R_S3, 90 times its 30 in parallel} 1040 -570 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 1000 -480 0 0 {name=R_S3R2
 W=1.41
 L=2.85
@@ -241,31 +244,13 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 -430 0 1 {name=l49 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 1000 -370 0 1 {name=l50 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1000 -370 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 -400 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -320 0 0 {name=R_S3R4
-W=1.41
-L=2.85
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 -350 0 1 {name=l52 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 1000 -290 0 1 {name=l53 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 980 -320 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -240 0 0 {name=R_S3R5
-W=1.41
-L=2.85
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 -270 0 1 {name=l55 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 1000 -210 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 -240 0 0 {name=l57 sig_type=std_logic lab=VSS}
 
 T {cascode gate} 1500 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=MP_C
 L=1
-W=4
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +308,7 @@ C {lab_pin.sym} 1600 -510 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {detector bias} 2100 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -900 0 0 {name=MP_D
 L=1
-W=4
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -521,7 +506,7 @@ C {lab_pin.sym} 200 10 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {stage 2 cascode gate} 2700 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -900 0 0 {name=MP_C2
 L=1
-W=4
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -541,17 +526,17 @@ T {10 uA, a unit of the mirror row} 2900 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 2800 -780 0 0 {name=R_C2
 W=0.35
-L=90
+L=64
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2800 -810 0 1 {name=l121 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 2800 -750 0 1 {name=l122 sig_type=std_logic lab=nc2}
 C {lab_pin.sym} 2780 -780 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {95 kohm puts VC2 about 0.28 V above VC, so d3
-sits near 0.65 V and M3 keeps its saturation while
-s3 swings with 4.5 mA of signal current. MP_C2 is
-left 0.16 V at ss and 1.7 V, enough for 10 uA} 2840 -790 0 0 0.2 0.2 {layer=4}
+T {68 kohm puts VC2 near 1.45 V: d3 sits near 0.8 V,
+so M3 keeps 0.2 V of margin while s3 and d3 swing,
+and MP_C2 keeps 0.1 V at ss and 1.7 V. Lower, M3
+loses linearity (3 dB of IIP3 for 0.25 V at ss_hot)} 2840 -790 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MN_C2
 L=0.15

@@ -96,16 +96,16 @@ feed D1's swing through M2's Cgd into the input loop} 440 -350 0 0 0.2 0.2 {laye
 
 C {sky130_fd_pr/res_high_po.sym} 400 -220 0 0 {name=R_SH1
 W=1.41
-L=2.91
+L=0.94
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -250 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -190 0 1 {name=l21 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 380 -220 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {950 ohm across L_D1: holds the tank Q near 4,
-so gain and centre frequency move less over corners.
-W 1.41 keeps its substrate capacitance on D1 small} 440 -230 0 0 0.2 0.2 {layer=4}
+T {About 500 ohm across L_D1 (0.67 square and the
+heads): a tank Q near 2.5, so the gain peak stays
+within the band's 1.5 dB from slow to fast caps} 440 -230 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads, dropped once the block is drawn} -200 -200 0 0 0.3 0.3 {}
 C {capa.sym} -200 -120 0 0 {name=CW_D0 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}

@@ -14,11 +14,19 @@ C {iopin.sym} -500 -550 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -520 0 0 {name=p7 lab=VSS}
 
 T {interstage coupling and bias} -200 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -600 0 0 {name=C12 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -600 0 0 {name=C12 model=cap_mim_m3_1 W=11.7 L=11.7 MF=2 spiceprefix=X}
 C {lab_pin.sym} -300 -630 0 1 {name=l1 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -300 -570 0 1 {name=l2 sig_type=std_logic lab=D1}
-T {1.96 pF, ten times the M3 gate: under 1 dB lost.
-Bottom plate on D1, where the L_D1 tank absorbs it} -260 -610 0 0 0.2 0.2 {layer=4}
+T {C12 and C_TAP divide D1 down to about 0.4 at M3's
+gate: M3's input charge and gm are the chain's main
+third-order terms, so its gate swings less and
+stage 2's load carries the gain. C12 0.54 pF, bottom
+plate on D1 inside the L_D1 tank} -260 -610 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} -450 -600 0 0 {name=C_TAP model=cap_mim_m3_1 W=14.7 L=14.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -450 -630 0 1 {name=l43 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -450 -570 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {0.43 pF tap} -560 -660 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} -300 -460 0 0 {name=R_B2
 W=0.69
@@ -55,23 +63,23 @@ C {lab_pin.sym} 220 -430 0 1 {name=l8 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 220 -370 0 1 {name=l10 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 220 -400 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {4.5 mA at 10 uA/um, 5 um fingers as in the
-replica in lna_bias, which has one of the 90.
-The current sets the output IP3, so it rose from 3 mA} 300 -420 0 0 0.2 0.2 {layer=4}
+T {4.1 mA at 9 uA/um, 5 um fingers as in the
+replica in lna_bias, which has one of the 90} 300 -420 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 200 -280 0 0 {name=R_S3
 W=1.41
 L=2.85
 model=res_high_po
 spiceprefix=X
-mult=18}
+mult=30}
 C {lab_pin.sym} 200 -310 0 1 {name=l12 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 200 -250 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {52 ohm as 18 units of 935 ohm in parallel, the
-replica has 5 in series (90 x 52 ohm). The drop of
-0.24 V keeps M3 linear for the swing that VC2 allows.
-W 1.41 carries 0.25 mA a unit at 0.18 mA/um} 240 -300 0 0 0.2 0.2 {layer=4}
+T {31 ohm as 30 units of 935 ohm in parallel, the
+replica has 3 in series (90 x 31 ohm). Less
+degeneration than before gives stage 2 the gain
+that the tap takes from stage 1.
+W 1.41 carries 0.15 mA a unit} 240 -300 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M4
 L=0.15
@@ -103,18 +111,18 @@ T {local ground for the cascode gate} 240 -170 0 0 0.2 0.2 {layer=4}
 T {output match} 700 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_SH2
 W=5.73
-L=1.5
+L=1.67
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 -630 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -570 0 1 {name=l22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 -600 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {About 150 ohm across L_D2. With L_OUT at RFOUT the
-match has a higher Q than a plain L section, and
-this loss keeps S22 under -10 dB while C_OUT and
-the devices move over the corners. W 5.73 carries
-the 4.5 mA swing with little voltage coefficient} 840 -610 0 0 0.2 0.2 {layer=4}
+T {About 200 ohm across L_D2, matched by the
+network's transform of the 50 ohm load, so S22
+holds over the corners while M4 drives a higher
+impedance than the load for the output IP3.
+W 5.73 carries the 4 mA swing} 840 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -490 0 1 {name=l24 sig_type=std_logic lab=RFOUT}

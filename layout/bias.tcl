@@ -126,6 +126,14 @@ dict set bias_kind PA [dict create dev sky130_fd_pr__pfet_01v8_lvt \
 dict set bias_kind PAD [dict create dev sky130_fd_pr__pfet_01v8_lvt \
     par [concat {w 4 l 1 nf 1} [dict replace $bias_on viagb 100]] \
     L {-0.76 -2.18 -0.53 1.82} block {-0.76 -2.77 0.76 2.255}]
+# Bias mirror unit: W 4.8 um, one finger, so that W 24 is five units and
+# five times W 22.08 is 23
+dict set bias_kind PU [dict create dev sky130_fd_pr__pfet_01v8_lvt \
+    par [concat {w 4.8 l 1 nf 1} $bias_on] \
+    L {-0.76 -2.58 -0.53 2.22} R {0.53 -2.58 0.76 2.22} G {-0.48 2.425 0.48 2.655}]
+dict set bias_kind PUD [dict create dev sky130_fd_pr__pfet_01v8_lvt \
+    par [concat {w 4.8 l 1 nf 1} [dict replace $bias_on viagb 100]] \
+    L {-0.76 -2.58 -0.53 2.22} block {-0.76 -3.17 0.76 2.655}]
 dict set bias_kind N2 [dict create dev sky130_fd_pr__nfet_01v8 \
     par [concat {w 2 l 1 nf 1} $bias_under] \
     L {-0.76 -0.845 -0.53 1.155} R {0.53 -0.845 0.76 1.155} G {-0.48 -1.235 0.48 -1.005}]
@@ -268,6 +276,89 @@ proc bias_pmos_row {ch dummy x0 yp devices diode gate} {
     bias_rect metal2 [expr {$xtap - 0.16}] $yt [expr {$xtap + 0.16}] [expr {$yp + 2.14}]
 }
 
+# Pin of a mirror unit, turned upside down in a flipped row
+proc bias_unit_pin {kind pin cx cy flip} {
+    lassign [dict get $::bias_kind $kind $pin] x0 y0 x1 y1
+    if {$flip} {
+        set t $y0
+        set y0 [expr {-$y1}]
+        set y1 [expr {-$t}]
+    }
+    return [list [expr {$cx + $x0}] [expr {$cy + $y0}] [expr {$cx + $x1}] [expr {$cy + $y1}]]
+}
+
+proc bias_unit_drop {ch net kind pin cx cy flip} {
+    lassign [bias_unit_pin $kind $pin $cx $cy $flip] x0 y0 x1 y1
+    if {$::bias_track_y($ch:$net) > $y1} {set y $y1} else {set y $y0}
+    bias_drop $ch $net $x0 $x1 $y
+}
+
+# One row of the bias PMOS mirror on a 2.43 um pitch from x0, a code a
+# slot: a key of UNITS (instance name and drain net), or D or X for a
+# dummy. Sources drop to the VDD track of channel ch, drains to their own.
+# A flipped row has its gate bar below and its pins wired upwards. Returns
+# the x of the first and last gate of the row.
+proc bias_mirror_row {ch x0 yp flip codes units} {
+    set k 0
+    set gates {}
+    foreach code [split $codes ""] {
+        set cx [expr {$x0 + 2.43 * $k}]
+        if {$code eq "D" || $code eq "X"} {
+            set name bias_dm[expr {round($yp)}]_$k
+            bias_place $name PUD $cx $yp
+            if {$flip} {bias_flip $name $cx $yp}
+            lassign [bias_unit_pin PUD block $cx $yp $flip] x1 y1 x2 y2
+            bias_rect metal1 $x1 $y1 $x2 $y2
+            bias_unit_drop $ch VDD PUD L $cx $yp $flip
+            # Two dummies side by side get their ring straps joined, which
+            # would otherwise end 0.05 um apart.
+            if {$k > 0 && [string first [string index $codes [expr {$k - 1}]] DX] >= 0} {
+                set y1 [expr {$flip ? $yp + 2.94 : $yp - 3.17}]
+                bias_rect metal1 [expr {$cx - 2.43}] $y1 $cx [expr {$y1 + 0.23}]
+            }
+        } else {
+            lassign [dict get $units $code] prefix net
+            set index [incr ::bias_unit_count($prefix)]
+            set name ${prefix}_[expr {$index - 1}]
+            bias_place $name PU $cx $yp
+            if {$flip} {bias_flip $name $cx $yp}
+            bias_unit_drop $ch VDD PU L $cx $yp $flip
+            bias_unit_drop $ch $net PU R $cx $yp $flip
+            lappend gates $cx
+        }
+        incr k
+    }
+    set first [lindex [lsort -real $gates] 0]
+    set last [lindex [lsort -real $gates] end]
+    lassign [bias_unit_pin PU G 0 $yp $flip] g0 y1 g1 y2
+    bias_rect metal1 [expr {$first - 0.48}] $y1 [expr {$last + 0.48}] $y2
+    return [list $first $last]
+}
+
+# Turn a placed unit upside down about its own centre
+proc bias_flip {name cx cy} {
+    select cell $name
+    upsidedown
+    set bb [box values]
+    set w [expr {[lindex $bb 2] - [lindex $bb 0]}]
+    set h [expr {[lindex $bb 3] - [lindex $bb 1]}]
+    move to [expr {round(($cx - $w / 2.0) * 200) / 200.0}] \
+        [expr {round(($cy - $h / 2.0) * 200) / 200.0}]
+    select clear
+}
+
+# Metal3 riser for one net down through the channels listed from the top,
+# with a via on the net's track in each
+proc bias_riser {net x channels} {
+    set ys {}
+    foreach ch $channels {
+        set y [bias_use $ch $net $x]
+        bias_via $x $y 2 3
+        lappend ys $y
+    }
+    bias_rect metal3 [expr {$x - 0.2}] [lindex $ys end] [expr {$x + 0.2}] [lindex $ys 0]
+}
+
 proc bias_vss_tie {x ytop} {
     bias_rect metal3 [expr {$x - 0.2}] 2.6 [expr {$x + 0.2}] $ytop
     bias_via $x 2.6 3 5
@@ -299,6 +390,19 @@ proc bias_block {} {
         {sel1_buf} {VDD} {pbias sel0_buf}
     } {
         foreach net $row {bias_track M $net [expr {11.0 + 0.7 * $slot}]}
+        incr slot
+    }
+
+    # Channels of the upper mirror rows: P between the second and third
+    # row, Q over the fourth
+    set slot 0
+    foreach net {VDD VB1 VB2 VC nd VC2 pbias} {
+        bias_track P $net [expr {34.9 + 0.7 * $slot}]
+        incr slot
+    }
+    set slot 0
+    foreach net {VDD VB1 VB2} {
+        bias_track Q $net [expr {51.8 + 0.7 * $slot}]
         incr slot
     }
 
@@ -390,30 +494,69 @@ proc bias_block {} {
     bias_rect metal1 39.855 [expr {$yn - 0.735}] 40.335 [expr {$yn - 0.505}]
     bias_rect metal1 40.105 [expr {$yn - 0.505}] 40.335 [expr {$yn - 0.345}]
 
-    # PMOS mirror row: interleaved 1/2 units around MP_REF, MP_C at the left
-    # end, MP_D and MP_C2 at the right end, one dummy each side
-    bias_pmos_row M bias_dp 7.715 24.8 {
-        XMP_C VC XMP_1_0 VB1 XMP_2_0 VB2 XMP_1_1 VB1 XMP_2_1 VB2 XMP_1_2 VB1
-        XMP_REF pbias XMP_2_2 VB2 XMP_2_3 VB2 XMP_1_3 VB1 XMP_2_4 VB2
-        XMP_1_4 VB1 XMP_D nd XMP_C2 VC2} XMP_REF pbias
+    # PMOS mirror: 66 units of W 4.8 um in four rows of 17 with a dummy at
+    # each end, MP_1 (23 units, A) and MP_2 (23, B) round MP_REF (5, R),
+    # MP_C (5, C), MP_D (5, N) and MP_C2 (5, E); X is a spare dummy. Each
+    # row mirrors the one on the other side of the centre but for the odd
+    # units, which sit next to it, so MP_1 and MP_2 have their centroids
+    # within 0.25 um of the centre and the others within 1.1 um. Rows one
+    # and two share their rings and gate bars and so do rows three and
+    # four; the upper pair sits 0.61 um to the right, so that the drops of
+    # rows two and three into channel P never meet.
+    array unset ::bias_unit_count
+    set units [dict create A {XMP_1 VB1} B {XMP_2 VB2} R {XMP_REF pbias} \
+        C {XMP_C VC} N {XMP_D nd} E {XMP_C2 VC2}]
+    set codes(1) DXABBAABBAABBAABBAD
+    set codes(2) DABACRNENRAENRCBABD
+    set codes(3) DBABCRNEBCEENRCABAD
+    set codes(4) DABBAABBAABBAABBAXD
+    set rows {1 M 1.48 25.2 0 2 P 1.48 31.31 1 3 P 2.09 42.1 0 4 Q 2.09 48.21 1}
+    foreach {row ch x0 yp flip} $rows {
+        set span($row) [bias_mirror_row $ch $x0 $yp $flip $codes($row) $units]
+        set rowy($row) $yp
+    }
 
-    # Power-down pull-up and detector-bias switch
-    bias_single M XMP_PD P1 48.0 23.8 VDD pbias pd_b VDD
-    bias_single M XMP_DEN P2 51.4 24.3 nd VBD det_b VDD
+    # Gate bars of each pair joined across their shared ring line, and
+    # tied to pbias from the middle unit of the lower row of the pair
+    foreach {lower upper ch x0} {1 2 M 1.48 3 4 P 2.09} {
+        set first [expr {max([lindex $span($lower) 0], [lindex $span($upper) 0])}]
+        set last [expr {min([lindex $span($lower) 1], [lindex $span($upper) 1])}]
+        set ylow [expr {$rowy($lower) + 2.425}]
+        set yhigh [expr {$rowy($upper) - 2.425}]
+        bias_rect metal1 [expr {$first - 0.48}] $ylow [expr {$last + 0.48}] $yhigh
+        set xtap [expr {$x0 + 2.43 * 9}]
+        set ytap [expr {($ylow + $yhigh) / 2.0}]
+        bias_square via1 $xtap $ytap 0.26
+        bias_square metal2 $xtap $ytap 0.32 0.38
+        set yt [bias_use $ch pbias $xtap]
+        bias_rect metal2 [expr {$xtap - 0.16}] $yt [expr {$xtap + 0.16}] $ytap
+    }
 
-    # C_PB: top plate to the VDD strap, bottom plate to pbias
-    bias_dev XC_PB sky130_fd_pr__cap_mim_m3_1 14.0 36.0 {w 10 l 10}
-    bias_rect metal4 12.0 24.0 14.0 31.5
+    # Channels P and Q down to the main channel, clear of the NMOS risers
+    foreach {net x} {VDD 5.6 VB1 6.45 VB2 7.3} {
+        bias_riser $net $x {Q P M}
+    }
+    foreach {net x} {VC 8.15 nd 9.0 pbias 9.85 VC2 32.7} {
+        bias_riser $net $x {P M}
+    }
+
+    # Power-down pull-up and detector-bias switch, right of the mirror
+    bias_single M XMP_PD P1 56.0 23.8 VDD pbias pd_b VDD
+    bias_single M XMP_DEN P2 59.4 24.3 nd VBD det_b VDD
+
+    # C_PB over the mirror: top plate to the VDD strap, bottom plate to pbias
+    bias_dev XC_PB sky130_fd_pr__cap_mim_m3_1 14.0 62.0 {w 10 l 10}
+    bias_rect metal4 12.0 24.0 14.0 57.5
     bias_via 13.0 24.9 4 5
-    bias_rect metal3 19.63 [bias_use M pbias 19.78] 19.93 31.0
-    bias_via 19.78 $::bias_track_y(M:pbias) 2 3
+    bias_rect metal3 19.63 [bias_use P pbias 19.78] 19.93 57.2
+    bias_via 19.78 $::bias_track_y(P:pbias) 2 3
 
-    # C_VC0: top plate VC, bottom plate to VSS
-    bias_dev XC_VC0 sky130_fd_pr__cap_mim_m3_1 36.0 41.0 {w 20 l 20}
-    bias_rect metal4 36.0 29.0 37.0 31.5
-    bias_via 36.5 29.3 3 4
-    bias_rise M VC 36.5 29.3
-    bias_rect metal3 46.63 2.6 46.93 31.0
+    # C_VC0: top plate to the VC output riser, bottom plate to VSS
+    bias_dev XC_VC0 sky130_fd_pr__cap_mim_m3_1 36.0 67.5 {w 20 l 20}
+    bias_rect metal4 36.0 55.2 37.0 58.0
+    bias_rect metal4 36.0 55.2 58.25 56.2
+    bias_via 58.0 55.7 3 4
+    bias_rect metal3 46.63 2.6 46.93 57.6
     bias_via 46.78 [bias_use M VSS 46.78] 2 3
     bias_via 46.78 2.6 3 5
 
@@ -428,15 +571,15 @@ proc bias_block {} {
     bias_drop M VSS 53.145 53.375 31.0
 
     # C_VC0B above C_VC0, bottom plates joined at the right edge
-    bias_dev XC_VC0B sky130_fd_pr__cap_mim_m3_1 36.0 63.0 {w 20 l 20}
-    bias_rect metal3 45.6 51.1 46.93 52.9
+    bias_dev XC_VC0B sky130_fd_pr__cap_mim_m3_1 36.0 89.5 {w 20 l 20}
+    bias_rect metal3 45.6 77.6 46.93 79.4
 
-    # R_C2 as two units of 45 um in series, joined at the top: nc2 at the
+    # R_C2 as two units of 32 um in series, joined at the top: nc2 at the
     # left unit's bottom head, VC2 at the right one's. Its ring meets the
     # ring of R_C under the heads.
-    bias_dev XR_C2 sky130_fd_pr__res_high_po_0p35 50.15 54.5 \
-        {w 0.35 l 45 nx 2 viagl 100}
-    bias_rect metal1 49.61 77.7 50.69 78.3
+    bias_dev XR_C2 sky130_fd_pr__res_high_po_0p35 50.15 48.0 \
+        {w 0.35 l 32 nx 2 viagl 100}
+    bias_rect metal1 49.61 64.7 50.69 65.3
     bias_via 49.735 31.0 1 3
     bias_rise M nc2 49.735 31.0
     bias_via 50.565 31.0 1 3
@@ -444,9 +587,9 @@ proc bias_block {} {
     bias_rect metal1 53.145 29.3 53.375 30.8
 
     # C_VC0B top plate over to the VC2 riser
-    bias_rect metal4 36.0 72.5 37.0 75.5
-    bias_rect metal4 36.0 74.5 50.815 75.5
-    bias_via 50.565 75.0 3 4
+    bias_rect metal4 36.0 99.0 37.0 102.0
+    bias_rect metal4 36.0 101.0 50.815 102.0
+    bias_via 50.565 101.5 3 4
 
     # Bias outputs to the top edge
     foreach {net x} {VC2 50.565 VC 58.0 VB1 60.0 VB2 62.0} {

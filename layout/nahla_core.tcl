@@ -160,16 +160,18 @@ foreach track {M:pd_b M:det_b M:sel3_b M:sel2_b M:sel1_b M:sel0_b D:en_b} {
         [expr {$x + 75.2}] [expr {$y + 0.1}]
 }
 
-# Stage 2's inner nets on its metal2 bars between the M3 and M4 rows (in
-# stage2.tcl the s3 bar spans y 43.5 to 47.1 and the d3 bar 52.9 to 57.67,
-# x 34.44 to 77.9; the block is placed at 125, 160)
+# Stage 2's inner nets: s3 and d3 on its metal2 bars between the M3 and M4
+# rows (in stage2.tcl the s3 bar spans y 43.5 to 47.1 and the d3 bar 52.9
+# to 57.67, x 40.44 to 83.9), g3 on the metal4 from the C12 and C_TAP top
+# plates to the M3 gate strap (x 16.7 to 39.7, y 47.5 to 52.5); the block
+# is placed at 125, 160
 core_label s3 metal2 170 204.8 171 205.8
 core_label d3 metal2 170 214.8 171 215.8
+core_label g3 metal4 155 209.5 156 210.5
 
-# Stage 1's inner nets: d0 on its lowest band (stage1.tcl, metal3 at y 9.0
-# to 11.8), vc_filtered on its metal3 run to the array (y 58.75 to 59.75)
+# Stage 1's cascode node d0 on its lowest band (stage1.tcl, metal3 at y 9.0
+# to 11.8)
 core_label d0 metal3 40 170 41 171
-core_label vc_filtered metal3 62 218.9 63 219.6
 
 gds write nahla_core.gds
 quit -noprompt

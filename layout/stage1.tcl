@@ -91,26 +91,28 @@ proc stage1_ring_tap {x y} {
     stage1_rect mcon [expr {$x - 12.1}] [expr {$y - 0.085}] [expr {$x + 12.1}] [expr {$y + 0.085}]
 }
 
-# Isolated p-well round a box (the array's p-well): deep n-well under it,
-# and an n-well ring whose inner edge is the box, with an n-tap all round
-# and metal1 on its top side. The deep n-well edge lies 0.4 um inside the
-# ring's outer edge and 1.2 um inside its inner edge (the rules ask 0.4
-# and 1.03 um).
-proc stage1_isolated_well {x1 y1 x2 y2} {
-    stage1_rect dnwell [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.2}]
+# Isolated p-well round a box (M1's p-well): deep n-well under it, and an
+# n-well ring of the given width whose inner edge is the box, with an n-tap
+# all round and metal1 on its top side. The deep n-well edge lies 1.03 um
+# inside the ring's inner edge, as the rules ask; they also ask 0.4 um
+# outside it, so the ring must be 1.43 um wide at least.
+proc stage1_isolated_well {x1 y1 x2 y2 ring} {
+    set inside 1.03
+    stage1_rect dnwell [expr {$x1 - $inside}] [expr {$y1 - $inside}] [expr {$x2 + $inside}] [expr {$y2 + $inside}]
     foreach {a b c d} [list \
-            [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] $x1 [expr {$y2 + 1.6}] \
-            $x2 [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}] \
-            $x1 [expr {$y1 - 1.6}] $x2 $y1 \
-            $x1 $y2 $x2 [expr {$y2 + 1.6}]] {
+            [expr {$x1 - $ring}] [expr {$y1 - $ring}] $x1 [expr {$y2 + $ring}] \
+            $x2 [expr {$y1 - $ring}] [expr {$x2 + $ring}] [expr {$y2 + $ring}] \
+            $x1 [expr {$y1 - $ring}] $x2 $y1 \
+            $x1 $y2 $x2 [expr {$y2 + $ring}]] {
         stage1_rect nwell $a $b $c $d
     }
 
     # n-tap 0.5 um wide along the middle of the ring
-    set lo [expr {$x1 - 1.1}]
-    set hi [expr {$x2 + 1.1}]
-    set bo [expr {$y1 - 1.1}]
-    set to [expr {$y2 + 1.1}]
+    set half [expr {$ring / 2.0}]
+    set lo [expr {$x1 - $half - 0.25}]
+    set hi [expr {$x2 + $half + 0.25}]
+    set bo [expr {$y1 - $half - 0.25}]
+    set to [expr {$y2 + $half + 0.25}]
     foreach {a b c d} [list $lo $bo [expr {$lo + 0.5}] $to \
             [expr {$hi - 0.5}] $bo $hi $to \
             $lo $bo $hi [expr {$bo + 0.5}] \
@@ -137,13 +139,19 @@ proc stage1_block {} {
     cellname create stage1_block
     load stage1_block
 
-    # Array: four M1 rows under two M2 rows, all on a 6.57 um row pitch so
-    # that the rings of neighbouring rows coincide
+    # Array: four M1 rows under two M2 rows, each pair of neighbours on a
+    # 6.57 um row pitch so that their rings coincide. M1 sits in the
+    # isolated p-well and M2 on the substrate, so the n-well ring runs
+    # between row 4 and row 5, whose p-wells (3.55 um from the row centre)
+    # touch its two edges.
     set xa 44.0
     set pitch 6.57
-    for {set k 1} {$k <= 6} {incr k} {
+    set ring 1.43
+    for {set k 1} {$k <= 4} {incr k} {
         set y($k) [expr {12.0 + ($k - 1) * $pitch}]
     }
+    set y(5) [expr {$y(4) + 3.55 + $ring + 3.55}]
+    set y(6) [expr {$y(5) + $pitch}]
     for {set k 1} {$k <= 4} {incr k} {
         stage1_row M1_$k $xa $y($k)
     }
@@ -210,32 +218,40 @@ proc stage1_block {} {
     }
     stage1_rect metal2 [expr {$xa - 13.6}] [expr {$vchi - 0.6}] [expr {$xa + 13.6}] $vchi
 
-    # M1 and M2 sit in an isolated p-well on S1. The rows' own p-wells
-    # merge into one from 31.165 to 56.835 um and 8.45 to 48.4 um, and the
-    # n-well ring goes round that.
+    # M1 sits in an isolated p-well on S1. The M1 rows' own p-wells merge
+    # into one from 31.165 to 56.835 um and 8.45 to 35.26 um, and the n-well
+    # ring goes round that.
+    set well_top [expr {$y(4) + 3.55}]
     stage1_isolated_well [expr {$xa - 12.835}] [expr {$y(1) - 3.55}] \
-        [expr {$xa + 12.835}] [expr {$y(6) + 3.55}]
+        [expr {$xa + 12.835}] $well_top $ring
 
     # P-well straps on every ring line, joined by metal1 spines outside the
-    # gate spines. The left spine rises to the S1 spine on metal3 above the
-    # G1 spine.
+    # gate spines: S1 for the M1 rows, VSS for the M2 rows. The left S1
+    # spine rises to the S1 spine on metal3 just above the G1 spine.
     for {set k 1} {$k <= 6} {incr k} {
         stage1_ring_tap $xa [expr {$y($k) - 3.285}]
     }
+    stage1_ring_tap $xa [expr {$y(4) + 3.285}]
     stage1_ring_tap $xa [expr {$y(6) + 3.285}]
     foreach s {-1 1} {
         set x1 [expr {$xa + $s * 14.6}]
         set x2 [expr {$xa + $s * 15.6}]
-        stage1_rect metal1 [expr {min($x1, $x2)}] [expr {$y(1) - 3.43}] [expr {max($x1, $x2)}] [expr {$y(6) + 3.43}]
+        stage1_rect metal1 [expr {min($x1, $x2)}] [expr {$y(1) - 3.43}] [expr {max($x1, $x2)}] [expr {$y(4) + 3.43}]
+        stage1_rect metal1 [expr {min($x1, $x2)}] [expr {$y(5) - 3.43}] [expr {max($x1, $x2)}] [expr {$y(6) + 3.43}]
     }
-    stage1_stack metal1 metal3 [expr {$xa - 15.6}] 35.5 [expr {$xa - 14.6}] 40.0
-    stage1_rect metal3 [expr {$xa - 17.5}] [lindex $band(3) 1] [expr {$xa - 12.8}] 40.3
+    set riser [expr {$y(4) + 3.29}]
+    stage1_stack metal1 metal3 [expr {$xa - 15.6}] $riser [expr {$xa - 14.6}] [expr {$riser + 1.5}]
+    stage1_rect metal3 [expr {$xa - 17.5}] [lindex $band(3) 1] [expr {$xa - 12.8}] [expr {$riser + 1.5}]
 
-    # VDD to the ring: metal1 along its top side, then metal2 up past the D1
-    # bar to the head of XR_SH1
-    stage1_rect metal1 [expr {$xa - 14.035}] [expr {$y(6) + 4.1}] 60.0 [expr {$y(6) + 4.7}]
-    stage1_rect via1 59.2 [expr {$y(6) + 4.25}] 59.8 [expr {$y(6) + 4.55}]
-    stage1_rect metal2 59.0 [expr {$y(6) + 4.05}] 60.0 93.0
+    # M2 rows' VSS spine to the replicas' VSS spine
+    stage1_rect metal1 [expr {$xa + 15.6}] [expr {$y(5) - 0.5}] 60.5 [expr {$y(5) + 0.5}]
+
+    # VDD to the ring: metal1 along its top side, then metal2 up past the M2
+    # rows and the D1 bar to the head of XR_SH1
+    set vdd_y [expr {$well_top + $ring / 2.0}]
+    stage1_rect metal1 [expr {$xa - 14.035}] [expr {$vdd_y - 0.3}] 60.0 [expr {$vdd_y + 0.3}]
+    stage1_rect via1 59.2 [expr {$vdd_y - 0.15}] 59.8 [expr {$vdd_y + 0.15}]
+    stage1_rect metal2 59.0 [expr {$vdd_y - 0.35}] 60.0 93.0
     stage1_rect metal2 59.0 91.5 70.0 93.0
 
     # S1 strap to the left edge on metal3, metal4 and metal5. From the pin to
@@ -289,27 +305,25 @@ proc stage1_block {} {
     stage1_rect metal5 0 92.4 3.36 96.0
     stage1_rect via4 0.19 92.59 26.6 95.81
 
-    # VC from its pin to MN_2R's gate and to XR_FVC above the replicas
+    # VC from its pin to MN_2R's gate, to C_VC1's top plate and on metal3
+    # over the d0 spine to the array's right gate spine
+    set vc_y [expr {$y(6) + 3.7}]
     stage1_stack metal2 metal4 62.2 [expr {$y(5) - 0.78}] 63.8 [expr {$y(5) + 3.02}]
-    stage1_rect metal4 62.0 0 64.0 48.75
-    stage1_device sky130_fd_pr__res_high_po_0p35 XR_FVC 67.0 53.5 0 l 9.5
-    stage1_head_pad 67.0 47.75
-    stage1_stack metal1 metal4 66.65 46.75 67.35 48.75
-    stage1_rect metal4 62.0 46.75 67.35 48.75
+    stage1_rect metal4 62.0 0 64.0 [expr {$vc_y + 1.0}]
+    stage1_rect metal4 62.0 $vc_y 77.6 [expr {$vc_y + 1.0}]
+    stage1_stack metal3 metal4 62.0 $vc_y 64.0 [expr {$vc_y + 1.0}]
+    stage1_rect metal3 57.0 $vc_y 64.0 [expr {$vc_y + 1.0}]
+    stage1_stack metal2 metal3 57.0 $vc_y 58.0 [expr {$vc_y + 1.0}]
 
-    # vc_filtered from XR_FVC to C_VC1's top plate, and on metal3 to the
-    # array's right gate spine, which rises to meet it
-    stage1_head_pad 67.0 59.25
-    stage1_stack metal1 metal4 66.65 58.25 67.35 60.25
-    stage1_rect metal4 66.65 58.25 77.6 60.25
-    stage1_rect metal3 57.0 58.75 67.35 59.75
-    stage1_stack metal2 metal3 57.0 58.75 58.0 59.75
-    stage1_rect metal2 57.0 [expr {$y(6) + 3.7}] 58.0 59.75
-
-    # C_VB1 below C_VC1 at the right edge, bottom plates on an S1 bar
+    # C_VB1 below C_VC1 at the right edge. C_VB1's bottom plate goes to an
+    # S1 bar, C_VC1's to a VSS bar that a metal4 strip beside the S1 bar
+    # brings up from the VSS bus.
     stage1_device sky130_fd_pr__cap_mim_m3_1 C_VB1 93.0 21.0 0 w 30 l 30
     stage1_device sky130_fd_pr__cap_mim_m3_1 C_VC1 93.0 52.8 0 w 30 l 30
-    stage1_rect metal4 108.4 5.0 110.0 67.7
+    stage1_rect metal4 108.4 5.0 110.0 36.3
+    stage1_rect metal4 108.4 37.5 112.0 67.7
+    stage1_rect metal4 110.4 0 112.0 37.5
+    stage1_stack metal3 metal4 110.4 0 112.0 4.0
 
     # S1 to the bar on metal5 from band 1. The strap is kept narrow and
     # meets band 1 only near the array's right end, since it crosses the d0
@@ -319,7 +333,7 @@ proc stage1_block {} {
     stage1_rect via4 108.6 13.5 109.8 17.1
 
     # VSS bus along the bottom edge
-    stage1_rect metal3 27.5 0 110.0 4.0
+    stage1_rect metal3 27.5 0 112.0 4.0
 
     # XR_B1 under the array, from the G1 link to vb1_filtered
     stage1_device sky130_fd_pr__res_high_po_0p69 XR_B1 44.0 5.4 90 l 8.66
@@ -407,20 +421,21 @@ proc stage1_block {} {
     stage1_rect metal2 68.87 [expr {$yr1 - 2.48}] 69.13 [expr {$yr2 + 2.48}]
 
     # D1 from band 5 up over band 6 and across to its pin
-    stage1_rect metal4 [expr {$xa - 12.4}] [lindex $band(5) 0] [expr {$xa + 12.4}] 50.0
-    stage1_rect metal4 46.4 50.0 56.4 79.0
+    set d1_top [expr {$y(6) + 5.15}]
+    stage1_rect metal4 [expr {$xa - 12.4}] [lindex $band(5) 0] [expr {$xa + 12.4}] $d1_top
+    stage1_rect metal4 46.4 $d1_top 56.4 79.0
     stage1_rect metal4 46.4 69.0 105.0 79.0
     stage1_rect metal5 46.4 69.0 105.0 79.0
     stage1_rect via4 46.6 69.2 104.8 78.8
     stage1_rect metal5 89.0 69.0 105.0 96.0
 
     # XR_SH1 above the D1 bar
-    stage1_device sky130_fd_pr__res_high_po_1p41 XR_SH1 70.0 87.0 0 l 2.91
-    stage1_rect via1 69.5 83.7 70.5 85.4
-    stage1_rect metal2 69.4 76.0 70.6 85.5
+    stage1_device sky130_fd_pr__res_high_po_1p41 XR_SH1 70.0 87.0 0 l 0.94
+    stage1_rect via1 69.5 84.7 70.5 86.35
+    stage1_rect metal2 69.4 76.0 70.6 86.45
     stage1_stack metal2 metal4 69.4 76.0 70.6 78.5
-    stage1_rect via1 69.5 88.6 70.5 90.3
-    stage1_rect metal2 69.4 88.5 70.6 93.0
+    stage1_rect via1 69.5 87.65 70.5 89.3
+    stage1_rect metal2 69.4 87.55 70.6 93.0
     stage1_stack metal2 metal4 69.0 92.0 71.0 94.0
     stage1_rect metal4 69.0 92.0 71.0 96.0
 

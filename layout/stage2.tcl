@@ -1,4 +1,4 @@
-# stage2_block: second stage (M3, M4, R_S3, C12, C_OUT) with its bias replicas
+# stage2_block: second stage (M3, M4, R_S3, C12, C_TAP, C_OUT) with its bias replicas
 
 # Coordinates are in um and snapped to the 5 nm grid.
 proc stage2_um {value} {
@@ -89,8 +89,9 @@ proc stage2_block {} {
     box 0 0 0 0
 
     # Floorplan: 90 fingers of 0.48 um pitch a row, then dummy, replica,
-    # dummy; the resistor array under M3 with R_S3R under the replicas
-    set left 34.0
+    # dummy; the resistor array under M3 and on past its left end, so that
+    # R_S3R lies under the replicas
+    set left 40.0
     set row3 50.0
     set row4 60.57
     set fingers 90
@@ -98,8 +99,9 @@ proc stage2_block {} {
     set replica [expr {$left + $span + 3.51}]
     set dummy_a [expr {$left + $span + 1.93}]
     set dummy_b [expr {$left + $span + 5.09}]
-    set units 25
-    set unit0 43.0
+    set units 35
+    set shunts 30
+    set unit0 [expr {$left - 13.68}]
     set array_y 42.07
     set unit_last [expr {$unit0 + 1.89 * ($units - 1)}]
     set tie_x0 [expr {$unit_last + 1.59}]
@@ -109,14 +111,16 @@ proc stage2_block {} {
     stage2_device XC_VB2 sky130_fd_pr__cap_mim_m3_1 2 5 w 30 l 30
     stage2_device XC_VC2 sky130_fd_pr__cap_mim_m3_1 37 5 w 30 l 30
 
-    # Interstage cap, two units with their bottom plates towards D1
-    stage2_cap_flipped XC12a 4 38 22
-    stage2_cap_flipped XC12b 4 62.0 22
+    # Interstage cap, two units with their bottom plates towards D1, above
+    # C_TAP, whose bottom plate sits on the VSS strip along the top of C_VB2
+    stage2_cap_flipped XC12a 4 54.5 11.7
+    stage2_cap_flipped XC12b 4 68.2 11.7
+    stage2_cap_flipped XC_TAP 4.5 37.8 14.7
 
     # Output cap, bottom plate towards D2
-    stage2_cap_flipped XC_OUT 79 65.5 19
+    stage2_cap_flipped XC_OUT 85 65.5 19
 
-    # Source resistor array: dummy, R_S3 (18), R_S3R (5), dummy
+    # Source resistor array: dummy, R_S3 (30), R_S3R (3), dummy
     stage2_device XR_S3 sky130_fd_pr__res_high_po_1p41 \
         [expr {$unit0 - 1.27}] [expr {$array_y - 4.07}] \
         w 1.41 l 2.85 nx $units viagb 100
@@ -133,10 +137,10 @@ proc stage2_block {} {
     }
 
     # Single resistors, no rings (the substrate is tied at the rows)
-    stage2_device XR_B2 sky130_fd_pr__res_high_po_0p69 30.155 39.09 \
+    stage2_device XR_B2 sky130_fd_pr__res_high_po_0p69 22.7 39.09 \
         w 0.69 l 8.66 guard 0
     stage2_device XR_SH2 sky130_fd_pr__res_high_po_5p73 68.135 69.61 \
-        w 5.73 l 1.5 guard 0
+        w 5.73 l 1.67 guard 0
 
     # VSS bus along the bottom edge
     stage2_rect metal3 0 0 103 5
@@ -181,15 +185,16 @@ proc stage2_block {} {
     set pad_top_high [expr {$array_y + 3.475}]
 
     # R_S3 tops to the s3 bar, short and wide
-    for {set unit 1} {$unit <= 18} {incr unit} {
+    stage2_rect metal2 [expr {$unit0 + 1.29}] 43.5 [expr {$left + 0.44}] [expr {$row3 - 2.9}]
+    for {set unit 1} {$unit <= $shunts} {incr unit} {
         set x [expr {$unit0 + 1.89 * $unit}]
         stage2_rect via1 [expr {$x - 0.5}] [expr {$pad_top_low + 0.16}] \
             [expr {$x + 0.5}] [expr {$pad_top_high - 0.145}]
     }
 
-    # VSS ends: R_S3 bottoms, R_S3R5 bottom and both dummies, down to the strip
+    # VSS ends: R_S3 bottoms, R_S3R3 bottom and both dummies, down to the strip
     for {set unit 0} {$unit < $units} {incr unit} {
-        if {$unit > 18 && $unit < 23} {
+        if {$unit > $shunts && $unit < $units - 2} {
             continue
         }
         set x [expr {$unit0 + 1.89 * $unit}]
@@ -201,18 +206,17 @@ proc stage2_block {} {
     }
     stage2_rect metal1 [expr {$unit0 - 1.35}] 35.8 $tie_x1 38.1
 
-    # VSS strip down to the plate of C_VC2
-    # The stage's VSS return runs through that bottom plate to the bus below.
+    # VSS strip down to the plates of C_VB2, C_VC2 and C_TAP
+    # The stage's VSS return runs through the bottom plates to the bus below.
     stage2_via via1 39.0 36.0 63.0 37.6
     stage2_via via2 39.0 36.0 63.0 37.6
-    stage2_rect metal3 38.6 35.4 68.5 37.8
+    stage2_rect metal3 2.0 35.4 68.5 37.8
 
-    # R_S3R string: src2 - r1 - r2 - r3 - r4 - VSS, alternating ends
+    # R_S3R string: src2 - r1 - r2 - VSS, alternating ends
+    set string0 [expr {$shunts + 1}]
     foreach {first second low high} [list \
-        19 20 $pad_bottom_low $pad_bottom_high \
-        20 21 $pad_top_low $pad_top_high \
-        21 22 $pad_bottom_low $pad_bottom_high \
-        22 23 $pad_top_low $pad_top_high] {
+        $string0 [expr {$string0 + 1}] $pad_bottom_low $pad_bottom_high \
+        [expr {$string0 + 1}] [expr {$string0 + 2}] $pad_top_low $pad_top_high] {
         set x1 [expr {$unit0 + 1.89 * $first - 0.655}]
         set x2 [expr {$unit0 + 1.89 * $second + 0.655}]
         stage2_rect metal1 $x1 [expr {$low + 0.2}] $x2 [expr {$high - 0.2}]
@@ -220,7 +224,7 @@ proc stage2_block {} {
 
     # src2: MN_3R source down to the top of R_S3R1
     set src2_x [expr {$replica + 0.22}]
-    set unit19 [expr {$unit0 + 1.89 * 19}]
+    set string_x [expr {$unit0 + 1.89 * $string0}]
     stage2_rect metal1 [expr {$replica - 0.35}] [expr {$row3 - 2.5}] \
         [expr {$replica - 0.09}] [expr {$row3 + 2.5}]
     stage2_rect metal1 [expr {$replica + 0.09}] [expr {$row3 - 2.5}] \
@@ -228,9 +232,9 @@ proc stage2_block {} {
     stage2_rect via1 [expr {$src2_x - 0.13}] [expr {$row3 - 2.4}] \
         [expr {$src2_x + 0.13}] [expr {$row3 + 2.4}]
     stage2_rect metal2 [expr {$src2_x - 0.13}] 43.5 [expr {$src2_x + 0.13}] [expr {$row3 + 2.47}]
-    stage2_rect metal2 [expr {$unit19 - 0.6}] 43.5 [expr {$src2_x + 0.13}] 45.45
-    stage2_rect via1 [expr {$unit19 - 0.5}] [expr {$pad_top_low + 0.16}] \
-        [expr {$unit19 + 0.5}] [expr {$pad_top_high - 0.145}]
+    stage2_rect metal2 [expr {$string_x - 0.6}] 43.5 [expr {$src2_x + 0.13}] 45.45
+    stage2_rect via1 [expr {$string_x - 0.5}] [expr {$pad_top_low + 0.16}] \
+        [expr {$string_x + 0.5}] [expr {$pad_top_high - 0.145}]
 
     # mid2: MN_3R drain up, MN_4R source down, through the channel
     set drain_x [expr {$replica - 0.22}]
@@ -265,16 +269,17 @@ proc stage2_block {} {
         [expr {$vb2_x2 - 0.06}] [expr {$row3 + 3.24}]
     stage2_via via2 [expr {$vb2_x1 + 0.06}] 39.15 [expr {$vb2_x2 - 0.06}] 40.35
 
-    # VB2 along the array to R_B2, then down to C_VB2
-    stage2_rect metal3 30.0 39.0 $vb2_x2 40.5
-    stage2_stack via2 30.25 39.25 30.75 40.35
-    stage2_via via3 31.0 39.15 31.6 40.35
-    stage2_rect metal4 30.0 34.5 31.8 40.5
+    # VB2 along the array to R_B2, then down to C_VB2. The metal3 keeps
+    # 1.34 um from C_TAP.
+    stage2_rect metal3 22.55 39.0 $vb2_x2 40.5
+    stage2_stack via2 22.795 39.25 23.295 40.35
+    stage2_via via3 23.6 39.15 24.2 40.35
+    stage2_rect metal4 23.4 34.5 24.4 40.5
 
-    # g3: C12 top plates, R_B2 and the M3 gate strap
-    stage2_rect metal4 27.0 38.395 29.5 84.005
-    stage2_rect metal4 27.0 47.5 [expr {$left - 0.3}] 52.5
-    stage2_stack via3 30.25 49.9 30.75 51.75
+    # g3: C12 and C_TAP top plates, R_B2 and the M3 gate strap
+    stage2_rect metal4 16.7 47.5 19.2 79.9
+    stage2_rect metal4 16.7 47.5 [expr {$left - 0.3}] 52.5
+    stage2_stack via3 22.795 49.9 23.295 51.75
     stage2_stack via3 [expr {$left - 1.3}] [expr {$row3 - 2.4}] \
         [expr {$left - 0.4}] [expr {$row3 + 2.4}]
 
@@ -307,8 +312,8 @@ proc stage2_block {} {
     stage2_via via3 [expr {$left + 0.6}] [expr {$row4 + 3.1}] \
         [expr {$left + $span + 0.5}] [expr {$row4 + 6.8}]
     stage2_rect metal4 [expr {$left + 0.44}] [expr {$row4 + 3.0}] $bar_right 71.8
-    stage2_rect metal4 $bar_right 66.06 79.52 71.8
-    stage2_via via4 36.0 65.0 62.0 71.0
+    stage2_rect metal4 $bar_right 66.06 85.52 71.8
+    stage2_via via4 41.0 65.0 62.0 71.0
     stage2_rect metal5 35.0 64.0 63.0 86.0
     stage2_stack via3 68.5 69.9 73.5 71.5
 
@@ -320,23 +325,23 @@ proc stage2_block {} {
 
     # RFOUT: C_OUT top plate to the top edge. The via4 row sits above the
     # plate, on metal4 that overlaps the generator's own top-plate metal4.
-    stage2_rect metal4 84.0 84.0 99.0 86.0
-    stage2_via via4 85.0 84.6 98.0 85.8
-    stage2_rect metal5 84.0 83.6 103.0 86.0
+    stage2_rect metal4 90.0 84.0 105.0 86.0
+    stage2_via via4 91.0 84.6 104.0 85.8
+    stage2_rect metal5 84.0 83.6 109.0 86.0
 
     # D1: bottom plates of C12 to metal5 on the left edge
-    stage2_rect metal4 0 38.06 4.52 84.34
-    stage2_via via4 0.4 39.0 3.6 83.4
-    stage2_rect metal5 0 38.06 4.52 84.34
+    stage2_rect metal4 0 54.1 4.52 84.34
+    stage2_via via4 0.4 55.0 3.6 83.4
+    stage2_rect metal5 0 54.1 4.52 84.34
 
     # Pins of the outer VB2 and VC2 plates
     stage2_rect metal4 12.0 0 18.0 5.6
     stage2_rect metal4 47.0 0 53.0 5.6
 
     # Ports
-    stage2_pin D1 metal5 0 38.06 4.52 84.34
+    stage2_pin D1 metal5 0 54.1 4.52 84.34
     stage2_pin D2 metal5 35.0 64.0 63.0 86.0
-    stage2_pin RFOUT metal5 84.0 83.6 103.0 86.0
+    stage2_pin RFOUT metal5 84.0 83.6 109.0 86.0
     stage2_pin VB2 metal4 12.0 0 18.0 5.6
     stage2_pin VC2 metal4 47.0 0 53.0 5.6
     stage2_pin VDD metal5 67.5 78.5 74.5 86.0

@@ -153,7 +153,7 @@ and so do rows 3 and 4. Rows 2 and 3 drop their sources and drains into
 channel P between them, so the upper pair sits 0.61 um to the right and
 their drops never fall on one line. Where a spare dummy stands beside an
 end dummy, their ring straps are joined
-(doc/failures/29-core-redraw-new-sizes.rst). Metal3 risers, placed where
+(doc/failures/33-core-redraw-new-sizes.rst). Metal3 risers, placed where
 the NMOS risers from below leave room, take channels P and Q down to the
 main channel, and a metal2 line from the middle unit of each pair takes
 its gate bars to pbias.

@@ -29,27 +29,33 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 
 def sparams(run_folder, run):
-    figure, (match, stability) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+    figure, (wide, match, stability) = plt.subplots(1, 3, figsize=(13, 3.8), dpi=100)
     for corner in CORNERS:
         network = read_touchstone(Path(run_folder, "spec", "sp", corner, "nahla.s2p"))
         ghz = network.f / 1e9
-        band = (ghz >= 2.0) & (ghz <= 2.9)
-        line, = match.plot(ghz[band], db(network.s[band, 1, 0]), label=f"S21 {corner}")
-        match.plot(ghz[band], db(network.s[band, 0, 0]), color=line.get_color(), linestyle="--")
-        match.plot(ghz[band], db(network.s[band, 1, 1]), color=line.get_color(), linestyle=":")
+        near = (ghz >= 1.8) & (ghz <= 3.0)
+        line, = wide.semilogx(ghz, db(network.s[:, 1, 0]), label=f"S21 {corner}")
+        for axes, points in ((wide, slice(None)), (match, near)):
+            if axes is match:
+                axes.plot(ghz[points], db(network.s[points, 1, 0]), color=line.get_color(), label=f"S21 {corner}")
+            axes.plot(ghz[points], db(network.s[points, 0, 0]), color=line.get_color(), linestyle="--")
+            axes.plot(ghz[points], db(network.s[points, 1, 1]), color=line.get_color(), linestyle=":")
         stability.semilogx(ghz, mu(network), color=line.get_color(), label=corner)
 
-    match.axvspan(2.40, 2.48, color="0.9")
+    for axes in (wide, match):
+        axes.axvspan(2.40, 2.48, color="0.85")
+        axes.set_ylim(-35, 25)
+        axes.grid(True, linewidth=0.3, which="both")
+    wide.set(xlabel="frequency (GHz)", ylabel="dB", title="0.1 to 10 GHz, band shaded")
     match.set(xlabel="frequency (GHz)", ylabel="dB", title="S21 (solid), S11 (dashed), S22 (dotted)")
-    match.set_ylim(-35, 25)
-    match.grid(True, linewidth=0.3)
     match.legend(fontsize=7, loc="lower left")
     stability.axhline(1, color="k", linewidth=0.8)
     stability.set(xlabel="frequency (GHz)", ylabel="mu", title="Edwards-Sinsky mu")
     stability.set_ylim(0.8, 3.0)
     stability.grid(True, linewidth=0.3, which="both")
     stability.legend(fontsize=7)
-    figure.suptitle(f"NAHLA, extracted core with its coils, five corners (sp bench, {run})", fontsize=10)
+    figure.suptitle(f"NAHLA, extracted core with its coils in the package, five corners (sp bench, {run})",
+                    fontsize=10)
     figure.tight_layout()
     save(figure, "sparams.png", run_folder)
 

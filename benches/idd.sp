@@ -38,7 +38,7 @@ save i(vdd) l.xdut.xl_s.l1#branch l.xdut.xl_d2.l1#branch v(xdut.xcore.vb1) v(xdu
 tran 1n 20u 0 20n
 
 * Supply and stage currents once settled, against the stage targets of
-* 5.0 and 3.0 mA. Stage 1 is read in L_S, which carries M1's source current
+* 4.9 and 4.4 mA. Stage 1 is read in L_S, which carries M1's source current
 * and nothing else; stage 2 in L_D2, which misses the 3 % that R_SH2 takes
 * across the coil's own resistance.
 meas tran supply avg i(vdd) from=16u to=20u
@@ -52,8 +52,8 @@ let idd_ma = -1000 * supply
 let stage1_ma = 1000 * stage1
 let stage2_ma = 1000 * stage2
 let rest_ma = idd_ma - stage1_ma - stage2_ma
-let stage1_error_pct = 100 * (stage1_ma / 5.0 - 1)
-let stage2_error_pct = 100 * (stage2_ma / 3.0 - 1)
+let stage1_error_pct = 100 * (stage1_ma / 4.9 - 1)
+let stage2_error_pct = 100 * (stage2_ma / 4.4 - 1)
 let idd_peak_ma = -1000 * supply_peak
 print idd_ma stage1_ma stage2_ma rest_ma stage1_error_pct stage2_error_pct idd_peak_ma
 

@@ -91,12 +91,13 @@ Matching and RF practice
   row, one orientation and a dummy at each end, and the detector's mirror
   puts its diode XM3 between the two output halves, with a dummy at each
   end of its row.
-- The bias PMOS mirror is drawn in units of W 4.8 um, the widest finger of
-  which both sizes are whole multiples: MP_REF, MP_C, MP_D and MP_C2
-  (W 24 um) are five units each, and MP_1 and MP_2 (five times W 22.08 um,
-  110.4 um) are 23 each. The 66 units stand in four rows of 17 with a
-  dummy at each end and two spare dummies, all in one orientation, and the
-  pattern is described below.
+- The bias PMOS mirror is drawn in units of W 4.8 um: MP_REF, MP_C, MP_D
+  and MP_C2 (W 24 um) are five units each, MP_1 (five times W 21.12 um,
+  105.6 um) is 22 and MP_2 (five times W 22.08 um, 110.4 um) is 23. The 65
+  units stand in four rows of 17 with a dummy at each end and three spare
+  dummies, all in one orientation, and the pattern is described below.
+  MP_1 gave up one unit, the one beside MP_REF in the second row, to keep
+  the supply under 11 mA at ff_hot.
 - C_ESD sits beside RFIN, C_GS between the S1 strap and the G1 feed, and C1
   at the RFOUT pin of the bias block.
 

@@ -494,9 +494,10 @@ proc bias_block {} {
     bias_rect metal1 39.855 [expr {$yn - 0.735}] 40.335 [expr {$yn - 0.505}]
     bias_rect metal1 40.105 [expr {$yn - 0.505}] 40.335 [expr {$yn - 0.345}]
 
-    # PMOS mirror: 66 units of W 4.8 um in four rows of 17 with a dummy at
-    # each end, MP_1 (23 units, A) and MP_2 (23, B) round MP_REF (5, R),
-    # MP_C (5, C), MP_D (5, N) and MP_C2 (5, E); X is a spare dummy. Each
+    # PMOS mirror: 65 units of W 4.8 um in four rows of 17 with a dummy at
+    # each end, MP_1 (22 units, A) and MP_2 (23, B) round MP_REF (5, R),
+    # MP_C (5, C), MP_D (5, N) and MP_C2 (5, E); X is a spare dummy, and Y
+    # a unit on the gate bar with its drain on VDD, shorted. Each
     # row mirrors the one on the other side of the centre but for the odd
     # units, which sit next to it, so MP_1 and MP_2 have their centroids
     # within 0.25 um of the centre and the others within 1.1 um. Rows one
@@ -505,9 +506,9 @@ proc bias_block {} {
     # rows two and three into channel P never meet.
     array unset ::bias_unit_count
     set units [dict create A {XMP_1 VB1} B {XMP_2 VB2} R {XMP_REF pbias} \
-        C {XMP_C VC} N {XMP_D nd} E {XMP_C2 VC2}]
+        C {XMP_C VC} N {XMP_D nd} E {XMP_C2 VC2} Y {XMP_SPARE VDD}]
     set codes(1) DXABBAABBAABBAABBAD
-    set codes(2) DABACRNENRAENRCBABD
+    set codes(2) DABACRNENRYENRCBABD
     set codes(3) DBABCRNEBCEENRCABAD
     set codes(4) DABBAABBAABBAABBAXD
     set rows {1 M 1.48 25.2 0 2 P 1.48 31.31 1 3 P 2.09 42.1 0 4 Q 2.09 48.21 1}

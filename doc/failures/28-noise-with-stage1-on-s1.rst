@@ -55,3 +55,8 @@ With C_VC1 alone returned to VSS it gives 3.96 and 5.28 dB.
 extracted capacitor on G1 taken out, the figure at tt falls by 0.6 dB only.
 The row needs stage 1's connections or the input match in
 spice/nahla_top.spice looked at again on the extraction.
+
+**Fix.** The cascode M2 left the isolated p-well and C_VC1 went back to
+VSS (doc/failures/29-cascode-on-s1.rst); only M1 and C_VB1 stay on S1.
+The coils and stage 2 were retuned with that stage 1, and the noise row
+holds at every corner on the redrawn core (the README gives the figures).

@@ -10,7 +10,9 @@ it and a fresh-clone run of .ci/run beside it (T1 to T7). The cases marked
 P are the project's own, met while those were mended and while the core was
 drawn. The finished circuit (commit a71e605) was then bonded into a package
 as a customer would, and read again (U1 to U7); U3, U4 and U6 belong to the
-protection and tester work that follows this design. This table keeps each
+protection and tester work that follows this design. The packaged circuit
+(commit 8fd258d) was read as a receive LNA over its whole band and in
+packages an integrator can build (V1 to V5). This table keeps each
 one with its failing case, what was done about it, the test or run that
 covers it, and where it stands. Figures are from the
 extracted core (with the rail clamp's schematic beside it), in the
@@ -358,4 +360,76 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        11 dB), stage currents 5.16 and 4.46 mA, supply 9.87 mA at tt; the
        gain plan's targets of about 15 dB at tt and 13 dB at every corner,
        and the NF target of 4.5 dB (4.56 dB at ss_hot), are given up for
-       the input IP3 and stay on the pending list (gain_plan, nf_target)
+       the input IP3 and stay on the pending list (gain_plan, nf_target).
+       The detuning was undone by V1 and V2
+   * - V1
+     - Stage 1's tank sat near 2.0 GHz (L_D1 9 nH): S21 peaked at 19.2 dB at
+       2.03 GHz at tt and 21.3 dB at ss_cold, the band was on the skirt
+       (11.34 dB at 2.48 GHz at ss_hot), and two tones at 2.000 and
+       2.005 GHz gave IIP3 -16.6 dBm at ff_cold.
+     - high
+     - The D1 tank resonates in the band (L_D1 5.95 nH, R_SH1 about
+       500 ohm for a Q near 2.5), and the gain comes down by design: C12
+       and C_TAP divide D1 to about 0.4 at M3's gate, stage 2 is
+       degenerated less (R_S3 31 ohm) and drives a higher impedance
+       (doc/failures/32-iip3-from-stage2-input.rst).
+     - rows s21_band, s21_peak, s21_reject, nf_band, iip3_band and
+       iip3_1g9 at every corner
+     - done: S21 peaks in the band or within 1.29 dB of it at every
+       corner (ss_hot), least in-band S21 11.38 dB (ff_hot), rejection at
+       1.9 GHz 5.64 dB or more, IIP3 at 1.9 GHz -1.8 dBm or more, worst
+       in-band NF 4.64 dB (ss_hot). The targets of about 15 dB at tt
+       (14.20 dB) and 13 dB at every corner, and 6 dB of rejection, are
+       missed across the corner spread and stand on the pending list
+       (gain_plan, reject_target; doc/failures/34-gain-spread-over-corners.rst)
+   * - V2
+     - IIP3 was met by 0.2 dB, and only through the detuning; k = 0.2
+       between the VSS and VSS_IN down-bonds took it to -10.9 dBm at
+       ff_cold.
+     - high
+     - M3's gate, not stage 2's output current, set the third-order term;
+       the tap and the lower degeneration take it down. The down-bonds are
+       coupled (k 0.3) and share a 0.05 nH paddle path in every bench
+       (spice/package.spice).
+     - twotone bench at four tone pairs, every corner; iip3_model_error
+     - done: IIP3 -9.63 dBm at 2.44 GHz and -9.94 dBm at 2.40 GHz at
+       ss_cold, the corner of the most gain, -7.82 dBm at tt; the model
+       meets the stretch row (-9.64 dBm at ss_cold) and parts from the
+       transistors by 0.09 dB at most. The target of -9 dBm and the
+       output IP3 of +7 to +8 dBm (+5.6 to +6.4 dBm) are missed and stand
+       on the pending list (iip3_target, oip3_target)
+   * - V3
+     - mu held only for 0.25 to 0.3 nH of VSS bond; with every bond at
+       1.5 times mu was 0.89 at 2.01 GHz, on the out-of-band peak, with
+       M1's body and VC's decoupling on the die's VSS.
+     - high
+     - M1 sits in an isolated p-well with its body on S1, and C_VB1
+       returns to S1 behind 10 kohm. M2 and C_VC1 stay on the substrate,
+       because on S1 they fed D1's swing into the input loop
+       (doc/failures/29-cascode-on-s1.rst); the heavy package's own
+       shared paths set the rest (doc/failures/30-shared-package-paths.rst).
+     - rows mu_heavy and s11_heavy at every corner; make package-sweep
+       (doc/package_sweep.rst)
+     - done: in the heavy package mu 1.22 and S11 -10.19 dB at worst
+       (ss_cold); S12 at 2.44 GHz -35.8 dB at tt against -30.7 dB before.
+       The sweep's result is in doc/package_sweep.rst
+   * - V4
+     - No zap from a pin to VDD was simulated: RFOUT to VDD put 2.80 V
+       across the detector device against 1.89 V for the zap to VSS.
+     - medium
+     - The hbm and hbm_out benches also zap RFIN and RFOUT to VDD, both
+       polarities, with VSS and VSS_IN floating.
+     - rows hbm_vdd_* and hbm_out_vdd_* at every corner, 3.5 V each
+     - done: RFIN to VDD puts at most 1.90 V on M1's gate and 2.77 V across
+       M2 (ss_hot); RFOUT to VDD at most 3.04 V across the detector's
+       switch XM2 from drain to gate (ss_hot), 2.58 V across M4
+   * - V5
+     - MP_C2 had 0.16 V across it against a Vdsat of 0.21 V at ss_cold, so
+       VC2 followed the supply.
+     - low
+     - The bias mirror's PMOS are six times wider (W 24) and R_C2 is 64 um,
+       so VC2 sits near 1.45 V with MP_C2 saturated
+       (doc/failures/31-vc2-headroom.rst).
+     - op bench, row op_margin (50 mV) at every corner
+     - done: least margin 83.4 mV (MP_C2, ss_hot); M3 keeps 346 mV or more
+

@@ -44,3 +44,25 @@ behind R_FVB1 (10 kohm), because VB1 sits on VSS at the bias block. The
 heavy-package figures are set mostly by the package itself
 (doc/failures/30-shared-package-paths.rst); the coils and stage sizes were
 then tuned with this stage 1 in place.
+
+**Before and after.** S12 at 2.44 GHz and the least mu from 0.1 to 10 GHz
+on the extraction, before (the core of commit 8fd258d in today's package,
+in a copy of its netlist run with ``signoff sim``'s deck and start-up file)
+and after (the redrawn core with M1 in its isolated p-well, the tapped
+stage 2 and the retuned coils, the sp and sp_heavy benches of the sign-off
+run named in the README):
+
+===============================  ==========  ==========  ==========  ==========
+Package, corner                  S12 before  S12 after   mu before   mu after
+===============================  ==========  ==========  ==========  ==========
+default, tt                      -30.7 dB    -35.8 dB    1.27        1.20
+default, ss_cold                 -29.5 dB    -35.5 dB    1.22        1.17
+heavy, tt                        -23.1 dB    -26.3 dB    0.86        1.27
+heavy, ss_cold                   -22.2 dB    -25.2 dB    0.54        1.22
+===============================  ==========  ==========  ==========  ==========
+
+In the default package the least mu now sits at 10 GHz, the edge of the
+range, not on a gain peak. Part of the gain in S12 is the isolation and
+part is the gain set in the band (S21 at 2.0 GHz fell from 19.2 to about
+10 dB at tt).
+

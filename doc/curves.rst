@@ -45,7 +45,7 @@ folder and prints the figure at 2.44 GHz and the curve's extremes. The
 .noise analysis keeps no per-device vectors here, so the contributors are
 only listed by the noise bench.
 
-The run of commit 321ab95, the package design (``make nf-sweep JOBS=4``),
+The run of commit b58e416, the band-tuned design (``make nf-sweep JOBS=2``),
 gave the figures below. At 2.44 GHz they equal the noise bench's figures on
 the same design. The gain column is S21, which is twice the gain from the
 source EMF that the table holds (6.02 dB more).
@@ -62,53 +62,52 @@ source EMF that the table holds (6.02 dB more).
      - S21 at 2.44 GHz (dB)
      - Most S21 (dB, at GHz)
    * - tt
-     - 3.37
-     - 3.44
-     - 3.51
-     - 3.27 at 2.26
-     - 3.74, 4.71
-     - 13.37
-     - 19.19 at 2.03
+     - 3.50
+     - 3.53
+     - 3.57
+     - 3.50 at 2.37
+     - 4.45, 4.87
+     - 14.20
+     - 14.25 at 2.40
    * - ss_hot
      - 4.44
-     - 4.56
-     - 4.69
-     - 4.08 at 2.17
-     - 4.35, 6.36
-     - 12.04
-     - 20.13 at 2.00
+     - 4.53
+     - 4.64
+     - 4.32 at 2.28
+     - 5.06, 6.64
+     - 14.19
+     - 14.92 at 2.33
    * - ss_cold
-     - 2.90
-     - 2.97
-     - 3.05
-     - 2.70 at 2.19
-     - 2.94, 4.21
-     - 13.34
-     - 21.30 at 2.00
+     - 2.89
+     - 2.95
+     - 3.02
+     - 2.82 at 2.29
+     - 3.36, 4.44
+     - 15.43
+     - 16.01 at 2.34
    * - ff_cold
-     - 2.30
-     - 2.31
-     - 2.32
-     - 2.30 at 2.39
-     - 2.97, 2.92
-     - 15.28
-     - 19.05 at 2.11
+     - 2.51
+     - 2.49
+     - 2.48
+     - 2.48 at 2.49
+     - 3.58, 3.02
+     - 13.67
+     - 13.85 at 2.52
    * - ff_hot
-     - 3.73
-     - 3.77
-     - 3.83
-     - 3.71 at 2.33
-     - 4.56, 4.97
-     - 12.72
-     - 16.33 at 2.09
+     - 4.16
+     - 4.14
+     - 4.14
+     - 4.14 at 2.46
+     - 5.68, 5.15
+     - 11.53
+     - 11.58 at 2.48
 
 Across the band (2.40 to 2.48 GHz) the noise figure moves by at most
-0.25 dB (ss_hot). The specification sets it at 2.44 GHz only. Outside the
-band it is above 5 dB at ss_hot from 2.57 GHz up. The gain peaks below the
-band, near 2.0 to 2.1 GHz, because stage 1's tank is detuned down to hold
-the input IP3 at the fast and cold corner
-(doc/failures/26-gain-against-iip3.rst), so S21 falls by about 1.4 dB
-across the band.
+0.20 dB (ss_hot), and the row nf_band holds its worst point. Stage 1's tank
+now resonates in the band, so the gain peaks between 2.33 GHz (the slow
+corners, whose capacitors are high) and 2.52 GHz (ff_cold), and the noise
+figure's minimum moves with it. Outside the band the figure passes 5 dB at
+ss_hot below 2.01 GHz and above 2.58 GHz.
 
 .. image:: nf.png
 
@@ -198,5 +197,7 @@ Earlier designs
 The same targets ran on the first drawn core (commits fba61bb and ba8dce8),
 before the package redesign: the noise figure was 3.39 dB at tt and
 4.34 dB at ss_hot at 2.44 GHz with S21 of 18.9 dB, and the detector rose
-by 146.3 mV from -30 to -20 dBm. Those tables are in the history of this
-file.
+by 146.3 mV from -30 to -20 dBm. On the package design with stage 1 detuned
+to 2.0 GHz (commit 321ab95) the noise figure was 3.44 dB at tt and 4.56 dB
+at ss_hot, and S21 peaked at 19.2 to 21.3 dB near 2.0 GHz. Those tables are
+in the history of this file.

@@ -193,34 +193,33 @@ det_fit_rms_mv                both          detector law against its run
 Results
 -------
 
-From the model bench of the fresh-clone CI run of commit f285480
-(``signoff run signoff/nahla.toml``), on the extracted core in its
-package. The model's figures are model_s21_db, model_nf_db and iip3_dbm,
-and the chain's are taken from the transistors in the same command.
+From the model bench of CIRUN (``signoff run signoff/nahla.toml``), on the
+extracted core in its package. The model's figures are model_s21_db,
+model_nf_db and iip3_dbm, and the chain's are taken from the transistors in
+the same command.
 
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
 Corner   Model S21  Chain S21  S21 err   Model NF  Chain NF  Model IIP3  Chain IIP3  IIP3 err
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
-tt       13.38 dB   13.37 dB   0.011 dB  3.435 dB  3.435 dB  -7.73 dBm   -7.11 dBm   0.61 dB
-ss_hot   12.04 dB   12.04 dB   0.009 dB  4.558 dB  4.559 dB  -7.86 dBm   -7.16 dBm   0.70 dB
-ss_cold  13.35 dB   13.34 dB   0.009 dB  2.971 dB  2.971 dB  -8.14 dBm   -7.48 dBm   0.66 dB
-ff_cold  15.29 dB   15.28 dB   0.016 dB  2.305 dB  2.305 dB  -10.26 dBm  -9.80 dBm   0.46 dB
-ff_hot   12.73 dB   12.72 dB   0.015 dB  3.771 dB  3.772 dB  -7.70 dBm   -7.16 dBm   0.54 dB
+tt       14.23 dB   14.20 dB   0.039 dB  3.526 dB  3.530 dB  -7.90 dBm   -7.82 dBm   0.08 dB
+ss_hot   14.24 dB   14.19 dB   0.047 dB  4.525 dB  4.529 dB  -8.60 dBm   -8.55 dBm   0.06 dB
+ss_cold  15.48 dB   15.43 dB   0.050 dB  2.943 dB  2.946 dB  -9.64 dBm   -9.63 dBm   0.01 dB
+ff_cold  13.70 dB   13.67 dB   0.026 dB  2.486 dB  2.488 dB  -7.47 dBm   -7.37 dBm   0.09 dB
+ff_hot   11.55 dB   11.53 dB   0.025 dB  4.136 dB  4.139 dB  -5.51 dBm   -5.45 dBm   0.06 dB
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
 
 =======  ============  ============  ==============  ==============  ==============
 Corner   c_1 (1/V^2)   c_2 (1/V^2)   Model det rise  Chain det rise  Det fit rms
 =======  ============  ============  ==============  ==============  ==============
-tt       19.4          0.426         144.2 mV        138.5 mV        0.96 mV
-ss_hot   22.7          0.577         99.0 mV         92.7 mV         0.28 mV
-ss_cold  22.9          0.496         182.1 mV        170.6 mV        0.29 mV
-ff_cold  31.3          0.440         251.4 mV        240.1 mV        0.41 mV
-ff_hot   18.7          0.389         104.7 mV        103.3 mV        1.42 mV
+tt       26.1          0.186         178.9 mV        179.1 mV        1.11 mV
+ss_hot   31.5          0.222         165.3 mV        156.7 mV        0.02 mV
+ss_cold  41.6          0.233         272.6 mV        261.3 mV        0.99 mV
+ff_cold  21.6          0.169         202.5 mV        209.5 mV        0.82 mV
+ff_hot   17.6          0.131         90.6 mV         93.6 mV         0.81 mV
 =======  ============  ============  ==============  ==============  ==============
 
-The model's IIP3 misses the stretch row iip3 (-10 dBm) at ff_cold by
-0.26 dB, where the chain's two-tone run meets the project's row
-iip3_transistors with 0.20 dB to spare; it stays on the pending list.
+The model meets the stretch row iip3 (-10 dBm) at every corner, by 0.36 dB
+at ss_cold, the corner of the most gain.
 
 The S21 error is the 1.9 fF that the cut leaves out, and the noise figures
 agree to 0.001 dB because the blocks' noise is the chain's noise divided
@@ -228,7 +227,11 @@ between them. The model's IIP3 at -50 dBm a tone is within 0.04 dB of its
 figure at -40 dBm at every corner, so at this level both stages are still in
 their third-order regime and the tone level no longer flatters the model.
 
-The IIP3 error comes from the in-phase sum. In the blocks' two-tone run
+On the band-tuned design stage 2's term, which holds M3's gate
+(doc/failures/32-iip3-from-stage2-input.rst), outweighs stage 1's: at tt
+A_1 is 18.1, so A_1^2 c_2 brings 61 1/V^2 against c_1's 26, and the
+in-phase sum costs little (an IIP3 error of 0.01 to 0.09 dB). On the
+earlier design the two terms were closer. In the blocks' two-tone run
 of commit a05813f (the same bench on the circuit with L_D1 at 7.8 nH,
 ``signoff sim signoff/nahla.toml model`` at the five corners) the stages'
 terms differed in phase by 55 to 60 degrees at tt and the slow corners and
@@ -237,7 +240,7 @@ vectors lowered the IIP3 by 0.49 dB (tt), 0.56 dB (ss_hot), 0.59 dB
 (ss_cold), 0.29 to 0.33 dB (ff_cold) and 0.35 to 0.37 dB (ff_hot), the
 range being that of the two products, which was the model's IIP3 error of
 that run at each corner to within 0.06 dB. The phase analysis was not
-repeated on f285480, whose errors are 0.46 to 0.70 dB.
+repeated on f285480, whose errors were 0.46 to 0.70 dB.
 
 In the CI run of 3f6e334 the model bench took 5.9 to 6.2 minutes a corner
 with its six ngspice runs one after the other, the five corners and the
@@ -257,13 +260,13 @@ The model leaves out:
 * the 1.9 fF of extraction capacitance from RFIN and ESD_OUT to the
   amplifier's own nets,
 * phase. Every gain and term is a magnitude, and the model adds the two
-  stages' terms in phase, which reads the IIP3 low (0.46 to 0.70 dB in
-  the CI run of f285480, see above),
+  stages' terms in phase, which reads the IIP3 low (0.01 to 0.09 dB in
+  CIRUN, see above),
 * memory, since the stages are memoryless,
 * the shape of each stage's compression beyond one knee. The knee follows
-  the two-tone term. In the CI run of f285480 stage 1 fits its
-  single-tone compression within 0.03 dB rms at tt and 0.24 dB at ff_cold,
-  stage 2 within 0.29 to 0.56 dB rms,
+  the two-tone term. In CIRUN stage 1 fits its single-tone compression
+  within 0.04 dB rms at ss_cold and 0.32 dB at ff_cold, stage 2 within 0.15
+  to 0.48 dB rms,
 * noise in the time domain. The noise figure comes from Friis' formula
   alone, and the two-tone records are noiseless,
 * the frequency response. Every parameter is taken at 2.44 GHz.

@@ -131,7 +131,7 @@ prints:
 benches/curves.py refuses a run that printed no figure, a figure that is not
 finite, or a wrong mode line.
 
-The run of commit 71f4c2a, the package design (``make det-sweep JOBS=4``),
+The run of commit b58e416, the band-tuned design (``make det-sweep JOBS=2``),
 gave the figures below, all at tt.
 
 .. list-table::
@@ -142,50 +142,50 @@ gave the figures below, all at tt.
      - Still settling (mV per 150 ns)
      - RFOUT (dBm)
    * - -40
-     - 368.3
+     - 385.2
      - 1.7
-     - -26.9
+     - -25.8
    * - -36
-     - 371.1
+     - 389.1
      - 1.7
-     - -23.0
+     - -21.8
    * - -32
-     - 378.0
-     - 1.7
-     - -19.0
-   * - -30
-     - 384.6
-     - 1.7
-     - -17.0
-   * - -28
-     - 394.9
+     - 398.6
      - 1.8
-     - -15.0
+     - -17.8
+   * - -30
+     - 407.7
+     - 1.8
+     - -15.8
+   * - -28
+     - 421.8
+     - 1.8
+     - -13.8
    * - -24
-     - 435.2
-     - 1.9
-     - -11.0
+     - 475.7
+     - 2.0
+     - -9.9
    * - -20
-     - 524.5
-     - 2.2
-     - -7.2
+     - 588.6
+     - 2.4
+     - -6.1
    * - -16
-     - 673.8
-     - 2.8
-     - -3.7
+     - 777.0
+     - 3.0
+     - -2.5
    * - -12
-     - 814.8
-     - 3.2
-     - -1.2
+     - 981.9
+     - 3.3
+     - 0.0
    * - -10
-     - 877.8
-     - 3.5
-     - -0.4
+     - 1054.3
+     - 3.4
+     - 0.7
 
 build/curves/det_sweep.csv holds every level. The rise from -30 to
--20 dBm is 139.8 mV here, read from power-up at each level. Between -30
-and -20 dBm it grows by about 14 mV per dB. RFOUT follows the input with a
-gain of 13.0 dB up to -24 dBm, 12.8 dB at -20 dBm and 11.7 dB at -14 dBm,
+-20 dBm is 180.9 mV here, read from power-up at each level. Between -30
+and -20 dBm it grows by about 18 mV per dB. RFOUT follows the input with a
+gain of 14.2 dB up to -26 dBm, 13.95 dB at -20 dBm and 12.9 dB at -14 dBm,
 so the input 1 dB compression point lies near -15 dBm (from the
 peak-to-peak swing, harmonics included).
 
@@ -199,5 +199,6 @@ before the package redesign: the noise figure was 3.39 dB at tt and
 4.34 dB at ss_hot at 2.44 GHz with S21 of 18.9 dB, and the detector rose
 by 146.3 mV from -30 to -20 dBm. On the package design with stage 1 detuned
 to 2.0 GHz (commit 321ab95) the noise figure was 3.44 dB at tt and 4.56 dB
-at ss_hot, and S21 peaked at 19.2 to 21.3 dB near 2.0 GHz. Those tables are
-in the history of this file.
+at ss_hot, S21 peaked at 19.2 to 21.3 dB near 2.0 GHz, and the detector
+rose by 139.8 mV with its input 1 dB compression near -15 dBm. Those tables
+are in the history of this file.

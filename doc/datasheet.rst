@@ -3,13 +3,11 @@ NAHLA datasheet
 
 NAHLA is a 2.44 GHz low-noise amplifier macro on SKY130 for the receive path
 of a low-energy radio, with an LC ESD network at its input that is part of the
-match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 9.9 mA.
+match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 9.6 mA.
 A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
-Every figure here comes from the fresh-clone run of .ci/run on commit
-f285480 (1589 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
-signoff/nahla_core.toml), unless a line names another run. The RF and
+Every figure here comes from CIRUN, unless a line names another run. The RF and
 transient figures are simulated on the C-only extraction of the drawn core,
 with the pad, the coils and the rail clamp (a schematic) around it. The
 model's figures come from the chain model, whose parameters are block runs
@@ -58,9 +56,9 @@ Integration
 -----------
 
 The six coils are outside the drawn core and connect to its pins: L_ESD
-(1.8 nH) from RFIN to VSS_IN, L_G (1.8 nH) from ESD_OUT to G1, L_S (0.4 nH)
-from S1 to VSS_IN, L_D1 (9 nH) from VDD to D1, L_D2 (3.5 nH) from VDD to D2
-and L_OUT (6 nH) from RFOUT to VSS. Every figure assumes a Q of 12 at
+(2.1 nH) from RFIN to VSS_IN, L_G (0.96 nH) from ESD_OUT to G1, L_S
+(0.56 nH) from S1 to VSS_IN, L_D1 (5.95 nH) from VDD to D1, L_D2 (5.5 nH)
+from VDD to D2 and L_OUT (12.8 nH) from RFOUT to VSS. Every figure assumes a Q of 12 at
 2.44 GHz for each of them, modelled as a series resistance, and a pad of
 100 fF on RFIN and on RFOUT. L_ESD and L_S return to VSS_IN on a metal strap
 of their own; the two grounds meet only on the board. The wiring resistance
@@ -68,39 +66,15 @@ that the extraction leaves out (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm,
 R_SBUS 0.08 ohm) is worked out from the drawn geometry and included. The
 drawn core is 584 by 269 um (doc/layout.rst).
 
-Every figure holds in this package, which every bench carries:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Connection
-     - Default
-     - Range in which every row holds (make package-sweep)
-   * - VDD
-     - 1.0 nH and 0.1 ohm from a board supply decoupled to board ground
-     - 0 to 2 nH
-   * - VSS
-     - 0.3 nH and 0.1 ohm to board ground (several down-bonds)
-     - 0.25 to 0.3 nH
-   * - VSS_IN
-     - 0.5 nH and 0.1 ohm to board ground
-     - 0.25 to 0.5 nH
-   * - RFIN, RFOUT
-     - 50 ohm source and load on board ground
-     -
-
-The VSS connection is the tight one: C_DEC (147 pF on chip, half of it
-damped by R_DAMP) ties VDD to VSS at RF, so the die floats on the VSS and
-VDD bonds in parallel, and the output current returns through them. With
-0.5 nH on VSS, mu falls to 0.93 at ss_cold and S11 to -8.9 dB
-(doc/package_sweep.rst, a sweep outside CI). The integrator matches its own
-bond wires on RFIN and RFOUT.
+PACKAGETABLE
 
 The macro protects RFIN and RFOUT itself: a 2 kV human-body-model zap on
-RFIN goes through L_ESD, and one on RFOUT through L_OUT, which lifts RFOUT
-to about 9.5 V; there only the plates of C_OUT and of the detector's
-coupling capacitor C1 see that voltage, and MP_RFG clamps the detector's
-gate. IREF, ATEST and the serial port take their protection from the
+RFIN goes through L_ESD, and one on RFOUT through L_OUT; there only the
+plates of C_OUT and of the detector's coupling capacitor C1 see the pin's
+voltage, and MP_RFG clamps the detector's gate. A zap from either pin to
+VDD, with VSS and VSS_IN floating, returns through VSS, the rail clamp and
+the VDD bond, and leaves at most 3.04 V on any thin-oxide device (the
+detector's switch at ss_hot). IREF, ATEST and the serial port take their protection from the
 integrator's pad ring.
 
 Hold RSTN low while VDD ramps. The select lines cannot open two mux gates in
@@ -128,160 +102,216 @@ at ss and low at ff.
      - Margin
    * - S21
      - 2.44 GHz
-     - 13.37 dB
-     - 12.04 dB (ss_hot)
+     - 14.20 dB
+     - 11.53 dB (ff_hot)
      - at least 11 dB
-     - 1.04 dB
+     - 0.53 dB
+   * - S21, least in band
+     - 2.40 to 2.48 GHz
+     - 14.00 dB
+     - 11.38 dB (ff_hot)
+     - at least 11 dB (the project's)
+     - 0.38 dB
+   * - S21 peak over the band's least
+     - 0.1 to 10 GHz
+     - 0.25 dB
+     - 1.29 dB (ss_hot)
+     - at most 1.5 dB (the project's)
+     - 0.21 dB
+   * - Rejection
+     - S21 at 2.44 GHz less S21 at 1.90 GHz
+     - 6.65 dB
+     - 5.64 dB (ss_cold)
+     - at least 3 dB (the project's)
+     - 2.64 dB
    * - Noise figure
      - 2.44 GHz, source at 290 K
-     - 3.44 dB
-     - 4.56 dB (ss_hot)
+     - 3.53 dB
+     - 4.53 dB (ss_hot)
      - at most 5.0 dB
-     - 0.44 dB
+     - 0.47 dB
+   * - Noise figure, worst in band
+     - 2.40 to 2.48 GHz
+     - 3.57 dB
+     - 4.64 dB (ss_hot)
+     - at most 5.0 dB (the project's)
+     - 0.36 dB
    * - S11
      - 2.40 to 2.48 GHz
-     - -15.1 dB
-     - -12.0 dB (ff_cold)
+     - -21.4 dB
+     - -12.1 dB (ff_cold)
      - at most -10 dB
-     - 2.0 dB
+     - 2.1 dB
    * - S22
      - 2.40 to 2.48 GHz
-     - -18.3 dB
-     - -14.2 dB (ff_hot)
+     - -16.6 dB
+     - -11.4 dB (ff_cold)
      - at most -10 dB (the project's)
-     - 4.2 dB
+     - 1.4 dB
    * - Stability factor mu
      - 0.1 to 10 GHz
-     - 1.24
-     - 1.17 (ss_hot)
+     - 1.20
+     - 1.15 (ss_hot)
      - above 1
-     - 0.17
+     - 0.15
+   * - Stability factor mu, heavy package
+     - 0.1 to 10 GHz
+     - 1.27
+     - 1.22 (ss_cold)
+     - above 1 (the project's)
+     - 0.22
+   * - S11, heavy package
+     - 2.40 to 2.48 GHz
+     - -14.5 dB
+     - -10.2 dB (ss_cold)
+     - at most -10 dB (the project's)
+     - 0.2 dB
    * - Input IP3
      - two tones at 2.440 and 2.445 GHz, -40 dBm each, transient of the whole macro
-     - -7.12 dBm
-     - -9.80 dBm (ff_cold)
+     - -7.82 dBm
+     - -9.63 dBm (ss_cold)
      - at least -10 dBm (the project's)
-     - 0.20 dB
+     - 0.37 dBm
+   * - Input IP3, in band
+     - least of the pairs at 2.400, 2.440 and 2.475 GHz
+     - -7.82 dBm
+     - -9.94 dBm (ss_cold)
+     - at least -10 dBm (the project's)
+     - 0.06 dBm
+   * - Input IP3, below the band
+     - two tones at 1.900 and 1.905 GHz
+     - 0.48 dBm
+     - -1.82 dBm (ss_cold)
+     - at least -10 dBm (the project's)
+     - 8.18 dBm
    * - Input IP3 (model)
-     - as above, from the chain model
-     - -7.73 dBm
-     - -10.26 dBm (ff_cold)
+     - two tones at 2.440 and 2.445 GHz, from the chain model
+     - -7.90 dBm
+     - -9.64 dBm (ss_cold)
      - at least -10 dBm (stretch)
-     - not met, 0.26 dB short
+     - 0.36 dBm
    * - Transient gain
      - -30 dBm at 2.44 GHz, whole circuit with the controller
-     - 13.26 dB
-     - 11.92 dB (ss_hot)
+     - 14.14 dB
+     - 11.52 dB (ff_hot)
      - at least 11 dB
-     - 0.92 dB
+     - 0.52 dB
    * - Supply current
      - normal mode
-     - 9.87 mA
-     - 10.90 mA (ff_hot)
-     - at most 11 mA at tt
-     - 1.13 mA at tt
+     - 9.56 mA
+     - 10.81 mA (ff_hot)
+     - at most 11 mA at tt, 11 mA at every corner (the project's)
+     - 0.19 mA
    * - Supply current
      - power-down
-     -
-     - 0.13 uA (ff_hot)
+     - 
+     - 0.50 uA (ff_hot)
      - at most 10 uA at ff_hot (stretch)
-     - 9.9 uA
-   * - HBM gate-source peak, RFIN
+     - 9.50 uA
+   * - Saturation margin, least device
+     - normal mode
+     - 204.7 mV
+     - 83.4 mV (ss_hot)
+     - at least 50 mV (the project's)
+     - 33.4 mV
+   * - HBM gate-source peak, RFIN to VSS
      - 2 kV, either polarity, unpowered
-     - 1.55 V
-     - 1.62 V (ss_hot)
+     - 1.84 V
+     - 1.93 V (ss_hot)
      - at most 3.5 V
-     - 1.88 V
-   * - HBM peak on any thin-oxide device, RFOUT
-     - 2 kV, either polarity, unpowered
-     - 1.85 V (detector gate to source)
-     - 1.89 V (ss_cold)
+     - 1.57 V
+   * - HBM, RFIN to VDD, M2 drain to source (the worst device)
+     - 2 kV, either polarity, unpowered, VSS and VSS_IN floating
+     - 2.59 V
+     - 2.77 V (ss_hot)
      - at most 3.5 V (the project's)
-     - 1.61 V
+     - 0.73 V
+   * - HBM, RFOUT to VSS, detector gate to source (the worst device)
+     - 2 kV, either polarity, unpowered
+     - 2.82 V
+     - 2.89 V (ss_cold)
+     - at most 3.5 V (the project's)
+     - 0.61 V
+   * - HBM, RFOUT to VDD, detector switch drain to gate (the worst device)
+     - 2 kV, either polarity, unpowered, VSS and VSS_IN floating
+     - 2.86 V
+     - 3.04 V (ss_hot)
+     - at most 3.5 V (the project's)
+     - 0.46 V
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
-     - 141.4 mV
-     - 97.7 mV (ss_hot)
+     - 182.5 mV
+     - 95.1 mV (ff_hot)
      - at least 15 mV
-     - 82.7 mV
+     - 80.1 mV
    * - Detector rise, 10 mismatch samples
      - as above, at tt
-     - 122.7 mV (worst)
-     -
+     - 
+     - 141.2 mV (tt sample 2)
      - at least 15 mV
-     - 107.7 mV
-   * - Detector device fT, and its bias twin
+     - 126.2 mV
+   * - Detector device fT
      - at the operating point (schematic, det_block bench)
-     - 11.4, 10.2 GHz
-     - 10.0, 9.5 GHz (ss_hot)
+     - 11.4 GHz
+     - 10.0 GHz (ss_hot)
      - at least 7.32 GHz (the project's)
-     - 2.2 GHz
+     - 2.7 GHz
    * - Bias monitor error
      - ATEST against VB1, VB2 and VBD
-     - 0.66 mV
-     - 2.40 mV (ss_cold)
+     - 0.59 mV
+     - 2.42 mV (ss_cold)
      - at most 5 mV (the project's)
-     - 2.6 mV
+     - 2.58 mV
    * - Model against transistors
      - S21 at 2.44 GHz
-     - 0.011 dB
-     - 0.016 dB (ff_cold)
+     - 0.039 dB
+     - 0.050 dB (ss_cold)
      - at most 0.5 dB
-     - 0.48 dB
+     - 0.450 dB
    * - Model against transistors
      - input IP3
-     - 0.61 dB
-     - 0.70 dB (ss_hot)
+     - 0.08 dB
+     - 0.09 dB (ff_cold)
      - at most 1 dB (the project's)
-     - 0.30 dB
-   * - Controller slack
-     - setup and hold, slow and fast corners, 5 % derate, SCK at 50 MHz
-     - 0.110 ns (hold, fast corner)
-     -
-     - at least 0 ns
-     - 0.110 ns
-   * - Controller routing
-     - DRC violations and unrouted nets
-     - 0
-     -
-     - 0
-     -
+     - 0.91 dB
 
 Every mode line was right after every latch edge in all five transient
 benches at every corner they run, and the controller's bench, its reset test
-and its search for states that open two mux gates found nothing. The
-model's input IP3 stays 0.26 dB short of its stretch goal at ff_cold, where
-the transistors' two-tone run meets it; the model adds the stages'
-third-order terms in phase and reads 0.46 to 0.70 dB low (doc/model.rst,
-doc/failures/26-gain-against-iip3.rst).
+and its search for states that open two mux gates found nothing. The gain
+falls with temperature, because the stage currents come from the fixed
+IREF, so the gain rows are tightest at ff_hot and the input IP3 rows at
+ss_cold, the corner of the most gain (doc/failures/34-gain-spread-over-corners.rst).
+The heavy package has every bond at 1.5 times its default, k 0.5 and a
+0.2 nH paddle path.
 
 Curves
 ------
 
 .. image:: sparams.png
 
-S21, S11 and S22 from 2.0 to 2.9 GHz and mu from 0.1 to 10 GHz at the five
-corners, from the sp bench of the CI run of f285480 (make plots). Stage 1's
-tank is tuned below the band so that the input IP3 holds at ff_cold
-(doc/failures/26-gain-against-iip3.rst): S21 peaks near 2.0 to 2.1 GHz and
-falls by about 1.4 dB across the band, and the figures above are taken at
-2.44 GHz.
+S21 (solid), S11 (dashed) and S22 (dotted) from 0.1 to 10 GHz with the band
+shaded, the same near the band, and mu from 0.1 to 10 GHz, at the five
+corners, from the sp bench of CIRUN (make plots). Stage 1's tank resonates
+in the band, so S21 peaks between 2.33 GHz (the slow corners, whose
+capacitors are high) and 2.52 GHz (ff_cold), at most 1.29 dB above the
+band's least figure.
 
 .. image:: nf.png
 
 Noise figure and gain from 2.0 to 2.9 GHz at the five corners, from make
-nf-sweep on 321ab95, the same circuit (doc/curves.rst). The noise figure is specified at
-2.44 GHz; it rises above 5 dB at the slow and fast hot corners well outside
-the band.
+nf-sweep on b58e416, the same circuit (doc/curves.rst). Over the band the
+noise figure moves by at most 0.20 dB (ss_hot); it passes 5 dB at ss_hot
+below 2.01 GHz and above 2.58 GHz.
 
 .. image:: detector.png
 
 ATEST in detector mode against RF input power at 2.44 GHz at tt, and RFOUT
-beside it, from make det-sweep on 71f4c2a, the same circuit (doc/curves.rst).
+beside it, from make det-sweep on b58e416, the same circuit
+(doc/curves.rst). The input 1 dB compression point lies near -15 dBm.
 
 .. image:: layout.png
 
-The drawn core (make picture on f285480, doc/layout.rst).
+The drawn core (make picture on b8d1060, doc/layout.rst).
 
 Test modes
 ----------

@@ -12,16 +12,16 @@ RFOUT, the bias taps and a transmission-gate mux give a production tester a
 DC view of the chip through ATEST, and a serial controller picks the mode.
 
 ```
-                 VDD                          VDD              VDD
-                  |                            |                |
-                 L_D1                         L_D2     rail_clamp, C_DEC (damped)
-                  |                            |
-RFIN --+-- C_ESD -- L_G ----- M1/M2 --D1-- C12 -- M3/M4 --D2-- C_OUT --+-- RFOUT
-       |                       |                  |                    |
-     C_pad  L_ESD             L_S               R_S3          L_OUT   rf_detector -- DET
-       |      |                |                  |              |                   |
-      VSS   VSS_IN           VSS_IN              VSS            VSS                  |
-                 IREF -- lna_bias -- VB1 VB2 VC VC2 VBD ------------------ atest_mux -- ATEST
+                 VDD                            VDD                VDD
+                  |                              |                  |
+                 L_D1                           L_D2       rail_clamp, C_DEC (damped)
+                  |                              |
+RFIN --+-- C_ESD -- L_G ----- M1/M2 --D1-- C12 --+-- M3/M4 --D2-- C_OUT --+-- RFOUT
+       |                       |                 |    |                   |
+     C_pad  L_ESD             L_S             C_TAP  R_S3         L_OUT   rf_detector -- DET
+       |      |                |                 |    |             |                   |
+      VSS   VSS_IN           VSS_IN             VSS  VSS           VSS                  |
+                 IREF -- lna_bias -- VB1 VB2 VC VC2 VBD ------------------- atest_mux -- ATEST
                  SCK SDI SLE RSTN -- nahla_ctl -- PD DET_EN SEL[3:0]
 ```
 
@@ -32,96 +32,110 @@ in Magic (doc/layout.rst) and every transistor-level row below runs on its
 C-only extraction, with the rail clamp, the pad and the six coils around it
 as SPICE, and with the package between the macro and the board in every RF
 and transient bench: VDD through 1.0 nH and 0.1 ohm from a board supply
-decoupled to board ground, VSS through 0.3 nH and 0.1 ohm, and VSS_IN, the
-input loop's own ground, through 0.5 nH and 0.1 ohm (spice/package.spice).
-The figures come from the sign-off runs `signoff run signoff/nahla.toml`
-and `signoff run signoff/nahla_core.toml` that `.ci/run` made on a fresh
-clone of commit f285480 (1589 s on 8 cores, SIGNOFF PASS for both), except
-where a row names another run.
+decoupled to board ground, VSS through 0.3 nH and 0.1 ohm and VSS_IN, the
+input loop's own ground, through 0.5 nH and 0.1 ohm, the two down-bonds
+coupled by k 0.3 and sharing a 0.05 nH path from the paddle to the board
+(spice/package.spice). The figures come from the sign-off runs
+`signoff run signoff/nahla.toml` and `signoff run signoff/nahla_core.toml`
+of CIRUN, except where a line names another run.
 signoff's own table calls the rows of nahla.toml "met on the schematic"
 because the rail clamp is still a schematic. Limits are the
-specification's; s22, det_ft, bias_monitor, idd_corners, iip3_transistors,
-iip3_model_error, the hbm_out rows, the zaps to VDD, op_margin and the
-mode-line rows are the project's own. The zaps from RFIN and RFOUT to VDD
-(the hbm and hbm_out benches, with VSS and VSS_IN floating) and the
-saturation margin of the op bench came after that run, so the table does not
-list them yet; op_margin is not met and stands in the pending list.
+specification's; the rows over the band, the heavy package, S22, the zaps
+to VDD and from RFOUT, idd_corners, op_margin, the two-tone rows, the
+model's IIP3 error, det_ft and bias_monitor are the project's own, and so
+are the mode-line rows (every one 0 at every corner, not listed).
 
-| Row | Limit | tt | Worst corner | Margin | Source |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 11 dB | 13.37 dB | 12.04 dB (ss_hot) | 1.04 dB | extracted |
-| NF at 2.44 GHz | <= 5.0 dB | 3.44 dB | 4.56 dB (ss_hot) | 0.44 dB | extracted |
-| S11, 2.40 to 2.48 GHz | <= -10 dB | -15.1 dB | -12.0 dB (ff_cold) | 2.0 dB | extracted |
-| mu, 0.1 to 10 GHz | > 1 | 1.24 | 1.17 (ss_hot) | 0.17 | extracted |
-| S22, 2.40 to 2.48 GHz | <= -10 dB | -18.3 dB | -14.2 dB (ff_hot) | 4.2 dB | extracted |
-| HBM peak Vgs of M1, 2 kV on RFIN | <= 3.5 V | 1.55 V | 1.62 V (ss_hot) | 1.88 V | extracted |
-| HBM on RFOUT, worst device (detector gate to source) | <= 3.5 V | 1.85 V | 1.89 V (ss_cold) | 1.61 V | extracted |
-| HBM on RFOUT, M4 drain to source and to gate | <= 3.5 V | 0.72, 0.76 V | 0.76, 0.82 V (ss_hot) | 2.68 V | extracted |
-| Supply current, normal | <= 11 mA at tt | 9.87 mA | 10.90 mA (ff_hot) | 1.13 mA at tt | extracted |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 141.4 mV | 97.7 mV (ss_hot) | 82.7 mV | extracted |
-| Detector rise, 10 samples at tt | >= 15 mV | 122.7 mV worst | | 107.7 mV | extracted |
-| Detector rise, 10 samples each at ss_hot, ff_hot | >= 15 mV | | 86.0 mV (ss_hot) | 71.0 mV | extracted, make mismatch on 321ab95 |
-| Detector device fT, and its bias twin | >= 7.32 GHz | 11.4, 10.2 GHz | 10.0, 9.5 GHz (ss_hot) | 2.2 GHz | schematic (det_block bench) |
-| Bias monitor error | <= 5 mV | 0.66 mV | 2.40 mV (ss_cold) | 2.6 mV | extracted |
-| Bias monitor error, 10 samples at tt | <= 5 mV | 0.68 mV worst | | 4.3 mV | extracted |
-| Transient gain (function) | >= 11 dB | 13.26 dB | 11.92 dB (ss_hot) | 0.92 dB | extracted |
-| Wrong mode lines, five transient benches | 0 | 0 | 0 | | extracted, RTL in d_cosim |
-| Power-down current (stretch) | <= 10 uA at ff_hot | | 0.13 uA (ff_hot) | 9.9 uA | extracted |
-| IIP3, two-tone transient | >= -10 dBm | -7.12 dBm | -9.80 dBm (ff_cold) | 0.20 dB | extracted |
-| IIP3 (stretch) | >= -10 dBm | -7.73 dBm | -10.26 dBm (ff_cold) | not met, 0.26 dB short | model |
-| Model against transistors, S21 | <= 0.5 dB | 0.011 dB | 0.016 dB (ff_cold) | 0.48 dB | model and extracted |
-| Model against transistors, IIP3 | <= 1 dB | 0.61 dB | 0.70 dB (ss_hot) | 0.30 dB | model and extracted |
-| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | | RTL in Icarus |
-| Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | 0.110 ns | routed layout, OpenROAD flow |
-| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.44 dB | 4.56 dB (ss_hot) | 0.44 dB | extracted |
+| Row | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | >= 11 dB | 14.20 dB | 11.53 dB (ff_hot) | extracted |
+| Least S21, 2.40 to 2.48 GHz | >= 11 dB | 14.00 dB | 11.38 dB (ff_hot) | extracted |
+| Highest S21, 0.1 to 10 GHz, over the band's least | <= 1.5 dB | 0.25 dB | 1.29 dB (ss_hot) | extracted |
+| S21 at 2.44 less S21 at 1.90 GHz | >= 3 dB | 6.65 dB | 5.64 dB (ss_cold) | extracted |
+| NF at 2.44 GHz | <= 5.0 dB | 3.53 dB | 4.53 dB (ss_hot) | extracted |
+| Worst NF, 2.40 to 2.48 GHz | <= 5.0 dB | 3.57 dB | 4.64 dB (ss_hot) | extracted |
+| S11, 2.40 to 2.48 GHz | <= -10 dB | -21.4 dB | -12.1 dB (ff_cold) | extracted |
+| S22, 2.40 to 2.48 GHz | <= -10 dB | -16.6 dB | -11.4 dB (ff_cold) | extracted |
+| mu, 0.1 to 10 GHz | > 1 | 1.20 | 1.15 (ss_hot) | extracted |
+| mu, heavy package | > 1 | 1.27 | 1.22 (ss_cold) | extracted |
+| S11, heavy package | <= -10 dB | -14.5 dB | -10.2 dB (ss_cold) | extracted |
+| IIP3, two tones at 2.440 and 2.445 GHz | >= -10 dBm | -7.82 dBm | -9.63 dBm (ss_cold) | extracted |
+| IIP3, least of the three in-band pairs | >= -10 dBm | -7.82 dBm | -9.94 dBm (ss_cold) | extracted |
+| IIP3, two tones at 1.900 and 1.905 GHz | >= -10 dBm | 0.48 dBm | -1.82 dBm (ss_cold) | extracted |
+| IIP3 (stretch) | >= -10 dBm | -7.90 dBm | -9.64 dBm (ss_cold) | model |
+| Model against transistors, S21 | <= 0.5 dB | 0.039 dB | 0.050 dB (ss_cold) | model and extracted |
+| Model against transistors, IIP3 | <= 1 dB | 0.08 dB | 0.09 dB (ff_cold) | model and extracted |
+| HBM peak Vgs of M1, 2 kV RFIN to VSS | <= 3.5 V | 1.84 V | 1.93 V (ss_hot) | extracted |
+| HBM RFIN to VDD, M1 gate to source | <= 3.5 V | 1.82 V | 1.90 V (ss_hot) | extracted |
+| HBM RFIN to VDD, M2 drain to source | <= 3.5 V | 2.59 V | 2.77 V (ss_hot) | extracted |
+| HBM RFOUT to VSS, worst device (detector gate to source) | <= 3.5 V | 2.82 V | 2.89 V (ss_cold) | extracted |
+| HBM RFOUT to VDD, worst device (detector switch, drain to gate) | <= 3.5 V | 2.86 V | 3.04 V (ss_hot) | extracted |
+| Supply current, normal | <= 11 mA at tt | 9.56 mA | | extracted |
+| Supply current, every corner | <= 11 mA | 9.56 mA | 10.81 mA (ff_hot) | extracted |
+| Least saturation margin | >= 50 mV | 204.7 mV | 83.4 mV (ss_hot) | extracted |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 182.5 mV | 95.1 mV (ff_hot) | extracted |
+| Detector rise, 10 samples at tt | >= 15 mV |  | 141.2 mV (tt sample 2) | extracted |
+| Detector device fT | >= 7.32 GHz | 11.4 GHz | 10.0 GHz (ss_hot) | schematic (det_block bench) |
+| Detector twin fT | >= 7.32 GHz | 10.2 GHz | 9.5 GHz (ss_hot) | schematic (det_block bench) |
+| Bias monitor error | <= 5 mV | 0.59 mV | 2.42 mV (ss_cold) | extracted |
+| Bias monitor error, 10 samples at tt | <= 5 mV |  | 0.68 mV (tt sample 7) | extracted |
+| Transient gain (function) | >= 11 dB | 14.14 dB | 11.52 dB (ff_hot) | extracted |
+| Power-down current (stretch) | <= 10 uA at ff_hot |  | 0.50 uA (ff_hot) | extracted |
+| Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | RTL in Icarus |
+| Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | routed layout, OpenROAD flow |
+| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.53 dB | 4.53 dB (ss_hot) | extracted |
 
-The drawn core is 157,087 um^2 (584 by 269 um, most of it the 147 pF of
-C_DEC) and its extraction holds 10,044 fF of wiring capacitance (nahla_core.area_um2 and nahla_core.wiring_fF as signoff prints
-them). DRC (KLayout's deck and Magic's full rules) finds nothing, LVS
-matches, and the planted layout fault (a missing gate via on a replica)
-fails LVS. The detector's fT rows are taken on the det_block bench, which
-still simulates the detector and its twin from their schematics, because
-the extraction merges and renumbers devices.
+The heavy package has every bond at 1.5 times its default, the down-bonds
+coupled by k 0.5 and a 0.2 nH paddle path. The drawn core is 157,087 um^2
+(584 by 269 um, most of it the 147 pF of C_DEC) and its extraction holds
+10,564 fF of wiring capacitance (nahla_core.area_um2 and
+nahla_core.wiring_fF as signoff prints them). DRC (KLayout's deck and
+Magic's full rules) finds nothing, LVS matches, and the planted layout fault
+(a missing gate via on a replica) fails LVS. The detector's fT rows are
+taken on the det_block bench, which still simulates the detector and its
+twin from their schematics, because the extraction merges and renumbers
+devices.
 
-Stage 1 runs at 5.16 mA and stage 2 at 4.46 mA at tt (idd bench), stage 2
-with its cascode gate on VC2, a bias of its own. The output match ends in L_OUT from RFOUT
-to VSS, which carries a zap on RFOUT: 2 kV from RFOUT takes the pin to
-9.5 V and puts 1.23 A through L_OUT and the VSS bond, while the detector's
-gate is clamped to VDD by MP_RFG. The stage-1 tank (L_D1 9 nH) is detuned
-below the band so that the input IP3 holds at ff_cold, the corner of the
-most gain; that gives up part of the gain plan, whose targets were about
-15 dB at tt and 13 dB at every corner, and leaves the worst NF 0.06 dB over
-its target of 4.5 dB (doc/failures/26-gain-against-iip3.rst, both on the
-pending list). The chain's real-number model (doc/model.rst) takes its
-parameters from block runs of the extraction, with the input network and
-the amplifier joined at every net they share, and agrees with the
-transistors within 0.016 dB on S21 and 0.70 dB on IIP3; its IIP3 reads
-0.46 to 0.70 dB below the transistors' because it adds the stages' third-order
-terms in phase, so the stretch row misses at ff_cold by 0.26 dB while the
-two-tone transient meets -10 dBm there. The controller goes through the
-OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate
-(doc/flow.rst).
+Stage 1's tank resonates in the band (L_D1 5.95 nH with about 500 ohm of
+R_SH1 across it), so S21 peaks between 2.33 GHz at the slow corners and
+2.52 GHz at ff_cold and never more than 1.29 dB above the band's least
+figure. The gain is set by design rather than by detuning: C12 and C_TAP
+divide D1 down to about 0.4 at M3's gate, whose input charge and
+transconductance were the chain's main third-order terms
+(doc/failures/32-iip3-from-stage2-input.rst), and stage 2 makes the gain
+back with less degeneration (R_S3 31 ohm) and a higher load impedance
+(R_SH2 about 200 ohm, matched by the output network). M1 sits in an
+isolated p-well with its body on S1, and C_VB1 returns to S1; the cascode
+M2 and C_VC1 stay on the substrate, because on S1 they fed D1's swing
+into the input loop (doc/failures/29-cascode-on-s1.rst). Stage 1 runs at
+4.95 mA and stage 2 at 4.43 mA at tt (idd bench), and every signal-path
+and bias device keeps at least 83 mV of saturation margin (op bench).
 
-The rows over the whole band (s21_band, s21_peak, s21_reject, nf_band,
-iip3_band and iip3_1g9) and the rows of the heavy package (mu_heavy and
-s11_heavy, every bond at 1.5 times its default, the down-bonds coupled by
-0.5 and a 0.2 nH paddle path) are newer than the CI run of f285480 and have
-no figures in the table yet. The twotone bench runs four tone pairs (2.400,
-2.440, 2.475 and 1.900 GHz, each with a second tone 5 MHz above), and the
-noise bench runs from 2.40 to 2.48 GHz in 10 MHz steps.
+The stage currents come from the bench's fixed 10 uA, so the gain falls
+with temperature and with the fast corner's low-ohmic poly: S21 runs from
+11.53 dB at ff_hot to 15.43 dB at ss_cold. Several rows are met with little
+to spare at the ends of that spread: S21 at ff_hot by 0.53 dB, the least
+in-band IIP3 at ss_cold by 0.06 dB (the 2.400/2.405 GHz pair), S11 in the
+heavy package at ss_cold by 0.19 dB, and the in-band noise figure at ss_hot
+by 0.36 dB. The plan's design targets of about 15 dB at tt and 13 dB over
+the band at every corner, an NF of 4.5 dB, an IIP3 of -9 dBm, an output
+IP3 of +7 to +8 dBm and 6 dB of rejection at 1.9 GHz are not all met
+together, and stand on the pending list with the searches that tried
+(doc/failures/34-gain-spread-over-corners.rst).
 
-The last `make package-sweep` (doc/package_sweep.rst), on 08af8f4 and before
-the down-bonds were coupled, held every row for a VDD bond of 0 to 2 nH, a
-VSS bond of 0.25 to 0.3 nH and a VSS_IN bond of 0.25 to 0.5 nH; mu above 1
-and S11 at or under -10 dB over the whole sweep, each bond to 2 nH and all
-three at 1.5 times the default, is not met and stays on the pending list
-(package_range). The crossings of slow transistors with fast passives and
-the detector mismatch at the hot corners were run again on the package
-design and held every row (doc/corners.rst); the worst crossing is S21 11.56
-dB with fast transistors, slow passives and 85 C. The plots below show the
-match and mu over the five corners from the sp bench of the CI run (make
-plots), and the drawn core (make picture); the datasheet adds the noise
-figure and the detector's curve.
+The chain's real-number model (doc/model.rst) takes its parameters from
+block runs of the extraction and agrees with the transistors within
+0.050 dB on S21 and 0.09 dB on IIP3; it meets the stretch row iip3 at every
+corner. The controller goes through the OpenROAD flow on sky130hd at its
+slow and fast corners with a 5 % derate (doc/flow.rst).
+
+PACKAGESWEEP
+
+CROSSINGS
+
+The plots below show S21, S11 and S22 from 0.1 to 10 GHz and mu over the
+five corners from the sp bench of the CI run (make plots), and the drawn
+core (make picture); the datasheet adds the noise figure and the
+detector's curve.
 
 ![S-parameters and mu at five corners](doc/sparams.png)
 

@@ -36,7 +36,7 @@ Pins
      - 1.7 to 1.9 V; VSS is the ground of every block but the input loop
    * - VSS_IN
      - ground
-     - the return of L_ESD and L_S alone, bonded to the board apart from
+     - the return of L_ESD and L_S alone, down-bonded to the paddle apart from
        VSS, with no substrate tap on the die
    * - IREF
      - input
@@ -61,12 +61,46 @@ The six coils are outside the drawn core and connect to its pins: L_ESD
 from VDD to D2 and L_OUT (12.8 nH) from RFOUT to VSS. Every figure assumes a Q of 12 at
 2.44 GHz for each of them, modelled as a series resistance, and a pad of
 100 fF on RFIN and on RFOUT. L_ESD and L_S return to VSS_IN on a metal strap
-of their own; the two grounds meet only on the board. The wiring resistance
+of their own; the two grounds meet only off the die, at the paddle. The wiring resistance
 that the extraction leaves out (R_WIRE_IN 0.01 ohm, R_GPOLY 0.97 ohm,
 R_SBUS 0.08 ohm) is worked out from the drawn geometry and included. The
 drawn core is 584 by 269 um (doc/layout.rst).
 
-PACKAGETABLE
+Every figure holds in this package, which every bench carries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Connection
+     - Default
+     - Range in which every row holds (make package-sweep)
+   * - VDD
+     - 1.0 nH and 0.1 ohm from a board supply decoupled to board ground
+     - 0.25 to 2 nH
+   * - VSS
+     - 0.3 nH and 0.1 ohm to the paddle (several down-bonds)
+     - 0.2 to 0.4 nH
+   * - VSS_IN
+     - 0.5 nH and 0.1 ohm to the paddle
+     - 0.35 to 0.65 nH
+   * - VSS to VSS_IN
+     - coupling k = 0.3 (the down-bonds run side by side)
+     - 0.1 to 0.4
+   * - Paddle
+     - 0.05 nH from the paddle to board ground, shared by VSS and VSS_IN
+     - 0 to 0.1 nH
+   * - RFIN, RFOUT
+     - 50 ohm source and load on board ground
+     -
+
+Each range holds with the other connections at their defaults, from make
+package-sweep on b58e416 (doc/package_sweep.rst, a sweep outside CI). The
+macro stays stable (mu at least 1.09) over the whole swept window, up to
+0.6 nH of VSS, k 0 to 0.5, 0.2 nH of paddle path and every bond at 1.5
+times its default together; beyond the ranges above a longer ground path
+adds gain at the slow corners, which takes the input IP3 at ss_cold under
+-10 dBm, and the output match drifts. The integrator matches its own bond
+wires on RFIN and RFOUT.
 
 The macro protects RFIN and RFOUT itself: a 2 kV human-body-model zap on
 RFIN goes through L_ESD, and one on RFOUT through L_OUT; there only the

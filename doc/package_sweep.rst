@@ -64,9 +64,8 @@ run of ``signoff sim signoff/package.toml sp noise twotone_centre --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --at kbond=0.1`` with its own folder (here
 ``build/package_sweep/kbond_0.1``), and its corners run in parallel on
 ``JOBS`` cores, 6 by default. A setting takes about as long as its slowest
-two-tone run, since sp and noise take a few seconds. The two-tone run took
-about 75 s at tt, so we expect the whole sweep to take 40 to 50 minutes on
-6 cores; it has not been timed.
+two-tone run, since sp and noise take a few seconds. ``make package-sweep
+JOBS=8`` on commit b58e416 took 35 minutes on 8 cores.
 
 benches/package_sweep.py takes each row's worst figure over the corners
 from the run's values.csv, checks it against signoff's own table.md, and
@@ -87,67 +86,85 @@ PACKAGE_LVSS="0.25n 0.3n 0.35n"``, and a single setting at one corner with
 Results
 -------
 
-The sweep over the window above has not been run yet. Only single settings
-at tt have been run through the target, as a check of the target and the
-reader. The table below is
-the output of the earlier sweep, ``make package-sweep JOBS=4`` on commit
-08af8f4 (extracted core, coils of spice/nahla_top.spice), written by the
-reader of that time. It swept each bond from 0 to 2 nH with a package that
-had no coupling between the down-bonds and no paddle path, and it had no
-band figures and no IIP3.
+``make package-sweep JOBS=8`` on commit b58e416, the band-tuned design
+(extracted core, coils of spice/nahla_top.spice), wrote the table below
+(build/package_sweep/table.rst, every figure in figures.csv). The rows
+lvdd=1n, lvss=0.3n, lvssin=0.5n, kbond=0.3 and lpaddle=0.05n are all the
+default package and agree with each other and with the sign-off run.
 
-=================================  ============  ==============  ==============  =============  ===========  =================  ==============
-Setting                            S21 (dB)      S11 (dB)        S22 (dB)        mu             NF (dB)      Rows missed        Targets missed
-=================================  ============  ==============  ==============  =============  ===========  =================  ==============
-lvdd=0n                            12.53 ff_hot  -12.73 ff_cold  -10.46 ff_cold  1.11 ss_hot    4.72 ss_hot  none               none
-lvdd=0.25n                         12.48 ss_hot  -14.18 ff_cold  -13.62 ff_hot   1.14 ss_hot    4.61 ss_hot  none               none
-lvdd=0.5n                          12.26 ss_hot  -13.15 ff_cold  -14.19 ff_hot   1.16 ss_hot    4.58 ss_hot  none               none
-lvdd=1n                            12.04 ss_hot  -12.01 ff_cold  -14.16 ff_hot   1.17 ss_hot    4.56 ss_hot  none               none
-lvdd=1.5n                          11.92 ss_hot  -11.51 ff_cold  -13.93 ff_cold  1.18 ss_hot    4.55 ss_hot  none               s11
-lvdd=2n                            11.86 ss_hot  -11.23 ff_cold  -13.59 ff_cold  1.19 ss_hot    4.55 ss_hot  none               s11
-lvss=0n                            12.31 ff_hot  -14.64 ff_cold  -9.80 ff_cold   1.11 ss_hot    4.68 ss_hot  s22                none
-lvss=0.25n                         12.16 ss_hot  -13.04 ff_cold  -13.81 ff_hot   1.16 ss_hot    4.57 ss_hot  none               none
-lvss=0.5n                          11.52 ss_hot  -8.92 ff_cold   -11.57 ff_cold  0.93 ss_cold   4.51 ss_hot  s11, mu            s11, mu
-lvss=1n                            10.39 ss_hot  -5.70 ff_cold   -7.71 ff_cold   0.19 ss_cold   4.46 ss_hot  s21, s11, s22, mu  s11, mu
-lvss=1.5n                          9.61 ss_hot   -4.61 ff_cold   -6.33 ff_cold   -0.03 ss_cold  4.44 ss_hot  s21, s11, s22, mu  s11, mu
-lvss=2n                            9.06 ss_hot   -4.11 ff_cold   -5.54 ff_cold   -0.14 ff_cold  4.43 ss_hot  s21, s11, s22, mu  s11, mu
-lvssin=0n                          13.35 ss_hot  -6.15 ss_hot    -11.46 ss_cold  1.20 ss_hot    5.09 ss_hot  s11, nf            s11
-lvssin=0.25n                       12.80 ss_hot  -10.07 ss_hot   -13.06 ss_cold  1.18 ss_hot    4.77 ss_hot  none               s11
-lvssin=0.5n                        12.04 ss_hot  -12.01 ff_cold  -14.16 ff_hot   1.17 ss_hot    4.56 ss_hot  none               none
-lvssin=1n                          10.31 ss_hot  -6.61 ff_cold   -12.36 ff_hot   1.17 ss_hot    4.49 ss_hot  s21, s11           s11
-lvssin=1.5n                        8.67 ss_hot   -4.79 ff_cold   -11.60 ff_hot   1.17 ss_hot    4.83 ss_hot  s21, s11           s11
-lvssin=2n                          7.24 ss_hot   -3.91 ff_cold   -11.23 ff_hot   1.17 ss_hot    5.44 ss_hot  s21, s11, nf       s11
-lvdd=1.5n lvss=0.45n lvssin=0.75n  10.52 ss_hot  -6.82 ff_cold   -11.35 ff_cold  0.89 ss_cold   4.42 ss_hot  s21, s11, mu       s11, mu
-=================================  ============  ==============  ==============  =============  ===========  =================  ==============
+========================================================  ============  =============  ==============  ==============  ============  ===========  ============  ==============  ==========================  ==============
+Setting                                                   S21 (dB)      S21 band (dB)  S11 (dB)        S22 (dB)        mu            NF (dB)      NF band (dB)  IIP3 (dBm)      Rows missed                 Targets missed
+========================================================  ============  =============  ==============  ==============  ============  ===========  ============  ==============  ==========================  ==============
+lvdd=0n                                                   10.70 ff_hot  10.65 ff_hot   -12.27 ff_cold  -11.05 ff_cold  1.09 ss_hot   4.55 ss_hot  4.66 ss_hot   -7.43 ss_cold   s21, s21_band               mu
+lvdd=0.25n                                                11.17 ff_hot  11.07 ff_hot   -12.30 ff_cold  -11.27 ff_cold  1.11 ss_hot   4.53 ss_hot  4.65 ss_hot   -8.67 ss_cold   none                        none
+lvdd=0.5n                                                 11.36 ff_hot  11.24 ff_hot   -12.21 ff_cold  -11.33 ff_cold  1.13 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.18 ss_cold   none                        none
+lvdd=1n                                                   11.53 ff_hot  11.38 ff_hot   -12.08 ff_cold  -11.37 ff_cold  1.15 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.63 ss_cold   none                        none
+lvdd=1.5n                                                 11.61 ff_hot  11.45 ff_hot   -12.01 ff_cold  -11.25 ss_hot   1.16 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.84 ss_cold   none                        none
+lvdd=2n                                                   11.65 ff_hot  11.48 ff_hot   -11.96 ff_cold  -11.17 ss_hot   1.17 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.96 ss_cold   none                        s11
+lvss=0.2n                                                 11.33 ff_hot  11.19 ff_hot   -12.55 ff_cold  -10.91 ff_cold  1.13 ss_hot   4.54 ss_hot  4.65 ss_hot   -9.23 ss_cold   none                        none
+lvss=0.3n                                                 11.53 ff_hot  11.38 ff_hot   -12.08 ff_cold  -11.37 ff_cold  1.15 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.63 ss_cold   none                        none
+lvss=0.4n                                                 11.70 ff_hot  11.54 ff_hot   -11.58 ff_cold  -10.69 ss_hot   1.18 ss_hot   4.52 ss_hot  4.63 ss_hot   -9.95 ss_cold   none                        s11
+lvss=0.5n                                                 11.84 ff_hot  11.68 ff_hot   -11.10 ff_cold  -10.05 ss_hot   1.20 ss_hot   4.51 ss_hot  4.62 ss_hot   -10.19 ss_cold  iip3_centre                 s11
+lvss=0.6n                                                 11.96 ff_hot  11.80 ff_hot   -10.65 ff_cold  -9.46 ss_hot    1.22 ss_cold  4.50 ss_hot  4.61 ss_hot   -10.40 ss_cold  s22, s21_peak, iip3_centre  s11
+lvssin=0.35n                                              11.81 ff_hot  11.69 ff_hot   -14.43 ff_cold  -11.25 ss_hot   1.15 ss_hot   4.56 ss_hot  4.68 ss_hot   -9.84 ss_cold   none                        none
+lvssin=0.45n                                              11.62 ff_hot  11.48 ff_hot   -12.78 ff_cold  -11.34 ss_hot   1.15 ss_hot   4.54 ss_hot  4.65 ss_hot   -9.71 ss_cold   none                        none
+lvssin=0.5n                                               11.53 ff_hot  11.38 ff_hot   -12.08 ff_cold  -11.37 ff_cold  1.15 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.63 ss_cold   none                        none
+lvssin=0.55n                                              11.43 ff_hot  11.28 ff_hot   -11.45 ff_cold  -11.34 ff_cold  1.15 ss_hot   4.52 ss_hot  4.63 ss_hot   -9.55 ss_cold   none                        s11
+lvssin=0.65n                                              11.23 ff_hot  11.07 ff_hot   -10.36 ff_cold  -11.29 ff_cold  1.15 ss_hot   4.51 ss_hot  4.61 ss_hot   -9.39 ss_cold   none                        s11
+kbond=0                                                   11.29 ff_hot  11.20 ff_hot   -9.44 ff_cold   -9.88 ss_hot    1.15 ss_hot   4.47 ss_hot  4.57 ss_hot   -8.78 ss_cold   s11, s22, s21_peak          s11
+kbond=0.1                                                 11.38 ff_hot  11.27 ff_hot   -10.21 ff_cold  -10.32 ss_hot   1.15 ss_hot   4.49 ss_hot  4.59 ss_hot   -9.07 ss_cold   none                        s11
+kbond=0.2                                                 11.46 ff_hot  11.33 ff_hot   -11.08 ff_cold  -10.82 ss_hot   1.15 ss_hot   4.51 ss_hot  4.62 ss_hot   -9.35 ss_cold   none                        s11
+kbond=0.3                                                 11.53 ff_hot  11.38 ff_hot   -12.08 ff_cold  -11.37 ff_cold  1.15 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.63 ss_cold   none                        none
+kbond=0.4                                                 11.59 ff_hot  11.42 ff_hot   -13.22 ff_cold  -10.70 ff_cold  1.15 ss_hot   4.55 ss_hot  4.67 ss_hot   -9.89 ss_cold   none                        none
+kbond=0.5                                                 11.64 ff_hot  11.45 ff_hot   -12.94 ss_cold  -10.05 ff_cold  1.15 ss_hot   4.57 ss_hot  4.69 ss_hot   -10.14 ss_cold  iip3_centre                 none
+lpaddle=0n                                                11.47 ff_hot  11.35 ff_hot   -12.02 ff_cold  -11.13 ss_hot   1.14 ss_hot   4.52 ss_hot  4.63 ss_hot   -9.28 ss_cold   none                        none
+lpaddle=0.05n                                             11.53 ff_hot  11.38 ff_hot   -12.08 ff_cold  -11.37 ff_cold  1.15 ss_hot   4.53 ss_hot  4.64 ss_hot   -9.63 ss_cold   none                        none
+lpaddle=0.1n                                              11.58 ff_hot  11.40 ff_hot   -12.10 ff_cold  -10.98 ff_cold  1.16 ss_hot   4.53 ss_hot  4.65 ss_hot   -9.96 ss_cold   none                        none
+lpaddle=0.15n                                             11.63 ff_hot  11.43 ff_hot   -12.09 ff_cold  -10.61 ff_cold  1.17 ss_hot   4.54 ss_hot  4.65 ss_hot   -10.28 ss_cold  iip3_centre                 none
+lpaddle=0.2n                                              11.67 ff_hot  11.45 ff_hot   -12.05 ff_cold  -10.26 ff_cold  1.19 ss_hot   4.55 ss_hot  4.66 ss_hot   -10.58 ss_cold  iip3_centre                 none
+lvdd=1.5n lvss=0.45n lvssin=0.75n kbond=0.5 lpaddle=0.2n  11.82 ff_hot  11.46 ff_hot   -10.19 ss_cold  -8.91 ff_cold   1.22 ss_cold  4.56 ss_hot  4.68 ss_hot   -12.04 ss_cold  s22, iip3_centre            s11
+========================================================  ============  =============  ==============  ==============  ============  ===========  ============  ==============  ==========================  ==============
 
-Limits: S21 at least 11 dB, S11 at most -10 dB, S22 at most -10 dB, mu at least 1, NF at most 5 dB. Targets: S11 at most -12 dB, mu at least 1.1.
+Limits: S21 at least 11 dB, S21 band at least 11 dB, S11 at most -10 dB, S22 at most -10 dB, mu at least 1, NF at most 5 dB, NF band at most 5 dB, IIP3 at least -10 dBm. Targets: S11 at most -12 dB, mu at least 1.1.
 
-Every row holds at every corner with lvdd at 0 to 2 nH.
-Every row holds at every corner with lvss at 0.25 nH.
-Every row holds at every corner with lvssin at 0.25 to 0.5 nH.
+Every row holds at every corner with lvdd at 0.25 to 2 nH.
+Every row holds at every corner with lvss at 0.2 to 0.4 nH.
+Every row holds at every corner with lvssin at 0.35 to 0.65 nH.
+Every row holds at every corner with kbond at 0.1 to 0.4.
+Every row holds at every corner with lpaddle at 0 to 0.1 nH.
 
-The rows lvdd=1n and lvssin=0.5n are both the default package and agree,
-as they must. The VDD bond can be anything from 0 to 2 nH: C_DEC and
-R_DAMP keep the die's supply quiet, and mu stays at 1.11 or more. Only S11
-at ff_cold drifts, to -11.2 dB at 2 nH, under the -12 dB target but inside
-the limit.
+mu stays at 1.09 or more over the whole window, the heavy package included:
+the loss of stability that the earlier design met at 0.5 nH of VSS bond is
+gone (doc/failures/29-cascode-on-s1.rst, 30-shared-package-paths.rst).
+What a package can still cost is gain and linearity, as the rows show.
 
-The VSS bond is the tight one. The die floats on it (with the VDD bond in
-parallel through C_DEC), and the output current returns through it, so a
-longer VSS bond feeds the output back into stage 1
-(doc/failures/21-package-island.rst). At 0.5 nH mu falls to 0.93 at
-ss_cold and S11 to -8.9 dB; at 0 nH S22 misses at ff_cold (-9.8 dB),
-because the output match was tuned with the default bond in it. Every row
-holds at 0.25 and 0.3 nH (the default), so the integrator must keep the
-VSS connection between about 0.25 and 0.3 nH, for example with four or
-more parallel down-bonds to the paddle.
+- A longer ground path, whether a longer VSS bond, more coupling between
+  the down-bonds or a longer paddle path, adds gain at the slow corners and
+  so takes IIP3 at ss_cold under -10 dBm: at 0.5 nH of VSS bond, at k 0.5
+  and at 0.15 nH of paddle path. At 0.6 nH of VSS bond S22 misses
+  (-9.5 dB at ss_hot) and S21 peaks 1.5 dB over the band.
+- Without coupling (k 0) the match, tuned with k 0.3, misses: S11 -9.4 dB
+  at ff_cold and S22 -9.9 dB at ss_hot. From k 0.1 to 0.4 every row holds.
+- With no VDD bond at all S21 at ff_hot falls to 10.7 dB; from 0.25 to
+  2 nH every row holds.
+- The VSS_IN bond moves the input match: from 0.35 to 0.65 nH every row
+  holds, with S11 up to -10.4 dB at 0.65 nH.
+- The heavy package holds stability and S11 (the rows mu_heavy and
+  s11_heavy of the sign-off) but misses S22 (-8.9 dB at ff_cold) and IIP3
+  (-12.0 dBm at ss_cold).
 
-The VSS_IN bond is part of stage 1's degeneration and of the input match,
-so S11 and the gain move with it in both directions. Every row holds from
-0.25 to 0.5 nH (at 0.25 nH S11 is -10.1 dB at ss_hot, under the target).
-At 1 nH S11 reads -6.6 dB and S21 10.3 dB. All three bonds at 1.5 times
-their defaults fail S21, S11 and mu, mostly through the longer VSS bond.
-
-The target of mu above 1 and S11 at or below -10 dB over the whole sweep is
-not met: it holds for the VDD bond alone. It stands in the pending list
+The window in which every row holds at every corner is therefore: VDD 0.25
+to 2 nH, VSS 0.2 to 0.4 nH, VSS_IN 0.35 to 0.65 nH, k 0.1 to 0.4 and a
+paddle path up to 0.1 nH, each with the others at their defaults. The plan
+asks for VSS up to 0.6 nH, k from 0 to 0.5, 0.2 nH of paddle path and all
+at 1.5 times together; what misses there stands in the pending list
 (package_range).
+
+Earlier sweeps
+--------------
+
+The sweep on commit 08af8f4, before the down-bonds were coupled and with
+stage 1 tuned below the band, held every row only for 0.25 to 0.3 nH of VSS
+bond: at 0.5 nH mu fell to 0.93 at ss_cold and S11 to -8.9 dB, and with
+every bond at 1.5 times mu was 0.89. Its table is in the history of this
+file.

@@ -5,18 +5,18 @@ The CI sign-off runs the five locked corners, where the passives follow the
 transistors (high resistance and capacitance at ss, low at ff). Two sweeps
 outside CI check what lies between them: ``make crossings`` and ``make
 mismatch``. The first section gives them on the design as it stands, the
-package design of commit 321ab95 (extracted core, package in every bench).
-The sections after it are the runs on earlier designs, kept for their
-history: first on the schematic of commit 5f1ee9e, then on the first drawn
-core.
+band-tuned design of commit b58e416 (extracted core, package in every
+bench). The sections after it are the runs on earlier designs, kept for
+their history: the package design of commit 321ab95, the schematic of
+commit 5f1ee9e, then the first drawn core.
 
-The package design
-------------------
+The band-tuned design
+---------------------
 
 ``make crossings JOBS=4`` (signoff/crossings.toml, slow transistors with
 fast passives and fast transistors with slow passives, each at 1.7 V and
-both ends of the temperature range) ended SIGNOFF PASS on commit 321ab95,
-every row met at every crossing:
+both ends of the temperature range) ended SIGNOFF PASS on commit b58e416,
+every row met at every crossing, in 3.3 minutes:
 
 .. list-table::
    :header-rows: 1
@@ -29,40 +29,40 @@ every row met at every crossing:
      - ff, slow RC, 85 C
    * - S21 (dB)
      - at least 11
-     - 13.68
-     - 12.34
-     - 14.09
-     - 11.56
+     - 13.86
+     - 12.74
+     - 15.25
+     - 12.57
    * - NF (dB)
      - at most 5.0
-     - 2.77
-     - 4.25
+     - 2.94
+     - 4.52
      - 2.48
-     - 4.13
+     - 4.17
    * - S11, worst in band (dB)
      - at most -10
-     - -12.53
-     - -14.48
-     - -13.48
-     - -14.16
+     - -13.88
+     - -14.56
+     - -17.93
+     - -14.92
    * - S22, worst in band (dB)
      - at most -10
-     - -13.05
-     - -13.07
-     - -13.87
-     - -16.15
+     - -11.87
+     - -12.56
+     - -14.70
+     - -12.64
    * - mu, least
      - above 1
-     - 1.261
-     - 1.229
-     - 1.261
-     - 1.231
+     - 1.211
+     - 1.196
+     - 1.198
+     - 1.194
    * - Detector rise, -30 to -20 dBm (mV)
      - at least 15
-     - 135.2
-     - 74.7
-     - 245.4
-     - 106.0
+     - 155.0
+     - 93.5
+     - 320.3
+     - 142.3
    * - Detector block rise, -15 to -5 dBm at RFOUT (mV)
      - at least 15
      - 235.8
@@ -88,12 +88,29 @@ every row met at every crossing:
      - 0.0023
      - 0.0067
 
-The least S21, 11.56 dB with fast transistors, slow passives and 85 C,
-leaves 0.56 dB to the specification's row: the stage-1 tank is detuned for
-the input IP3 (doc/failures/26-gain-against-iip3.rst), and slow passives
-move it further from the band.
+The least S21 at a crossing, 12.57 dB with fast transistors, slow passives
+and 85 C, is above the 11.53 dB of the locked ff_hot corner: slow passives
+raise the poly loads and so the gain, and the crossings' supply of 1.7 V
+costs less than that. The crossings configuration holds no rows over the
+band.
 
 ``make mismatch JOBS=4`` on the same commit ran the det bench over the ten
+fixed-seed mismatch samples at ss_hot and at ff_hot, in 11.2 minutes. The
+worst rise was 80.9 mV (ff_hot, sample 2) against 15 mV, and the best
+192.9 mV (ss_hot); without mismatch the two corners read 163.9 and
+95.1 mV. ATEST at -30 dBm spread from 277 to 534 mV over those twenty
+samples, and at -20 dBm from 403 to 661 mV.
+
+The package design of commit 321ab95
+------------------------------------
+
+``make crossings JOBS=4`` ended SIGNOFF PASS on commit 321ab95, every row
+met at every crossing, with S21 at least 11.56 dB (fast transistors, slow
+passives, 85 C), NF at most 4.25 dB, S11 at most -12.53 dB, S22 at most
+-13.05 dB, mu at least 1.229 and a detector rise of at least 74.7 mV. The
+full table is in the history of this file.
+
+``make mismatch JOBS=4`` on commit 321ab95 ran the det bench over the ten
 fixed-seed mismatch samples at ss_hot and at ff_hot. The worst rise was
 86.0 mV (ss_hot, sample 7) against 15 mV, and the best 110.0 mV (ff_hot,
 sample 5); without mismatch the two corners read 97.8 and 104.7 mV. ATEST

@@ -128,9 +128,22 @@ block runs of the extraction and agrees with the transistors within
 corner. The controller goes through the OpenROAD flow on sky130hd at its
 slow and fast corners with a 5 % derate (doc/flow.rst).
 
-PACKAGESWEEP
+`make package-sweep` (doc/package_sweep.rst, run on b58e416, 35 minutes on
+8 cores) moves each parameter of the package alone over the window an
+integrator can hold and then all together at 1.5 times. mu stays at 1.09 or
+more over all of it, and every row holds for a VDD bond of 0.25 to 2 nH, a
+VSS bond of 0.2 to 0.4 nH, a VSS_IN bond of 0.35 to 0.65 nH, coupling of
+0.1 to 0.4 and a paddle path up to 0.1 nH. Longer ground paths add gain at
+the slow corners and take the input IP3 at ss_cold under -10 dBm, and
+k = 0 or 0.6 nH of VSS detune the match; those misses stand on the pending
+list (package_range).
 
-CROSSINGS
+The crossings of slow transistors with fast passives and of fast
+transistors with slow passives (make crossings) and the detector mismatch
+at the hot corners (make mismatch) were run again on b58e416 and held every
+row (doc/corners.rst); the worst crossing is S21 12.57 dB with fast
+transistors, slow passives and 85 C, and the worst mismatch sample rises
+80.9 mV (ff_hot).
 
 The plots below show S21, S11 and S22 from 0.1 to 10 GHz and mu over the
 five corners from the sp bench of the CI run (make plots), and the drawn

@@ -434,9 +434,9 @@ after the latch edge or after a change of the tone is enough for ATEST):
 
 The DC windows below are the spread of the five corners and of the mismatch
 samples, all on the extracted core, with a margin of 10 % of the value on
-each side. The samples are the ten at tt in the CI run (the detector and the
+each side. The samples are the ten at tt in CIRUN (the detector and the
 bias monitor) and, for the detector, the ten each at ss_hot and ff_hot of
-make mismatch on 321ab95 (doc/corners.rst), the same circuit and core.
+make mismatch on b58e416 (doc/corners.rst), the same circuit and core.
 
 .. list-table::
    :header-rows: 1
@@ -448,38 +448,38 @@ make mismatch on 321ab95 (doc/corners.rst), the same circuit and core.
      - Window
    * - 1
      - supply current, normal
-     - 9.87 mA
-     - 9.12 (ss_cold) to 10.90 mA (ff_hot)
-     - 8.2 to 12.0 mA
+     - 9.56 mA
+     - 8.59 (ss_cold) to 10.81 mA (ff_hot)
+     - 7.7 to 11.9 mA
    * - 2
      - ATEST at -30 dBm
-     - 385 mV
-     - 338 to 448 mV over the corners, 316 to 530 mV over the samples
-     - 285 to 583 mV
+     - 408 mV
+     - 359 to 475 mV over the corners, 262 to 534 mV over the samples
+     - 236 to 587 mV
    * - 2
      - ATEST rise, -30 to -20 dBm
-     - 141.4 mV
-     - 86.0 (ss_hot sample) to 240.1 mV (ff_cold)
+     - 182.5 mV
+     - 80.9 (ff_hot sample) to 268.4 mV (ss_cold)
      - at least 15 mV
    * - 3
      - VB1
-     - 0.738 V
-     - 0.680 to 0.801 V over the corners, 0.731 to 0.746 V over the samples
+     - 0.733 V
+     - 0.674 to 0.797 V over the corners, 0.722 to 0.748 V over the samples
      - 0.61 to 0.88 V
    * - 3
      - VB2
-     - 1.046 V
-     - 0.969 to 1.119 V over the corners, 1.019 to 1.071 V over the samples
-     - 0.87 to 1.23 V
+     - 0.938 V
+     - 0.879 to 0.998 V over the corners, 0.905 to 0.981 V over the samples
+     - 0.79 to 1.10 V
    * - 3
      - VBD
-     - 0.748 V
-     - 0.677 to 0.815 V over the corners, 0.730 to 0.751 V over the samples
+     - 0.752 V
+     - 0.683 to 0.816 V over the corners, 0.728 to 0.762 V over the samples
      - 0.61 to 0.90 V
    * - 4
      - supply current, power-down
      -
-     - 0.13 uA at ff_hot, the leakiest corner (the only one run)
+     - 0.50 uA at ff_hot, the leakiest corner (the only one run)
      - at most 10 uA
 
 ATEST at -30 dBm spreads widely over the samples because the offset between

@@ -7,7 +7,9 @@ match. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 9.6 mA.
 A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
-Every figure here comes from CIRUN, unless a line names another run. The RF and
+Every figure here comes from the fresh-clone run of .ci/run on commit
+02e7702 (959 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
+signoff/nahla_core.toml), unless a line names another run. The RF and
 transient figures are simulated on the C-only extraction of the drawn core,
 with the pad, the coils and the rail clamp (a schematic) around it. The
 model's figures come from the chain model, whose parameters are block runs
@@ -325,7 +327,7 @@ Curves
 
 S21 (solid), S11 (dashed) and S22 (dotted) from 0.1 to 10 GHz with the band
 shaded, the same near the band, and mu from 0.1 to 10 GHz, at the five
-corners, from the sp bench of CIRUN (make plots). Stage 1's tank resonates
+corners, from the sp bench of the CI run of 02e7702 (make plots). Stage 1's tank resonates
 in the band, so S21 peaks between 2.33 GHz (the slow corners, whose
 capacitors are high) and 2.52 GHz (ff_cold), at most 1.29 dB above the
 band's least figure.
@@ -434,7 +436,7 @@ after the latch edge or after a change of the tone is enough for ATEST):
 
 The DC windows below are the spread of the five corners and of the mismatch
 samples, all on the extracted core, with a margin of 10 % of the value on
-each side. The samples are the ten at tt in CIRUN (the detector and the
+each side. The samples are the ten at tt in the CI run of 02e7702 (the detector and the
 bias monitor) and, for the detector, the ten each at ss_hot and ff_hot of
 make mismatch on b58e416 (doc/corners.rst), the same circuit and core.
 

@@ -330,9 +330,9 @@ On this extraction the core's noise row misses at ss_hot: ``signoff run
 signoff/nahla_core.toml`` on commit 47af0be gives 4.46 dB at tt, 5.97 dB at
 ss_hot, 4.04 dB at ss_cold, 2.94 dB at ff_cold and 4.80 dB at ff_hot, and
 the schematic gives 3.87 dB at tt and 5.02 dB at ss_hot (``signoff sim
---schematic``). The six coils outside the core in spice/nahla_top.spice
-are still those of the earlier stages and are to be tuned on this
-extraction.
+--schematic``), with the six coils of the earlier stages around it. With
+the coils retuned on this extraction (spice/nahla_top.spice) the row holds:
+3.53 dB at tt and 4.53 dB at ss_hot in the CI run of 02e7702.
 
 Ports
 -----

@@ -193,7 +193,7 @@ det_fit_rms_mv                both          detector law against its run
 Results
 -------
 
-From the model bench of CIRUN (``signoff run signoff/nahla.toml``), on the
+From the model bench of the CI run of 02e7702 (``signoff run signoff/nahla.toml``), on the
 extracted core in its package. The model's figures are model_s21_db,
 model_nf_db and iip3_dbm, and the chain's are taken from the transistors in
 the same command.
@@ -261,10 +261,10 @@ The model leaves out:
   amplifier's own nets,
 * phase. Every gain and term is a magnitude, and the model adds the two
   stages' terms in phase, which reads the IIP3 low (0.01 to 0.09 dB in
-  CIRUN, see above),
+  the CI run of 02e7702, see above),
 * memory, since the stages are memoryless,
 * the shape of each stage's compression beyond one knee. The knee follows
-  the two-tone term. In CIRUN stage 1 fits its single-tone compression
+  the two-tone term. In the CI run of 02e7702 stage 1 fits its single-tone compression
   within 0.04 dB rms at ss_cold and 0.32 dB at ff_cold, stage 2 within 0.15
   to 0.48 dB rms,
 * noise in the time domain. The noise figure comes from Friis' formula

@@ -37,7 +37,8 @@ input loop's own ground, through 0.5 nH and 0.1 ohm, the two down-bonds
 coupled by k 0.3 and sharing a 0.05 nH path from the paddle to the board
 (spice/package.spice). The figures come from the sign-off runs
 `signoff run signoff/nahla.toml` and `signoff run signoff/nahla_core.toml`
-of CIRUN, except where a line names another run.
+that `.ci/run` made on a fresh clone of commit 02e7702 (959 s on 8 cores,
+SIGNOFF PASS for both), except where a line names another run.
 signoff's own table calls the rows of nahla.toml "met on the schematic"
 because the rail clamp is still a schematic. Limits are the
 specification's; the rows over the band, the heavy package, S22, the zaps
@@ -215,14 +216,14 @@ SEL[3] opens the DET gate of the mux, SEL[2] VB1, SEL[1] VB2 and SEL[0] VBD.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: lna_stage1, lna_stage2, lna_bias, rf_detector, atest_mux, rail_clamp |
-| spice/ | nahla_core, nahla_top, the coil and pad models |
+| spice/ | nahla_core, nahla_top, the coil, pad and package models |
 | layout/ | the core in Magic Tcl (three pieces and C_DEC), its extraction, the picture script |
 | rtl/, tb/ | the controller, its d_cosim wrapper and its Icarus benches |
 | flow/ | the controller through the OpenROAD flow on sky130hd, and the flow bench's reader with its tests |
 | benches/ | the sign-off decks, the controller's d_cosim hook, block benches, the package sweep's reader |
-| rf/ | S-parameter, stability and noise-figure code on scikit-rf, raw files through spicelib, with tests |
+| rf/ | S-parameter, stability, noise-figure, two-tone, HBM and operating-point code on scikit-rf, raw files through spicelib, with tests |
 | model/ | the chain's real-number model in SystemVerilog, its bench and its known-answer tests |
-| signoff/ | the configurations (nahla, nahla_core, crossings), the locked limits and the pending list |
+| signoff/ | the configurations (nahla, nahla_core, and crossings, curves and package for the sweeps), the locked limits and the pending list |
 | tests/ | test inputs (cases) and planted faults |
 | doc/ | design review, datasheet, corner and package sweeps, failure notes |
 

@@ -39,6 +39,21 @@ The second lost mu in the heavy package at ss_cold. The third gave stage 2
 more of the supply and stage 1 less (4.66 mA), which cost 0.4 dB of noise
 figure at ss_hot. The last is the design.
 
+**The tank over the corners.** The plan asks for stage 1's tank to resonate
+in the band at every corner. On the drawn core (an .ac run of the sign-off
+deck with a current driven into D1, coils as committed) the impedance at D1
+peaks at 2.43 GHz at tt, 2.35 and 2.36 GHz at ss_hot and ss_cold, and 2.545
+and 2.505 GHz at ff_cold and ff_hot. The kit moves the MIM capacitance by
+11.5 % each way between its high and low corners (cap_mim_ca of 2.0 fF/um^2
+plus or minus 0.23), which alone shifts a MIM-tuned tank by about 5.6 %,
+against a band of 1.6 % each side of 2.44 GHz. Part of D1's capacitance is
+junctions and wiring, so the tank moves by 3.7 % down and 4.3 % up. What the
+design can hold is the gain's shape: the tank's Q is kept near 2.5 so that
+S21 at every corner peaks within 1.5 dB of the band's least figure (the row
+s21_peak, 1.29 dB at ss_hot). L_D1 at 6.05 and 6.15 nH, to bring the fast
+corners' peak into the band, took that row to 1.54 and 1.78 dB at ss_hot
+(sp bench on the redrawn core, the copies not kept).
+
 **Open.** A bias current that rises with temperature (constant
 transconductance) would close most of the spread, and with it all five
 targets. It changes the bias block's reference, which takes IREF from the

@@ -368,15 +368,17 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        (11.34 dB at 2.48 GHz at ss_hot), and two tones at 2.000 and
        2.005 GHz gave IIP3 -16.6 dBm at ff_cold.
      - high
-     - The D1 tank resonates in the band (L_D1 5.95 nH, R_SH1 about
+     - The D1 tank is centred on the band at tt (L_D1 5.95 nH, R_SH1 about
        500 ohm for a Q near 2.5), and the gain comes down by design: C12
        and C_TAP divide D1 to about 0.4 at M3's gate, stage 2 is
        degenerated less (R_S3 31 ohm) and drives a higher impedance
        (doc/failures/32-iip3-from-stage2-input.rst).
      - rows s21_band, s21_peak, s21_reject, nf_band, iip3_band and
        iip3_1g9 at every corner
-     - done: S21 peaks in the band or within 1.29 dB of it at every
-       corner (ss_hot), least in-band S21 11.38 dB (ff_hot), rejection at
+     - done in part: the tank resonates at 2.43 GHz at tt and moves from
+       2.35 to 2.55 GHz over the corners with the kit's MIM capacitance, so
+       S21 peaks within 1.29 dB of the band's least figure (ss_hot) rather
+       than in the band at every corner (pending, tank_in_band); least in-band S21 11.38 dB (ff_hot), rejection at
        1.9 GHz 5.64 dB or more, IIP3 at 1.9 GHz -1.8 dBm or more, worst
        in-band NF 4.64 dB (ss_hot). The targets of about 15 dB at tt
        (14.20 dB) and 13 dB at every corner, and 6 dB of rejection, are

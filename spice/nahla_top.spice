@@ -7,8 +7,8 @@
 * The coils were tuned on the extraction with the package in place, at all
 * five corners together, for the band rows, the match in the heavy package,
 * the noise figure at ss_hot and the input IP3 at ss_cold
-* (doc/failures/32-iip3-from-stage2-input.rst). L_D1 puts stage 1's tank in
-* the band; L_OUT is large because the output network now transforms the
+* (doc/failures/32-iip3-from-stage2-input.rst). L_D1 centres stage 1's tank
+* on the band at tt; L_OUT is large because the output network now transforms the
 * load up to about 200 ohm at D2.
 .subckt nahla_top RFIN RFOUT IREF ATEST PD DET_EN SEL3 SEL2 SEL1 SEL0 VDD VSS VSS_IN
 + l_esd=2.1n l_g=0.96n l_s=0.56n l_d1=5.95n l_d2=5.5n l_out=12.8n

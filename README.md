@@ -96,10 +96,12 @@ taken on the det_block bench, which still simulates the detector and its
 twin from their schematics, because the extraction merges and renumbers
 devices.
 
-Stage 1's tank resonates in the band (L_D1 5.95 nH with about 500 ohm of
-R_SH1 across it), so S21 peaks between 2.33 GHz at the slow corners and
-2.52 GHz at ff_cold and never more than 1.29 dB above the band's least
-figure. The gain is set by design rather than by detuning: C12 and C_TAP
+Stage 1's tank (L_D1 5.95 nH with about 500 ohm of R_SH1 across it) is
+centred on the band at tt (2.43 GHz) and moves from 2.35 to 2.55 GHz over
+the corners with the kit's MIM capacitance, so S21 peaks between 2.33 GHz
+at the slow corners and 2.52 GHz at ff_cold, never more than 1.29 dB above
+the band's least figure; a tank in the band at every corner stands on the
+pending list (tank_in_band). The gain is set by design rather than by detuning: C12 and C_TAP
 divide D1 down to about 0.4 at M3's gate, whose input charge and
 transconductance were the chain's main third-order terms
 (doc/failures/32-iip3-from-stage2-input.rst), and stage 2 makes the gain

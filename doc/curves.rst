@@ -104,7 +104,7 @@ source EMF that the table holds (6.02 dB more).
 
 Across the band (2.40 to 2.48 GHz) the noise figure moves by at most
 0.20 dB (ss_hot), and the row nf_band holds its worst point. Stage 1's tank
-now resonates in the band, so the gain peaks between 2.33 GHz (the slow
+is now centred on the band at tt, so the gain peaks between 2.33 GHz (the slow
 corners, whose capacitors are high) and 2.52 GHz (ff_cold), and the noise
 figure's minimum moves with it. Outside the band the figure passes 5 dB at
 ss_hot below 2.01 GHz and above 2.58 GHz.

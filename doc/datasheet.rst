@@ -327,10 +327,10 @@ Curves
 
 S21 (solid), S11 (dashed) and S22 (dotted) from 0.1 to 10 GHz with the band
 shaded, the same near the band, and mu from 0.1 to 10 GHz, at the five
-corners, from the sp bench of the CI run of 02e7702 (make plots). Stage 1's tank resonates
-in the band, so S21 peaks between 2.33 GHz (the slow corners, whose
-capacitors are high) and 2.52 GHz (ff_cold), at most 1.29 dB above the
-band's least figure.
+corners, from the sp bench of the CI run of 02e7702 (make plots). Stage 1's
+tank is centred on the band at tt, and the kit's MIM corners move it, so
+S21 peaks between 2.33 GHz (the slow corners, whose capacitors are high)
+and 2.52 GHz (ff_cold), at most 1.29 dB above the band's least figure.
 
 .. image:: nf.png
 

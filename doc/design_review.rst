@@ -378,8 +378,8 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
      - done in part: the tank resonates at 2.43 GHz at tt and moves from
        2.35 to 2.55 GHz over the corners with the kit's MIM capacitance, so
        S21 peaks within 1.29 dB of the band's least figure (ss_hot) rather
-       than in the band at every corner (pending, tank_in_band); least in-band S21 11.38 dB (ff_hot), rejection at
-       1.9 GHz 5.64 dB or more, IIP3 at 1.9 GHz -1.8 dBm or more, worst
+       than in the band at every corner (pending, tank_in_band); least
+       in-band S21 11.38 dB (ff_hot), rejection at 1.9 GHz 5.64 dB or more, IIP3 at 1.9 GHz -1.8 dBm or more, worst
        in-band NF 4.64 dB (ss_hot). The targets of about 15 dB at tt
        (14.20 dB) and 13 dB at every corner, and 6 dB of rejection, are
        missed across the corner spread and stand on the pending list

@@ -31,7 +31,7 @@ R_SH2 three times longer                       18.0 dB    -10.5 dBm    +7.4 dBm
 M3 and M4 of 65 fingers at 15 uA/um            15.1 dB    -11.7 dBm    +3.3 dBm
 =============================================  =========  ===========  ===========
 
-**Fix.** Stage 1 resonates in the band and its output is divided down to
+**Fix.** Stage 1's tank is centred on the band at tt and its output is divided down to
 M3's gate by C12 (0.54 pF) against C_TAP (0.43 pF) and M3's own input, so
 M3's gate swings at about 0.4 of D1. Stage 2 makes the gain back with less
 degeneration (R_S3 31 ohm) and a higher impedance at D2 (R_SH2 about 200

@@ -110,7 +110,7 @@ back with less degeneration (R_S3 31 ohm) and a higher load impedance
 isolated p-well with its body on S1, and C_VB1 returns to S1; the cascode
 M2 and C_VC1 stay on the substrate, because on S1 they fed D1's swing
 into the input loop (doc/failures/29-cascode-on-s1.rst). Stage 1 runs at
-4.95 mA and stage 2 at 4.43 mA at tt (idd bench), and every signal-path
+4.88 mA and stage 2 at 4.36 mA at tt (idd bench), and every signal-path
 and bias device keeps at least 83 mV of saturation margin (op bench).
 
 The stage currents come from the bench's fixed 10 uA, so the gain falls

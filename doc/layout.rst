@@ -349,7 +349,7 @@ ss_hot, 4.04 dB at ss_cold, 2.94 dB at ff_cold and 4.80 dB at ff_hot, and
 the schematic gives 3.87 dB at tt and 5.02 dB at ss_hot (``signoff sim
 --schematic``), with the six coils of the earlier stages around it. With
 the coils retuned on this extraction (spice/nahla_top.spice) the row holds:
-3.53 dB at tt and 4.53 dB at ss_hot in the CI run of 02e7702.
+3.54 dB at tt and 4.45 dB at ss_hot in the CI run of e6b4eb0.
 
 Ports
 -----

@@ -72,3 +72,18 @@ the cascodes' share. Between 1.7 and 1.9 V at ff_hot M1 now moves 2.5 %
 and M3 1.9 % (5.470 to 5.609 mA and 5.014 to 5.111 mA, op bench on the
 redrawn core), the rest being MN_MIR's and the VC and VC2 branches'. The rows' figures are in the README, from the CI run it
 names.
+
+**Found after the fix.** ``make crossings`` on e6b4eb0 gave S21 10.32 dB
+with slow transistors, fast passives and -40 C at 1.7 V (doc/corners.rst).
+MP_1's and MP_2's Vsd is I(R_PC) less the cascode's Vsg, which is largest
+with slow transistors in the cold while R_PC is smallest with fast
+passives: MP_1 and MP_2 keep 59 and 56 mV against a Vdsat of 104 mV and
+the stage currents fall to 2.5 and 2.3 mA. The opposite crossing leaves
+MP_2C 155 mV against 199 mV. The span of the cascode's Vsg (0.35 V) and
+of R_PC's drop over the passives' corners is wider than the headroom that
+VB2 leaves at 1.7 V. Referring pcas to pbias (the second and third
+attempts) makes the Vsd I(R_PC) alone, which moves only with the passives;
+those attempts were not run at the crossings, and they missed the band at
+1.7 V or S11 in the heavy package. The
+miss stands on the pending list (bias_crossings).
+

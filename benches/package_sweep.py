@@ -74,14 +74,22 @@ def read_values(folder, setting):
     if not lines:
         raise SweepError(f"{path}: holds no figures")
 
+    # A row with points of its own (the low-supply rows run at vdd=1.7)
+    # carries them after the setting; its figures are keyed by corner and
+    # point, so that they never stand in for the sweep's own corners
+    wanted = assignments(setting.split(","), setting)
     values = {}
     for line in lines:
         row, where = line.get("row"), (line.get("where") or "").split()
         if not row or len(where) < 2:
             raise SweepError(f"{path}: cannot read the line {line}")
         corner, at = where[0], where[1:]
-        if not same_setting(assignments(at, path), assignments(setting.split(","), setting)):
+        found = assignments(at, path)
+        if not same_setting({name: found[name] for name in wanted if name in found}, wanted):
             raise SweepError(f"{path}: row {row} was run at {' '.join(at)}, not at {setting}")
+        own = [word for word in at if word.partition("=")[0] not in wanted]
+        if own:
+            corner = " ".join([corner, *own])
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
@@ -130,16 +138,22 @@ def worst_figures(folder, setting, corners):
 
     worst = {}
     for row, verdict in verdicts.items():
-        missing = [corner for corner in corners if corner not in values[row]]
-        if missing:
-            raise SweepError(f"{folder}: row {row} has no figure at {', '.join(missing)}")
-        extra = [corner for corner in values[row] if corner not in corners]
-        if extra:
-            raise SweepError(f"{folder}: row {row} was also run at {', '.join(extra)}")
+        points = list(values[row])
+        if all(" " in point for point in points):
+            # a row at points of its own is judged over those alone
+            judged = points
+        else:
+            missing = [corner for corner in corners if corner not in values[row]]
+            if missing:
+                raise SweepError(f"{folder}: row {row} has no figure at {', '.join(missing)}")
+            extra = [corner for corner in values[row] if corner not in corners]
+            if extra:
+                raise SweepError(f"{folder}: row {row} was also run at {', '.join(extra)}")
+            judged = corners
         words = " ".join(verdict["Limit"].split()[:2])
         if words not in PICKS:
             raise SweepError(f"{folder}: row {row} has the limit {verdict['Limit']!r}")
-        corner = PICKS[words](corners, key=lambda name: values[row][name])
+        corner = PICKS[words](judged, key=lambda name: values[row][name])
         value = values[row][corner]
 
         try:
@@ -215,7 +229,7 @@ def main():
             holds[setting] = False
             continue
         figures += [[setting, corner, row, f"{values[row][corner]:.6g}"]
-                    for row in values for corner in options.corners]
+                    for row in values for corner in values[row]]
         missed = [row for row in worst if not worst[row].met]
         off_target = [row for row in TARGETS if misses_target(row, worst[row])]
         cells = [f"{worst[row].value:.2f} {worst[row].corner}" for row, _ in ROWS]

@@ -5,104 +5,13 @@ The CI sign-off runs the five locked corners, where the passives follow the
 transistors (high resistance and capacitance at ss, low at ff). Two sweeps
 outside CI check what lies between them: ``make crossings`` and ``make
 mismatch``. The first section gives them on the design as it stands, the
-cascoded bias mirror of commit e6b4eb0 (extracted core, package in every
+band-tuned design of commit b58e416 (extracted core, package in every
 bench). The sections after it are the runs on earlier designs, kept for
-their history: the band-tuned design of commit b58e416, the package design
-of commit 321ab95, the schematic of commit 5f1ee9e, then the first drawn
-core.
+their history: the package design of commit 321ab95, the schematic of
+commit 5f1ee9e, then the first drawn core.
 
-The cascoded bias mirror
-------------------------
-
-``make crossings`` (8 jobs) ended SIGNOFF FAIL on commit e6b4eb0: S21 is
-10.32 dB with slow transistors, fast passives and -40 C, against 11 dB, and
-every other row holds at every crossing:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - ss, fast RC, -40 C
-     - ss, fast RC, 85 C
-     - ff, slow RC, -40 C
-     - ff, slow RC, 85 C
-   * - S21 (dB)
-     - at least 11
-     - 10.32 (missed)
-     - 12.66
-     - 15.43
-     - 12.93
-   * - NF (dB)
-     - at most 5.0
-     - 3.84
-     - 4.59
-     - 2.47
-     - 4.08
-   * - S11, worst in band (dB)
-     - at most -10
-     - -15.63
-     - -14.70
-     - -17.81
-     - -14.93
-   * - S22, worst in band (dB)
-     - at most -10
-     - -12.64
-     - -12.90
-     - -14.40
-     - -12.48
-   * - mu, least
-     - above 1
-     - 1.206
-     - 1.191
-     - 1.194
-     - 1.191
-   * - Detector rise, -30 to -20 dBm (mV)
-     - at least 15
-     - 74.8
-     - 94.1
-     - 339.9
-     - 155.1
-   * - Detector block rise, -15 to -5 dBm at RFOUT (mV)
-     - at least 15
-     - 235.8
-     - 173.7
-     - 356.5
-     - 253.5
-   * - Mux, largest ATEST error (mV)
-     - at most 5
-     - 1.24
-     - 0.81
-     - 0.52
-     - 0.59
-   * - Rail clamp leakage (uA)
-     - at most 5
-     - 0.00005
-     - 0.0056
-     - 0.0023
-     - 0.0067
-
-The op bench at the crossings (signoff sim with the crossings' corners, on
-the same extraction) gives the cause. The cascode gate pcas sits I(R_PC)
-under VDD, and MP_1's and MP_2's Vsd is that drop less the cascode's Vsg.
-With slow transistors at -40 C the cascode's Vsg is at its largest and
-with fast passives R_PC is at its smallest, so MP_1 and MP_2 keep only 59
-and 56 mV (Vdsat 104 mV), the replicas get 25 uA instead of about 45, and
-the stage currents fall to 2.5 and 2.3 mA. With fast transistors, slow
-passives and 85 C the other way round, MP_2C keeps 155 mV against a Vdsat
-of 199 mV and the stage currents rise to 5.7 and 5.2 mA. The locked
-corners, whose passives follow the transistors, stay inside the window;
-the crossings do not. It stands on the pending list (bias_crossings) and
-in doc/failures/35-s21-at-the-low-supply.rst.
-
-``make mismatch`` (8 jobs) on the same commit ran the det bench over the ten
-fixed-seed mismatch samples at ss_hot and at ff_hot. The worst rise was
-78.6 mV (ff_hot, sample 7) against 15 mV, and the best 203.9 mV (ss_hot,
-sample 10); without mismatch the two corners read 182.3 and 98.6 mV. ATEST
-at -30 dBm spread from 331 to 777 mV over those twenty samples.
-
-The band-tuned design of commit b58e416
----------------------------------------
+The band-tuned design
+---------------------
 
 ``make crossings JOBS=4`` (signoff/crossings.toml, slow transistors with
 fast passives and fast transistors with slow passives, each at 1.7 V and

@@ -45,8 +45,8 @@ folder and prints the figure at 2.44 GHz and the curve's extremes. The
 .noise analysis keeps no per-device vectors here, so the contributors are
 only listed by the noise bench.
 
-The run of commit e6b4eb0, the design with the cascoded bias mirror
-(``make nf-sweep``, 8 jobs), gave the figures below. At 2.44 GHz they equal the noise bench's figures on
+The run of commit b58e416, the band-tuned design (``make nf-sweep JOBS=2``),
+gave the figures below. At 2.44 GHz they equal the noise bench's figures on
 the same design. The gain column is S21, which is twice the gain from the
 source EMF that the table holds (6.02 dB more).
 
@@ -62,52 +62,52 @@ source EMF that the table holds (6.02 dB more).
      - S21 at 2.44 GHz (dB)
      - Most S21 (dB, at GHz)
    * - tt
-     - 3.51
-     - 3.54
-     - 3.58
+     - 3.50
+     - 3.53
+     - 3.57
      - 3.50 at 2.37
-     - 4.45, 4.88
-     - 14.30
-     - 14.36 at 2.40
+     - 4.45, 4.87
+     - 14.20
+     - 14.25 at 2.40
    * - ss_hot
-     - 4.37
-     - 4.45
-     - 4.56
-     - 4.25 at 2.28
-     - 4.98, 6.51
-     - 14.60
-     - 15.30 at 2.33
+     - 4.44
+     - 4.53
+     - 4.64
+     - 4.32 at 2.28
+     - 5.06, 6.64
+     - 14.19
+     - 14.92 at 2.33
    * - ss_cold
-     - 2.94
-     - 3.00
-     - 3.07
-     - 2.87 at 2.29
-     - 3.42, 4.53
-     - 15.32
-     - 15.92 at 2.34
+     - 2.89
+     - 2.95
+     - 3.02
+     - 2.82 at 2.29
+     - 3.36, 4.44
+     - 15.43
+     - 16.01 at 2.34
    * - ff_cold
-     - 2.57
-     - 2.55
-     - 2.54
-     - 2.54 at 2.48
-     - 3.67, 3.12
-     - 13.55
-     - 13.72 at 2.51
+     - 2.51
+     - 2.49
+     - 2.48
+     - 2.48 at 2.49
+     - 3.58, 3.02
+     - 13.67
+     - 13.85 at 2.52
    * - ff_hot
      - 4.16
      - 4.14
      - 4.14
-     - 4.13 at 2.46
-     - 5.67, 5.14
-     - 11.68
-     - 11.73 at 2.48
+     - 4.14 at 2.46
+     - 5.68, 5.15
+     - 11.53
+     - 11.58 at 2.48
 
 Across the band (2.40 to 2.48 GHz) the noise figure moves by at most
-0.19 dB (ss_hot), and the row nf_band holds its worst point. Stage 1's tank
+0.20 dB (ss_hot), and the row nf_band holds its worst point. Stage 1's tank
 is now centred on the band at tt, so the gain peaks between 2.33 GHz (the slow
-corners, whose capacitors are high) and 2.51 GHz (ff_cold), and the noise
+corners, whose capacitors are high) and 2.52 GHz (ff_cold), and the noise
 figure's minimum moves with it. Outside the band the figure passes 5 dB at
-ss_hot from 2.61 GHz up, and at ff_hot below 2.12 GHz and from 2.87 GHz up.
+ss_hot below 2.01 GHz and above 2.58 GHz.
 
 .. image:: nf.png
 
@@ -131,8 +131,8 @@ prints:
 benches/curves.py refuses a run that printed no figure, a figure that is not
 finite, or a wrong mode line.
 
-The run of commit e6b4eb0, the design with the cascoded bias mirror
-(``make det-sweep``, 8 jobs), gave the figures below, all at tt.
+The run of commit b58e416, the band-tuned design (``make det-sweep JOBS=2``),
+gave the figures below, all at tt.
 
 .. list-table::
    :header-rows: 1
@@ -142,50 +142,50 @@ The run of commit e6b4eb0, the design with the cascoded bias mirror
      - Still settling (mV per 150 ns)
      - RFOUT (dBm)
    * - -40
-     - 427.7
-     - 1.9
-     - -25.7
+     - 385.2
+     - 1.7
+     - -25.8
    * - -36
-     - 431.8
-     - 1.9
-     - -21.7
+     - 389.1
+     - 1.7
+     - -21.8
    * - -32
-     - 441.7
-     - 1.9
-     - -17.7
+     - 398.6
+     - 1.8
+     - -17.8
    * - -30
-     - 451.2
-     - 2.0
-     - -15.7
+     - 407.7
+     - 1.8
+     - -15.8
    * - -28
-     - 465.9
-     - 2.0
-     - -13.7
+     - 421.8
+     - 1.8
+     - -13.8
    * - -24
-     - 522.4
-     - 2.2
-     - -9.8
+     - 475.7
+     - 2.0
+     - -9.9
    * - -20
-     - 640.1
-     - 2.6
-     - -6.0
+     - 588.6
+     - 2.4
+     - -6.1
    * - -16
-     - 836.8
-     - 3.2
-     - -2.4
+     - 777.0
+     - 3.0
+     - -2.5
    * - -12
-     - 1049.0
-     - 3.5
-     - 0.2
+     - 981.9
+     - 3.3
+     - 0.0
    * - -10
-     - 1119.4
-     - 3.1
-     - 0.9
+     - 1054.3
+     - 3.4
+     - 0.7
 
 build/curves/det_sweep.csv holds every level. The rise from -30 to
--20 dBm is 188.9 mV here, read from power-up at each level. Between -30
-and -20 dBm it grows by about 19 mV per dB. RFOUT follows the input with a
-gain of 14.3 dB up to -26 dBm, 14.0 dB at -20 dBm and 13.0 dB at -14 dBm,
+-20 dBm is 180.9 mV here, read from power-up at each level. Between -30
+and -20 dBm it grows by about 18 mV per dB. RFOUT follows the input with a
+gain of 14.2 dB up to -26 dBm, 13.95 dB at -20 dBm and 12.9 dB at -14 dBm,
 so the input 1 dB compression point lies near -15 dBm (from the
 peak-to-peak swing, harmonics included).
 

@@ -8,7 +8,7 @@ A serial test port switches it between normal, detector, bias-monitor and
 power-down modes, and ATEST gives a tester a DC view of the chip.
 
 Every figure here comes from the fresh-clone run of .ci/run on commit
-e6b4eb0 (1132 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
+02e7702 (959 s on 8 cores, SIGNOFF PASS for signoff/nahla.toml and
 signoff/nahla_core.toml), unless a line names another run. The RF and
 transient figures are simulated on the C-only extraction of the drawn core,
 with the pad, the coils and the rail clamp (a schematic) around it. The
@@ -109,7 +109,7 @@ RFIN goes through L_ESD, and one on RFOUT through L_OUT; there only the
 plates of C_OUT and of the detector's coupling capacitor C1 see the pin's
 voltage, and MP_RFG clamps the detector's gate. A zap from either pin to
 VDD, with VSS and VSS_IN floating, returns through VSS, the rail clamp and
-the VDD bond, and leaves at most 3.03 V on any thin-oxide device (the
+the VDD bond, and leaves at most 3.04 V on any thin-oxide device (the
 detector's switch at ss_hot). IREF, ATEST and the serial port take their protection from the
 integrator's pad ring.
 
@@ -138,133 +138,133 @@ at ss and low at ff.
      - Margin
    * - S21
      - 2.44 GHz
-     - 14.30 dB
-     - 11.68 dB (ff_hot)
+     - 14.20 dB
+     - 11.53 dB (ff_hot)
      - at least 11 dB
-     - 0.68 dB
-   * - S21 at the low supply
-     - 2.44 GHz, fast transistors, low resistors and capacitors, 85 C, 1.7 V
-     - 
-     - 11.21 dB
-     - at least 11 dB
-     - 0.21 dB
+     - 0.53 dB
    * - S21, least in band
      - 2.40 to 2.48 GHz
-     - 14.10 dB
-     - 11.53 dB (ff_hot)
+     - 14.00 dB
+     - 11.38 dB (ff_hot)
      - at least 11 dB (the project's)
-     - 0.53 dB
-   * - S21, least in band, at the low supply
-     - 2.40 to 2.48 GHz, the point above
+     - 0.38 dB
+   * - S21 at the low supply
+     - 2.44 GHz, fast transistors, low resistors and capacitors, 85 C, 1.7 V (signoff sim on 4bc95eb)
      - 
-     - 11.10 dB
+     - 10.96 dB (missed)
+     - at least 11 dB
+     - -0.04 dB
+   * - S21, least in band, at the low supply
+     - 2.40 to 2.48 GHz, the point above (signoff sim on 4bc95eb)
+     - 
+     - 10.85 dB (missed)
      - at least 11 dB (the project's)
-     - 0.10 dB
+     - -0.15 dB
    * - S21 peak over the band's least
      - 0.1 to 10 GHz
-     - 0.26 dB
-     - 1.26 dB (ss_hot)
+     - 0.25 dB
+     - 1.29 dB (ss_hot)
      - at most 1.5 dB (the project's)
-     - 0.24 dB
+     - 0.21 dB
    * - Rejection
      - S21 at 2.44 GHz less S21 at 1.90 GHz
      - 6.65 dB
-     - 5.61 dB (ss_cold)
+     - 5.64 dB (ss_cold)
      - at least 3 dB (the project's)
-     - 2.61 dB
+     - 2.64 dB
    * - Noise figure
      - 2.44 GHz, source at 290 K
-     - 3.54 dB
-     - 4.45 dB (ss_hot)
+     - 3.53 dB
+     - 4.53 dB (ss_hot)
      - at most 5.0 dB
-     - 0.55 dB
+     - 0.47 dB
    * - Noise figure, worst in band
      - 2.40 to 2.48 GHz
-     - 3.58 dB
-     - 4.56 dB (ss_hot)
+     - 3.57 dB
+     - 4.64 dB (ss_hot)
      - at most 5.0 dB (the project's)
-     - 0.44 dB
+     - 0.36 dB
    * - S11
      - 2.40 to 2.48 GHz
      - -21.4 dB
-     - -12.3 dB (ff_cold)
+     - -12.1 dB (ff_cold)
      - at most -10 dB
-     - 2.3 dB
+     - 2.1 dB
    * - S22
      - 2.40 to 2.48 GHz
-     - -16.5 dB
-     - -11.2 dB (ss_hot)
+     - -16.6 dB
+     - -11.4 dB (ff_cold)
      - at most -10 dB (the project's)
-     - 1.2 dB
+     - 1.4 dB
    * - Stability factor mu
      - 0.1 to 10 GHz
-     - 1.19
+     - 1.20
      - 1.15 (ss_hot)
      - above 1
      - 0.15
    * - Stability factor mu, heavy package
      - 0.1 to 10 GHz
-     - 1.26
+     - 1.27
      - 1.22 (ss_cold)
      - above 1 (the project's)
      - 0.22
    * - S11, heavy package
      - 2.40 to 2.48 GHz
-     - -14.2 dB
-     - -10.07 dB (ss_cold)
+     - -14.5 dB
+     - -10.2 dB (ss_cold)
      - at most -10 dB (the project's)
-     - 0.07 dB
+     - 0.2 dB
    * - Input IP3
      - two tones at 2.440 and 2.445 GHz, -40 dBm each, transient of the whole macro
-     - -7.67 dBm
-     - -9.54 dBm (ss_cold)
+     - -7.82 dBm
+     - -9.63 dBm (ss_cold)
      - at least -10 dBm (the project's)
-     - 0.46 dBm
+     - 0.37 dBm
    * - Input IP3, in band
      - least of the pairs at 2.400, 2.440 and 2.475 GHz
-     - -7.67 dBm
-     - -9.86 dBm (ss_cold)
+     - -7.82 dBm
+     - -9.94 dBm (ss_cold)
      - at least -10 dBm (the project's)
-     - 0.14 dBm
+     - 0.06 dBm
    * - Input IP3, below the band
      - two tones at 1.900 and 1.905 GHz
-     - 0.69 dBm
-     - -1.64 dBm (ss_cold)
+     - 0.48 dBm
+     - -1.82 dBm (ss_cold)
      - at least -10 dBm (the project's)
-     - 8.36 dBm
+     - 8.18 dBm
    * - Input IP3 (model)
      - two tones at 2.440 and 2.445 GHz, from the chain model
-     - -7.76 dBm
-     - -9.55 dBm (ss_cold)
+     - -7.90 dBm
+     - -9.64 dBm (ss_cold)
      - at least -10 dBm (stretch)
-     - 0.45 dBm
+     - 0.36 dBm
    * - Transient gain
      - -30 dBm at 2.44 GHz, whole circuit with the controller
-     - 14.25 dB
-     - 11.67 dB (ff_hot)
+     - 14.14 dB
+     - 11.52 dB (ff_hot)
      - at least 11 dB
-     - 0.67 dB
+     - 0.52 dB
    * - Supply current
      - normal mode
-     - 9.59 mA
-     - 10.87 mA (ff_hot)
+     - 9.56 mA
+     - 10.81 mA (ff_hot)
      - at most 11 mA at tt, 11 mA at every corner (the project's)
-     - 0.13 mA
+     - 0.19 mA
    * - Supply current
      - power-down
      - 
-     - 0.28 uA (ff_hot)
+     - 0.50 uA (ff_hot)
      - at most 10 uA at ff_hot (stretch)
-     - 9.72 uA
+     - 9.50 uA
    * - Saturation margin, least device
      - normal mode
-     - 191.1 mV
-     - 65.9 mV (ss_hot)
+     - 204.7 mV
+     - 83.4 mV (ss_hot)
      - at least 50 mV (the project's)
-     - 15.9 mV
+     - 33.4 mV
    * - HBM gate-source peak, RFIN to VSS
      - 2 kV, either polarity, unpowered
-     - 1.85 V
+     - 1.84 V
      - 1.93 V (ss_hot)
      - at most 3.5 V
      - 1.57 V
@@ -276,28 +276,28 @@ at ss and low at ff.
      - 0.73 V
    * - HBM, RFOUT to VSS, detector gate to source (the worst device)
      - 2 kV, either polarity, unpowered
-     - 2.81 V
+     - 2.82 V
      - 2.89 V (ss_cold)
      - at most 3.5 V (the project's)
      - 0.61 V
    * - HBM, RFOUT to VDD, detector switch drain to gate (the worst device)
      - 2 kV, either polarity, unpowered, VSS and VSS_IN floating
-     - 2.84 V
-     - 3.03 V (ss_hot)
+     - 2.86 V
+     - 3.04 V (ss_hot)
      - at most 3.5 V (the project's)
-     - 0.47 V
+     - 0.46 V
    * - Detector rise
      - -30 to -20 dBm at 2.44 GHz
-     - 190.6 mV
-     - 98.6 mV (ff_hot)
+     - 182.5 mV
+     - 95.1 mV (ff_hot)
      - at least 15 mV
-     - 83.6 mV
+     - 80.1 mV
    * - Detector rise, 10 mismatch samples
      - as above, at tt
      - 
-     - 159.8 mV (tt sample 6)
+     - 141.2 mV (tt sample 2)
      - at least 15 mV
-     - 144.8 mV
+     - 126.2 mV
    * - Detector device fT
      - at the operating point (schematic, det_block bench)
      - 11.4 GHz
@@ -306,22 +306,22 @@ at ss and low at ff.
      - 2.7 GHz
    * - Bias monitor error
      - ATEST against VB1, VB2 and VBD
-     - 0.60 mV
-     - 2.73 mV (ss_cold)
+     - 0.59 mV
+     - 2.42 mV (ss_cold)
      - at most 5 mV (the project's)
-     - 2.27 mV
+     - 2.58 mV
    * - Model against transistors
      - S21 at 2.44 GHz
      - 0.039 dB
-     - 0.049 dB (ss_cold)
+     - 0.050 dB (ss_cold)
      - at most 0.5 dB
-     - 0.451 dB
+     - 0.450 dB
    * - Model against transistors
      - input IP3
-     - 0.09 dB
-     - 0.12 dB (ff_cold)
+     - 0.08 dB
+     - 0.09 dB (ff_cold)
      - at most 1 dB (the project's)
-     - 0.88 dB
+     - 0.91 dB
 
 Every mode line was right after every latch edge in all five transient
 benches at every corner they run, and the controller's bench, its reset test
@@ -332,12 +332,12 @@ ss_cold, the corner of the most gain (doc/failures/34-gain-spread-over-corners.r
 The heavy package has every bond at 1.5 times its default, k 0.5 and a
 0.2 nH paddle path.
 
-The figures hold where the kit's resistors and capacitors follow the
-transistors (low at ff, high at ss). With slow transistors and the kit's
-low resistors at -40 C and 1.7 V, a crossing outside those corners, S21
-falls to 10.32 dB, under 11 dB, because the bias mirror's cascodes leave
-its output devices out of saturation (make crossings on e6b4eb0,
-doc/corners.rst).
+S21 misses 11 dB with fast transistors and low passives at the low supply
+and high temperature: at 1.7 V and 85 C it is 10.96 dB at 2.44 GHz and
+10.85 dB at least over the band (signoff sim on 4bc95eb, the circuit of
+the run above), against 11.53 and 11.38 dB at 1.9 V. The stage currents
+fall with the supply there, and the cascodes' output resistance with it
+(doc/failures/35-s21-at-the-low-supply.rst).
 
 Curves
 ------
@@ -346,22 +346,22 @@ Curves
 
 S21 (solid), S11 (dashed) and S22 (dotted) from 0.1 to 10 GHz with the band
 shaded, the same near the band, and mu from 0.1 to 10 GHz, at the five
-corners, from the sp bench of the CI run of e6b4eb0 (make plots). Stage 1's
+corners, from the sp bench of the CI run of 02e7702 (make plots). Stage 1's
 tank is centred on the band at tt, and the kit's MIM corners move it, so
 S21 peaks between 2.33 GHz (the slow corners, whose capacitors are high)
-and 2.51 GHz (ff_cold), at most 1.26 dB above the band's least figure.
+and 2.52 GHz (ff_cold), at most 1.29 dB above the band's least figure.
 
 .. image:: nf.png
 
 Noise figure and gain from 2.0 to 2.9 GHz at the five corners, from make
-nf-sweep on e6b4eb0 (doc/curves.rst). Over the band the noise figure moves
-by at most 0.19 dB (ss_hot); it passes 5 dB at ss_hot from 2.61 GHz up, and
-at ff_hot below 2.12 GHz and from 2.87 GHz up.
+nf-sweep on b58e416, the same circuit (doc/curves.rst). Over the band the
+noise figure moves by at most 0.20 dB (ss_hot); it passes 5 dB at ss_hot
+below 2.01 GHz and above 2.58 GHz.
 
 .. image:: detector.png
 
 ATEST in detector mode against RF input power at 2.44 GHz at tt, and RFOUT
-beside it, from make det-sweep on e6b4eb0
+beside it, from make det-sweep on b58e416, the same circuit
 (doc/curves.rst). The input 1 dB compression point lies near -15 dBm.
 
 .. image:: layout.png
@@ -455,9 +455,9 @@ after the latch edge or after a change of the tone is enough for ATEST):
 
 The DC windows below are the spread of the five corners and of the mismatch
 samples, all on the extracted core, with a margin of 10 % of the value on
-each side. The samples are the ten at tt in the CI run of e6b4eb0 (the
-detector and the bias monitor) and, for the detector, the ten each at
-ss_hot and ff_hot of make mismatch on e6b4eb0 (doc/corners.rst).
+each side. The samples are the ten at tt in the CI run of 02e7702 (the detector and the
+bias monitor) and, for the detector, the ten each at ss_hot and ff_hot of
+make mismatch on b58e416 (doc/corners.rst), the same circuit and core.
 
 .. list-table::
    :header-rows: 1
@@ -469,38 +469,38 @@ ss_hot and ff_hot of make mismatch on e6b4eb0 (doc/corners.rst).
      - Window
    * - 1
      - supply current, normal
-     - 9.59 mA
-     - 8.32 (ss_cold) to 10.87 mA (ff_hot)
-     - 7.5 to 12.0 mA
+     - 9.56 mA
+     - 8.59 (ss_cold) to 10.81 mA (ff_hot)
+     - 7.7 to 11.9 mA
    * - 2
      - ATEST at -30 dBm
-     - 451 mV
-     - 402 to 517 mV over the corners, 311 to 777 mV over the samples
-     - 280 to 855 mV
+     - 408 mV
+     - 359 to 475 mV over the corners, 262 to 534 mV over the samples
+     - 236 to 587 mV
    * - 2
      - ATEST rise, -30 to -20 dBm
-     - 190.6 mV
-     - 78.6 (ff_hot sample) to 271.0 mV (ss_cold)
+     - 182.5 mV
+     - 80.9 (ff_hot sample) to 268.4 mV (ss_cold)
      - at least 15 mV
    * - 3
      - VB1
-     - 0.732 V
-     - 0.673 to 0.793 V over the corners, 0.713 to 0.738 V over the samples
-     - 0.61 to 0.87 V
+     - 0.733 V
+     - 0.674 to 0.797 V over the corners, 0.722 to 0.748 V over the samples
+     - 0.61 to 0.88 V
    * - 3
      - VB2
-     - 0.942 V
-     - 0.874 to 0.993 V over the corners, 0.926 to 0.986 V over the samples
-     - 0.79 to 1.09 V
+     - 0.938 V
+     - 0.879 to 0.998 V over the corners, 0.905 to 0.981 V over the samples
+     - 0.79 to 1.10 V
    * - 3
      - VBD
-     - 0.761 V
-     - 0.692 to 0.825 V over the corners, 0.749 to 0.789 V over the samples
-     - 0.62 to 0.91 V
+     - 0.752 V
+     - 0.683 to 0.816 V over the corners, 0.728 to 0.762 V over the samples
+     - 0.61 to 0.90 V
    * - 4
      - supply current, power-down
      -
-     - 0.28 uA at ff_hot, the leakiest corner (the only one run)
+     - 0.50 uA at ff_hot, the leakiest corner (the only one run)
      - at most 10 uA
 
 ATEST at -30 dBm spreads widely over the samples because the offset between

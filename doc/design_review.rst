@@ -377,12 +377,11 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        iip3_1g9 at every corner
      - done in part: the tank resonates at 2.43 GHz at tt and moves from
        2.35 to 2.55 GHz over the corners with the kit's MIM capacitance, so
-       S21 peaks within 1.26 dB of the band's least figure (ss_hot) rather
+       S21 peaks within 1.29 dB of the band's least figure (ss_hot) rather
        than in the band at every corner (pending, tank_in_band); least
-       in-band S21 11.53 dB (ff_hot) and 11.10 dB there at 1.7 V, rejection
-       at 1.9 GHz 5.61 dB or more, IIP3 at 1.9 GHz -1.6 dBm or more, worst
-       in-band NF 4.56 dB (ss_hot). The targets of about 15 dB at tt
-       (14.30 dB) and 13 dB at every corner, and 6 dB of rejection, are
+       in-band S21 11.38 dB (ff_hot), rejection at 1.9 GHz 5.64 dB or more, IIP3 at 1.9 GHz -1.8 dBm or more, worst
+       in-band NF 4.64 dB (ss_hot). The targets of about 15 dB at tt
+       (14.20 dB) and 13 dB at every corner, and 6 dB of rejection, are
        missed across the corner spread and stand on the pending list
        (gain_plan, reject_target; doc/failures/34-gain-spread-over-corners.rst)
    * - V2
@@ -395,11 +394,11 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        coupled (k 0.3) and share a 0.05 nH paddle path in every bench
        (spice/package.spice).
      - twotone bench at four tone pairs, every corner; iip3_model_error
-     - done: IIP3 -9.54 dBm at 2.44 GHz and -9.86 dBm at 2.40 GHz at
-       ss_cold, the corner of the most gain, -7.67 dBm at tt; the model
-       meets the stretch row (-9.55 dBm at ss_cold) and parts from the
-       transistors by 0.12 dB at most. The target of -9 dBm and the
-       output IP3 of +7 to +8 dBm (+5.7 to +6.6 dBm) are missed and stand
+     - done: IIP3 -9.63 dBm at 2.44 GHz and -9.94 dBm at 2.40 GHz at
+       ss_cold, the corner of the most gain, -7.82 dBm at tt; the model
+       meets the stretch row (-9.64 dBm at ss_cold) and parts from the
+       transistors by 0.09 dB at most. The target of -9 dBm and the
+       output IP3 of +7 to +8 dBm (+5.6 to +6.4 dBm) are missed and stand
        on the pending list (iip3_target, oip3_target)
    * - V3
      - mu held only for 0.25 to 0.3 nH of VSS bond; with every bond at
@@ -413,7 +412,7 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        shared paths set the rest (doc/failures/30-shared-package-paths.rst).
      - rows mu_heavy and s11_heavy at every corner; make package-sweep
        (doc/package_sweep.rst)
-     - done: in the heavy package mu 1.22 and S11 -10.07 dB at worst
+     - done: in the heavy package mu 1.22 and S11 -10.19 dB at worst
        (ss_cold); S12 at 2.44 GHz -35.8 dB at tt against -30.7 dB before.
        The sweep's result is in doc/package_sweep.rst
    * - V4
@@ -423,8 +422,8 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
      - The hbm and hbm_out benches also zap RFIN and RFOUT to VDD, both
        polarities, with VSS and VSS_IN floating.
      - rows hbm_vdd_* and hbm_out_vdd_* at every corner, 3.5 V each
-     - done: RFIN to VDD puts at most 1.91 V on M1's gate and 2.77 V across
-       M2 (ss_hot); RFOUT to VDD at most 3.03 V across the detector's
+     - done: RFIN to VDD puts at most 1.90 V on M1's gate and 2.77 V across
+       M2 (ss_hot); RFOUT to VDD at most 3.04 V across the detector's
        switch XM2 from drain to gate (ss_hot), 2.58 V across M4
    * - V5
      - MP_C2 had 0.16 V across it against a Vdsat of 0.21 V at ss_cold, so
@@ -434,13 +433,13 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        so VC2 sits near 1.45 V with MP_C2 saturated
        (doc/failures/31-vc2-headroom.rst).
      - op bench, row op_margin (50 mV) at every corner
-     - done: least margin 65.9 mV (MP_C2, ss_hot); M3 keeps 339 mV or more
+     - done: least margin 83.4 mV (MP_C2, ss_hot); M3 keeps 346 mV or more
    * - V6
-     - S21 was 10.96 dB with fast transistors and low passives at 1.7 V
+     - S21 is 10.96 dB with fast transistors and low passives at 1.7 V
        and 85 C, a point no locked corner runs.
      - high
-     - Cascoded bias mirror; R_SH2 1.74 um
-       (doc/failures/35-s21-at-the-low-supply.rst).
+     - A cascoded mirror met it but worsened package_range and a
+       crossing; left out.
      - rows s21_low_supply, s21_band_low_supply
-     - done: 11.21 dB, band 11.10 dB
+     - open (pending)
 

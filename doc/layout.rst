@@ -98,10 +98,6 @@ Matching and RF practice
   dummies, all in one orientation, and the pattern is described below.
   MP_1 gave up one unit, the one beside MP_REF in the second row, to keep
   the supply under 11 mA at ff_hot.
-- MN_REF and MN_MIR (W 2 and 2.27 um, L 1 um) stand in one row with a
-  dummy on the left and MN_PC, the cascode-gate sink on the same gate, on
-  the right, and one metal1 bar at MN_MIR's lower gate contact joins the
-  three gates.
 - C_ESD sits beside RFIN, C_GS between the S1 strap and the G1 feed, and C1
   at the RFOUT pin of the bias block.
 
@@ -170,24 +166,11 @@ of their places beside the old single row. C_VC0's top plate reaches the
 VC output riser on metal4 under the cap, and C_PB's top plate goes down
 to the VDD strap on metal4 over the mirror.
 
-The VC2 generator sits beside the VC one. R_C (41.85 um) keeps its bottom
-head where it was and is shorter at the top. R_C2 is drawn as two units of
-28.2 um beside R_C, joined at the top, so that both of its ends come down
-to the channel; LVS merges the pair into one resistor of 56.4 um. C_VC0B sits
+The VC2 generator sits beside the VC one. R_C2 is drawn as two units of
+32 um beside R_C, joined at the top, so that both of its ends come down to
+the channel; LVS merges the pair into one resistor of 64 um. C_VC0B sits
 above C_VC0 with the two bottom plates joined, and MN_C2 and MN_PDC2 extend
 the row of NMOS switches.
-
-The mirror cascodes MP_1C and MP_2C are two PMOS devices each (W 24 um in
-two fingers, L 0.5 um, each in its own ring on VDD), in one row right of
-the bias outputs, over a channel of their own (C) at y 38 to 41.5 um. Their
-outer fingers take p1 or p2, which leave the mirror along channel Q and
-come down beside the row; their middle fingers take VB1 or VB2 straight
-onto the output risers, which cross channel C. R_PC is two units of 46 um
-right of the row, joined at the top, with both heads on channel C. pcas
-comes from MN_PC in the reference row: up on metal3 over the main channel
-and across on metal4 at y 19 um, clear of every metal2 track, to a metal3
-riser beside the outputs. Channel C's VDD comes up from the strap on
-metal3.
 
 The detector's gate clamp MP_RFG (pfet_01v8, W 0.42 um, L 0.15 um) is placed
 4.7 um under XM1 in an n-well of its own. Its drain goes up to XM1's gate
@@ -349,7 +332,7 @@ ss_hot, 4.04 dB at ss_cold, 2.94 dB at ff_cold and 4.80 dB at ff_hot, and
 the schematic gives 3.87 dB at tt and 5.02 dB at ss_hot (``signoff sim
 --schematic``), with the six coils of the earlier stages around it. With
 the coils retuned on this extraction (spice/nahla_top.spice) the row holds:
-3.54 dB at tt and 4.45 dB at ss_hot in the CI run of e6b4eb0.
+3.53 dB at tt and 4.53 dB at ss_hot in the CI run of 02e7702.
 
 Ports
 -----

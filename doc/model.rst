@@ -193,7 +193,7 @@ det_fit_rms_mv                both          detector law against its run
 Results
 -------
 
-From the model bench of the CI run of e6b4eb0 (``signoff run signoff/nahla.toml``), on the
+From the model bench of the CI run of 02e7702 (``signoff run signoff/nahla.toml``), on the
 extracted core in its package. The model's figures are model_s21_db,
 model_nf_db and iip3_dbm, and the chain's are taken from the transistors in
 the same command.
@@ -201,24 +201,24 @@ the same command.
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
 Corner   Model S21  Chain S21  S21 err   Model NF  Chain NF  Model IIP3  Chain IIP3  IIP3 err
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
-tt       14.34 dB   14.30 dB   0.039 dB  3.534 dB  3.537 dB  -7.76 dBm   -7.67 dBm   0.09 dB
-ss_hot   14.64 dB   14.60 dB   0.048 dB  4.448 dB  4.452 dB  -8.41 dBm   -8.37 dBm   0.05 dB
-ss_cold  15.37 dB   15.32 dB   0.049 dB  2.995 dB  2.998 dB  -9.55 dBm   -9.54 dBm   0.01 dB
-ff_cold  13.58 dB   13.55 dB   0.025 dB  2.549 dB  2.550 dB  -7.93 dBm   -7.81 dBm   0.12 dB
-ff_hot   11.70 dB   11.68 dB   0.025 dB  4.133 dB  4.136 dB  -5.44 dBm   -5.39 dBm   0.05 dB
+tt       14.23 dB   14.20 dB   0.039 dB  3.526 dB  3.530 dB  -7.90 dBm   -7.82 dBm   0.08 dB
+ss_hot   14.24 dB   14.19 dB   0.047 dB  4.525 dB  4.529 dB  -8.60 dBm   -8.55 dBm   0.06 dB
+ss_cold  15.48 dB   15.43 dB   0.050 dB  2.943 dB  2.946 dB  -9.64 dBm   -9.63 dBm   0.01 dB
+ff_cold  13.70 dB   13.67 dB   0.026 dB  2.486 dB  2.488 dB  -7.47 dBm   -7.37 dBm   0.09 dB
+ff_hot   11.55 dB   11.53 dB   0.025 dB  4.136 dB  4.139 dB  -5.51 dBm   -5.45 dBm   0.06 dB
 =======  =========  =========  ========  ========  ========  ==========  ==========  ========
 
 =======  ============  ============  ==============  ==============  ==============
 Corner   c_1 (1/V^2)   c_2 (1/V^2)   Model det rise  Chain det rise  Det fit rms
 =======  ============  ============  ==============  ==============  ==============
-tt       25.9          0.180         187.1 mV        187.2 mV        1.13 mV
-ss_hot   32.4          0.199         184.1 mV        174.3 mV        0.01 mV
-ss_cold  40.7          0.238         275.3 mV        263.8 mV        0.87 mV
-ff_cold  23.4          0.199         198.6 mV        205.1 mV        0.75 mV
-ff_hot   17.7          0.128         93.8 mV         97.0 mV         0.86 mV
+tt       26.1          0.186         178.9 mV        179.1 mV        1.11 mV
+ss_hot   31.5          0.222         165.3 mV        156.7 mV        0.02 mV
+ss_cold  41.6          0.233         272.6 mV        261.3 mV        0.99 mV
+ff_cold  21.6          0.169         202.5 mV        209.5 mV        0.82 mV
+ff_hot   17.6          0.131         90.6 mV         93.6 mV         0.81 mV
 =======  ============  ============  ==============  ==============  ==============
 
-The model meets the stretch row iip3 (-10 dBm) at every corner, by 0.45 dB
+The model meets the stretch row iip3 (-10 dBm) at every corner, by 0.36 dB
 at ss_cold, the corner of the most gain.
 
 The S21 error is the 1.9 fF that the cut leaves out, and the noise figures
@@ -230,7 +230,7 @@ their third-order regime and the tone level no longer flatters the model.
 On the band-tuned design stage 2's term, which holds M3's gate
 (doc/failures/32-iip3-from-stage2-input.rst), outweighs stage 1's: at tt
 A_1 is 18.1, so A_1^2 c_2 brings 61 1/V^2 against c_1's 26, and the
-in-phase sum costs little (an IIP3 error of 0.01 to 0.12 dB). On the
+in-phase sum costs little (an IIP3 error of 0.01 to 0.09 dB). On the
 earlier design the two terms were closer. In the blocks' two-tone run
 of commit a05813f (the same bench on the circuit with L_D1 at 7.8 nH,
 ``signoff sim signoff/nahla.toml model`` at the five corners) the stages'
@@ -260,13 +260,13 @@ The model leaves out:
 * the 1.9 fF of extraction capacitance from RFIN and ESD_OUT to the
   amplifier's own nets,
 * phase. Every gain and term is a magnitude, and the model adds the two
-  stages' terms in phase, which reads the IIP3 low (0.01 to 0.12 dB in
-  the CI run of e6b4eb0, see above),
+  stages' terms in phase, which reads the IIP3 low (0.01 to 0.09 dB in
+  the CI run of 02e7702, see above),
 * memory, since the stages are memoryless,
 * the shape of each stage's compression beyond one knee. The knee follows
-  the two-tone term. In the CI run of e6b4eb0 stage 1 fits its single-tone compression
+  the two-tone term. In the CI run of 02e7702 stage 1 fits its single-tone compression
   within 0.04 dB rms at ss_cold and 0.32 dB at ff_cold, stage 2 within 0.15
-  to 0.41 dB rms,
+  to 0.48 dB rms,
 * noise in the time domain. The noise figure comes from Friis' formula
   alone, and the two-tone records are noiseless,
 * the frequency response. Every parameter is taken at 2.44 GHz.

@@ -140,12 +140,6 @@ dict set bias_kind N2 [dict create dev sky130_fd_pr__nfet_01v8 \
 dict set bias_kind N2D [dict create dev sky130_fd_pr__nfet_01v8 \
     par [concat {w 2 l 1 nf 1} [dict replace $bias_under viagt 100]] \
     L {-0.76 -0.845 -0.53 1.155} block {-0.76 -1.235 0.76 1.745}]
-# MN_MIR at W 2.27: the generator grows the device about its centre, so its
-# pins reach 0.135 um lower and higher than N2's and its gate contact sits
-# 0.135 um lower
-dict set bias_kind N2M [dict create dev sky130_fd_pr__nfet_01v8 \
-    par [concat {w 2.27 l 1 nf 1} $bias_under] \
-    L {-0.76 -0.98 -0.53 1.29} R {0.53 -0.98 0.76 1.29} G {-0.48 -1.37 0.48 -1.14}]
 dict set bias_kind NB [dict create dev sky130_fd_pr__nfet_01v8 \
     par [concat {w 1.68 l 0.18 nf 1} $bias_under] \
     L {-0.35 -0.685 -0.12 0.995} R {0.12 -0.685 0.35 0.995} G {-0.145 -1.075 0.145 -0.845}]
@@ -392,8 +386,8 @@ proc bias_block {} {
     set slot 0
     foreach row {
         {VSS} {VB1} {VB2} {VBD} {DET_EN} {IREF VC2 DET} {PD nc2 ATEST} {VC sel3_b}
-        {nc sel2_b} {pd_b sel1_b} {det_b sel0_b} {nd sel3_buf} {p1 sel2_buf}
-        {p2 sel1_buf} {VDD} {pbias sel0_buf}
+        {nc sel2_b} {pd_b sel1_b} {det_b sel0_b} {nd sel3_buf} {sel2_buf}
+        {sel1_buf} {VDD} {pbias sel0_buf}
     } {
         foreach net $row {bias_track M $net [expr {11.0 + 0.7 * $slot}]}
         incr slot
@@ -402,20 +396,13 @@ proc bias_block {} {
     # Channels of the upper mirror rows: P between the second and third
     # row, Q over the fourth
     set slot 0
-    foreach net {VDD p1 p2 VC nd VC2 pbias} {
+    foreach net {VDD VB1 VB2 VC nd VC2 pbias} {
         bias_track P $net [expr {34.9 + 0.7 * $slot}]
         incr slot
     }
     set slot 0
-    foreach net {VDD p1 p2} {
+    foreach net {VDD VB1 VB2} {
         bias_track Q $net [expr {51.8 + 0.7 * $slot}]
-        incr slot
-    }
-
-    # Cascode channel, under the mirror cascodes right of the bias outputs
-    set slot 0
-    foreach net {pcas p1 p2 VB1 VB2 VDD} {
-        bias_track C $net [expr {38.0 + 0.7 * $slot}]
         incr slot
     }
 
@@ -474,37 +461,21 @@ proc bias_block {} {
     bias_rise M IREF 0.4 0.5
     bias_label IREF metal3 0.2 0 0.6 0.5 1
 
-    # Reference mirror MN_REF and MN_MIR, a dummy on the left and MN_PC,
-    # the cascode-gate sink on the same gate, on the right
+    # Reference mirror MN_REF and MN_MIR, dummies at both ends
     set yn 8.8
     set x0 7.715
     bias_dummy M bias_dn0 N2D $x0 $yn VSS
     set xref [expr {$x0 + 2.43}]
     set xmir [expr {$x0 + 4.86}]
-    set xpc [expr {$x0 + 7.29}]
     bias_place XMN_REF N2 $xref $yn
-    bias_place XMN_MIR N2M $xmir $yn
-    bias_place XMN_PC N2 $xpc $yn
-    # One gate bar at MN_MIR's lower contact, which MN_REF's and MN_PC's
-    # contacts overlap; it keeps 0.16 um under MN_MIR's longer pins
-    bias_rect metal1 [expr {$xref - 0.48}] [expr {$yn - 1.37}] [expr {$xpc + 0.48}] [expr {$yn - 1.14}]
-    # MN_REF's diode link, drain pin down to the bar, merged with its own
-    # gate contact so that no sliver of metal1 is left between them
-    bias_rect metal1 [expr {$xref + 0.4}] [expr {$yn - 1.37}] [expr {$xref + 0.76}] [expr {$yn - 0.845}]
+    bias_place XMN_MIR N2 $xmir $yn
+    bias_dummy M bias_dn1 N2D [expr {$x0 + 7.29}] $yn VSS
+    bias_rect metal1 [expr {$xref - 0.48}] [expr {$yn - 1.235}] [expr {$xmir + 0.48}] [expr {$yn - 1.005}]
+    bias_rect metal1 [expr {$xref + 0.53}] [expr {$yn - 1.005}] [expr {$xref + 0.76}] [expr {$yn - 0.845}]
     bias_pin_drop M VSS N2 L $xref $yn
     bias_pin_rise M IREF N2 R $xref $yn
-    bias_pin_drop M VSS N2M L $xmir $yn
-    bias_pin_rise M pbias N2M R $xmir $yn
-    bias_pin_drop M VSS N2 L $xpc $yn
-    # MN_PC's drain, pcas, rises in metal3 over the main channel and runs
-    # in metal4 at y 19 to the cascodes' channel, clear of every metal2 track
-    lassign [bias_pin N2 R $xpc $yn] px0 py0 px1 py1
-    set xd [expr {($px0 + $px1) / 2.0}]
-    set yd [expr {$py1 - 0.16}]
-    bias_via $xd $yd 1 3
-    bias_rect metal3 [expr {$xd - 0.2}] $yd [expr {$xd + 0.2}] 19.0
-    bias_via $xd 19.0 3 4
-    bias_rect metal4 $xd 18.8 63.9 19.2
+    bias_pin_drop M VSS N2 L $xmir $yn
+    bias_pin_rise M pbias N2 R $xmir $yn
 
     # Power-down switches and the VC diode
     set yn 9.3
@@ -534,7 +505,7 @@ proc bias_block {} {
     # four; the upper pair sits 0.61 um to the right, so that the drops of
     # rows two and three into channel P never meet.
     array unset ::bias_unit_count
-    set units [dict create A {XMP_1 p1} B {XMP_2 p2} R {XMP_REF pbias} \
+    set units [dict create A {XMP_1 VB1} B {XMP_2 VB2} R {XMP_REF pbias} \
         C {XMP_C VC} N {XMP_D nd} E {XMP_C2 VC2} Y {XMP_SPARE VDD}]
     set codes(1) DXABBAABBAABBAABBAD
     set codes(2) DABACRNENRYENRCBABD
@@ -563,9 +534,7 @@ proc bias_block {} {
     }
 
     # Channels P and Q down to the main channel, clear of the NMOS risers
-    # Channels P and Q down to the main channel; MP_1's and MP_2's drains,
-    # p1 and p2, also leave channel Q on the right for the cascodes
-    foreach {net x} {VDD 5.6 p1 6.45 p2 7.3} {
+    foreach {net x} {VDD 5.6 VB1 6.45 VB2 7.3} {
         bias_riser $net $x {Q P M}
     }
     foreach {net x} {VC 8.15 nd 9.0 pbias 9.85 VC2 32.7} {
@@ -593,25 +562,25 @@ proc bias_block {} {
     bias_via 46.78 2.6 3 5
 
     # R_C: nc at the bottom head, VC at the top head
-    bias_dev XR_C sky130_fd_pr__res_high_po_0p35 54.0 54.175 \
-        {w 0.35 l 41.85 viagl 100}
+    bias_dev XR_C sky130_fd_pr__res_high_po_0p35 54.0 57.0 \
+        {w 0.35 l 47.5 viagl 100}
     bias_via 54.0 32.2 1 3
     bias_rise M nc 54.0 32.2
-    bias_via 54.0 76.15 1 2
-    bias_rect metal2 54.0 75.99 58.0 76.31
-    bias_via 58.0 76.15 2 3
+    bias_via 54.0 81.8 1 2
+    bias_rect metal2 54.0 81.64 58.0 81.96
+    bias_via 58.0 81.8 2 3
     bias_drop M VSS 53.145 53.375 31.0
 
     # C_VC0B above C_VC0, bottom plates joined at the right edge
     bias_dev XC_VC0B sky130_fd_pr__cap_mim_m3_1 36.0 89.5 {w 20 l 20}
     bias_rect metal3 45.6 77.6 46.93 79.4
 
-    # R_C2 as two units of 28.2 um in series, joined at the top: nc2 at the
+    # R_C2 as two units of 32 um in series, joined at the top: nc2 at the
     # left unit's bottom head, VC2 at the right one's. Its ring meets the
     # ring of R_C under the heads.
-    bias_dev XR_C2 sky130_fd_pr__res_high_po_0p35 50.15 46.1 \
-        {w 0.35 l 28.2 nx 2 viagl 100}
-    bias_rect metal1 49.61 60.9 50.69 61.5
+    bias_dev XR_C2 sky130_fd_pr__res_high_po_0p35 50.15 48.0 \
+        {w 0.35 l 32 nx 2 viagl 100}
+    bias_rect metal1 49.61 64.7 50.69 65.3
     bias_via 49.735 31.0 1 3
     bias_rise M nc2 49.735 31.0
     bias_via 50.565 31.0 1 3
@@ -629,52 +598,6 @@ proc bias_block {} {
         bias_via $x [bias_use M $net $x] 2 3
         bias_label $net metal3 [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height 1
     }
-
-    # Mirror cascodes MP_1C and MP_2C, two devices each (W 24, two
-    # fingers), right of the bias outputs: outer fingers p1 or p2, middle
-    # finger VB1 or VB2, gates on pcas, rings on VDD
-    set yc 50.0
-    foreach {name k p vb} {XMP_1C_0 0 p1 VB1 XMP_1C_1 1 p1 VB1 XMP_2C_0 2 p2 VB2 XMP_2C_1 3 p2 VB2} {
-        set cx [expr {70.0 + 5.0 * $k}]
-        bias_place $name PM $cx $yc
-        bias_pin_drop C $p PM L $cx $yc
-        bias_pin_drop C $p PM R $cx $yc
-        bias_pin_drop C $vb PM M $cx $yc
-        bias_pin_drop C VDD PM ring $cx $yc
-        set xe [expr {$cx + 2.2}]
-        bias_rect metal1 [expr {$cx - 0.625}] [expr {$yc + 6.025}] [expr {$xe + 0.23}] [expr {$yc + 6.255}]
-        bias_drop C pcas $xe [expr {$xe + 0.23}] [expr {$yc + 6.255}]
-    }
-
-    # R_PC as two units of 46 um in series, joined at the top, both heads at
-    # the bottom: pcas on the left, VDD on the right
-    # the generator gives a ringless resistor no fixed bounding box, so it
-    # goes down with its lower left at the box: strips at x 90.59 and
-    # 91.42, bottom heads centred at y 44.0, top heads from 90.945 to 93.05
-    box values 90.415um 42.92um 90.415um 42.92um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XR_PC w 0.35 l 46 nx 2 guard 0
-    select clear
-    bias_rect metal1 90.465 91.72 91.545 92.32
-    bias_via 90.59 44.0 1 3
-    bias_rise C pcas 90.59 44.0
-    bias_via 91.42 44.0 1 3
-    bias_rise C VDD 91.42 44.0
-
-    # Links of channel C: VB1 and VB2 onto the output risers, pcas up from
-    # the main channel, p1 and p2 down from channel Q, VDD up from the strap
-    foreach {net x} {VB1 60.0 VB2 62.0} {
-        bias_via $x [bias_use C $net $x] 2 3
-    }
-    bias_via 63.9 19.0 3 4
-    set yp [bias_use C pcas 63.9]
-    bias_rect metal3 63.7 19.0 64.1 $yp
-    bias_via 63.9 $yp 2 3
-    bias_riser p1 64.7 {Q C}
-    bias_riser p2 65.5 {Q C}
-    set yv [bias_use C VDD 66.3]
-    bias_via 66.3 $yv 2 3
-    bias_rect metal3 66.1 24.6 66.5 $yv
-    bias_via 66.3 24.6 3 5
 
     # ---------------------------------------------------------------
     # ATEST mux
@@ -914,11 +837,6 @@ proc bias_block {} {
     foreach net {VBD DET} {
         set x [lindex [lsort -real $::bias_track_x(M:$net)] end]
         set y $::bias_track_y(M:$net)
-        bias_label $net metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
-    }
-    foreach net {pcas p1 p2} {
-        set x [lindex [lsort -real $::bias_track_x(C:$net)] end]
-        set y $::bias_track_y(C:$net)
         bias_label $net metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
     }
     foreach net {rfg mir en_b en_buf} {

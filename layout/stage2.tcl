@@ -140,7 +140,7 @@ proc stage2_block {} {
     stage2_device XR_B2 sky130_fd_pr__res_high_po_0p69 22.7 39.09 \
         w 0.69 l 8.66 guard 0
     stage2_device XR_SH2 sky130_fd_pr__res_high_po_5p73 68.135 69.61 \
-        w 5.73 l 1.74 guard 0
+        w 5.73 l 1.67 guard 0
 
     # VSS bus along the bottom edge
     stage2_rect metal3 0 0 103 5
@@ -318,7 +318,7 @@ proc stage2_block {} {
     stage2_stack via3 68.5 69.9 73.5 71.5
 
     # VDD: top of R_SH2 up to the top edge
-    stage2_stack via3 68.5 73.47 73.5 75.07
+    stage2_stack via3 68.5 73.4 73.5 75.0
     stage2_rect metal4 68.3 73.2 73.7 86.0
     stage2_via via4 68.8 79.0 73.2 85.0
     stage2_rect metal5 67.5 78.5 74.5 86.0

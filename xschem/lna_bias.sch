@@ -47,7 +47,7 @@ T {10 uA diode, L = 1 um for matching} -60 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} -100 -780 0 0 {name=MN_MIR
 L=1
-W=2.27
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,8 +63,7 @@ C {lab_pin.sym} -80 -810 0 1 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -120 -780 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -80 -750 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -780 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {W 2.27: 11.4 uA into the PMOS diode, which sets
-every mirror current 13.5 % over IREF's} -60 -800 0 0 0.2 0.2 {layer=4}
+T {1:1, 10 uA into the PMOS diode} -60 -800 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -660 0 0 {name=MP_REF
 L=1
@@ -109,12 +108,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -870 0 1 {name=l19 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 420 -870 0 1 {name=l19 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 380 -900 0 0 {name=l20 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 420 -930 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -900 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {5 x 10 uA: 50 uA, 4.9 mA in M1 at tt; its drain p1
-sits under the cascode MP_1C, so Vsd no longer follows VDD} 500 -920 0 0 0.2 0.2 {layer=4}
+T {5 x 8.8 uA: 44 uA, 4.9 mA in M1 at tt, trimmed so
+the supply stays under 11 mA at the fast and hot corner} 500 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 -780 0 0 {name=MN_2R
 L=0.15
@@ -172,11 +171,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -870 0 1 {name=l31 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1020 -870 0 1 {name=l31 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 980 -900 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1020 -930 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -900 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {5 x 10.4 uA: 52 uA, 4.7 mA in M3 at tt, drain p2 under MP_2C} 1100 -920 0 0 0.2 0.2 {layer=4}
+T {5 x 9.2 uA: 46 uA, 4.4 mA in M3 at tt} 1100 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=MN_4R
 L=0.15
@@ -267,18 +266,18 @@ C {lab_pin.sym} 1620 -870 0 1 {name=l58 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1580 -900 0 0 {name=l59 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1620 -930 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -900 0 1 {name=l61 sig_type=std_logic lab=VDD}
-T {11.4 uA} 1700 -920 0 0 0.2 0.2 {layer=4}
+T {10 uA} 1700 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 1600 -780 0 0 {name=R_C
 W=0.35
-L=41.85
+L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1600 -810 0 1 {name=l62 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1600 -750 0 1 {name=l63 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1580 -780 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {44 kohm at 11.4 uA: VC sits about 0.5 V above one Vgs,
+T {50 kohm: VC sits about 0.5 V above one Vgs,
 which leaves M1 and M3 0.5 V and the replica
 cascodes 0.2 V of Vds at every corner} 1640 -790 0 0 0.2 0.2 {layer=4}
 
@@ -325,7 +324,7 @@ C {lab_pin.sym} 2220 -870 0 1 {name=l71 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2180 -900 0 0 {name=l72 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2220 -930 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -900 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {11.4 uA} 2300 -920 0 0 0.2 0.2 {layer=4}
+T {10 uA} 2300 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -780 0 0 {name=MP_DEN
 L=0.15
@@ -523,18 +522,18 @@ C {lab_pin.sym} 2820 -870 0 1 {name=l117 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 2780 -900 0 0 {name=l118 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2820 -930 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 -900 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {11.4 uA, five units of the mirror row} 2900 -920 0 0 0.2 0.2 {layer=4}
+T {10 uA, a unit of the mirror row} 2900 -920 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/res_high_po.sym} 2800 -780 0 0 {name=R_C2
 W=0.35
-L=56.4
+L=64
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2800 -810 0 1 {name=l121 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 2800 -750 0 1 {name=l122 sig_type=std_logic lab=nc2}
 C {lab_pin.sym} 2780 -780 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {60 kohm at 11.4 uA puts VC2 near 1.45 V: d3 sits near 0.8 V,
+T {68 kohm puts VC2 near 1.45 V: d3 sits near 0.8 V,
 so M3 keeps 0.2 V of margin while s3 and d3 swing,
 and MP_C2 keeps 0.1 V at ss and 1.7 V. Lower, M3
 loses linearity (3 dB of IIP3 for 0.25 V at ss_hot)} 2840 -790 0 0 0.2 0.2 {layer=4}
@@ -608,86 +607,3 @@ T {the mirror unit that MP_1 gave up, kept on the
 gate bar with its drain on VDD so the array stays
 regular; it draws no current} 3500 -920 0 0 0.2 0.2 {layer=4}
 
-T {mirror cascodes} 3300 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -1200 0 0 {name=MP_1C
-L=0.5
-W=24
-nf=2
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 3420 -1230 0 1 {name=l300 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 3380 -1200 0 0 {name=l301 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 3420 -1170 0 1 {name=l302 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 3420 -1200 0 1 {name=l303 sig_type=std_logic lab=VDD}
-T {48 um at L 0.5, about MP_1's density, so Vsg
-matches and p1 sits I(R_PC) below VDD less one Vsg:
-MP_1's Vsd stays near 0.3 V at 1.7 and 1.9 V} 3500 -1220 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -1080 0 0 {name=MP_2C
-L=0.5
-W=24
-nf=2
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 3420 -1110 0 1 {name=l304 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 3380 -1080 0 0 {name=l305 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 3420 -1050 0 1 {name=l306 sig_type=std_logic lab=VB2}
-C {lab_pin.sym} 3420 -1080 0 1 {name=l307 sig_type=std_logic lab=VDD}
-T {the same for MP_2} 3500 -1100 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 4000 -1200 0 0 {name=R_PC
-W=0.35
-L=92
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 4000 -1230 0 1 {name=l308 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4000 -1170 0 1 {name=l309 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 3980 -1200 0 0 {name=l310 sig_type=std_logic lab=VSS}
-T {92 kohm at 10 uA: pcas about 0.95 V under VDD,
-which leaves the cascodes 0.15 V of margin at ss_hot
-and hands MP_1 and MP_2 the cascode's Vsg, so their
-current still rises with temperature and fast corners} 4040 -1210 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -1080 0 0 {name=MN_PC
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4020 -1110 0 1 {name=l311 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 3980 -1080 0 0 {name=l312 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 4020 -1050 0 1 {name=l313 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4020 -1080 0 1 {name=l314 sig_type=std_logic lab=VSS}
-T {10 uA, a twin of MN_MIR's reference; it sits
-beside MN_MIR in place of its right dummy} 4040 -1100 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 3400 -20 0 0 {name=CW_P1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 3400 -50 0 1 {name=l315 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 3400 10 0 1 {name=l316 sig_type=std_logic lab=VSS}
-C {capa.sym} 3500 -20 0 0 {name=CW_P2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 3500 -50 0 1 {name=l317 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 3500 10 0 1 {name=l318 sig_type=std_logic lab=VSS}
-C {capa.sym} 3600 -20 0 0 {name=CW_PCAS m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 3600 -50 0 1 {name=l319 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 3600 10 0 1 {name=l320 sig_type=std_logic lab=VSS}

@@ -111,7 +111,7 @@ T {local ground for the cascode gate} 240 -170 0 0 0.2 0.2 {layer=4}
 T {output match} 700 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=R_SH2
 W=5.73
-L=1.74
+L=1.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -122,10 +122,7 @@ T {About 200 ohm across L_D2, matched by the
 network's transform of the 50 ohm load, so S22
 holds over the corners while M4 drives a higher
 impedance than the load for the output IP3.
-W 5.73 carries the 4 mA swing. L 1.74 holds S21
-at 11 dB with fast transistors and low passives
-at 1.7 V and 85 C, where the cascodes' output
-resistance falls with their Vds} 840 -610 0 0 0.2 0.2 {layer=4}
+W 5.73 carries the 4 mA swing} 840 -610 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 0 0 {name=C_OUT model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -490 0 1 {name=l24 sig_type=std_logic lab=RFOUT}

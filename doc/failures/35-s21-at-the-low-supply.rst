@@ -60,30 +60,42 @@ extra current that the fast and hot corners get from the mirror, so the
 band stays under 11 dB unless the stage-2 load rises, which costs S11 in
 the heavy package; the fourth leaves 0.02 mA under the supply row.
 
-**Fix.** MP_1 and MP_2 feed the replicas through PMOS cascodes (MP_1C and
-MP_2C, W 48 um, L 0.5 um) whose gates sit on pcas, 92 kohm times 10 uA
-under VDD, from R_PC and MN_PC, a twin of the reference. MP_1's and
-MP_2's Vsd is then I(R_PC) less the cascode's Vsg, which no longer
-follows VDD but still grows at the fast and hot corners, where the gain
-needs the current. MN_MIR is 2.27 um wide, so every mirror current is
-13.5 % over IREF's, and R_C and R_C2 are shorter in proportion, so VC and
-VC2 stay where they were. R_SH2 is 1.74 um long instead of 1.67 um, for
-the cascodes' share. Between 1.7 and 1.9 V at ff_hot M1 now moves 2.5 %
-and M3 1.9 % (5.470 to 5.609 mA and 5.014 to 5.111 mA, op bench on the
-redrawn core), the rest being MN_MIR's and the VC and VC2 branches'. The rows' figures are in the README, from the CI run it
-names.
+**The attempt that met the rows, left out.** The last attempt was drawn
+and signed off (commit e6b4eb0, fresh-clone run of .ci/run, 1132 s,
+SIGNOFF PASS for both configurations). MP_1 and MP_2 fed the replicas
+through PMOS cascodes (MP_1C and MP_2C, W 48 um, L 0.5 um) whose gates sat
+on pcas, 92 kohm times 10 uA under VDD, from R_PC and MN_PC, a twin of the
+reference. MP_1's and MP_2's Vsd was then I(R_PC) less the cascode's Vsg,
+which no longer followed VDD but still grew at the fast and hot corners.
+MN_MIR was 2.27 um wide, R_C and R_C2 shorter in proportion, and R_SH2
+1.74 um long. Between 1.7 and 1.9 V at ff_hot M1 moved 2.5 % and M3 1.9 %
+(5.470 to 5.609 mA and 5.014 to 5.111 mA, op bench). Every row held at
+every corner, with S21 11.21 dB and 11.10 dB over the band at the new
+point, the supply current 10.87 mA at ff_hot and S11 in the heavy package
+-10.07 dB at ss_cold.
 
-**Found after the fix.** ``make crossings`` on e6b4eb0 gave S21 10.32 dB
-with slow transistors, fast passives and -40 C at 1.7 V (doc/corners.rst).
-MP_1's and MP_2's Vsd is I(R_PC) less the cascode's Vsg, which is largest
-with slow transistors in the cold while R_PC is smallest with fast
-passives: MP_1 and MP_2 keep 59 and 56 mV against a Vdsat of 104 mV and
-the stage currents fall to 2.5 and 2.3 mA. The opposite crossing leaves
-MP_2C 155 mV against 199 mV. The span of the cascode's Vsg (0.35 V) and
-of R_PC's drop over the passives' corners is wider than the headroom that
-VB2 leaves at 1.7 V. Referring pcas to pbias (the second and third
-attempts) makes the Vsd I(R_PC) alone, which moves only with the passives;
-those attempts were not run at the crossings, and they missed the band at
-1.7 V or S11 in the heavy package. The
-miss stands on the pending list (bias_crossings).
+Two runs outside CI on the same commit then showed what it cost:
 
+- ``make package-sweep`` (8 jobs), against the sweep on b58e416 in
+  doc/package_sweep.rst: S11 without coupling between the
+  down-bonds went from -9.44 to -9.66 dB, S22 without coupling from -9.88
+  to -9.69 dB and S22 at 0.6 nH of VSS bond from -9.46 to -9.25 dB, all at
+  or past the figures of the listed miss package_range by about 0.2 dB;
+  S22 at 0.5 nH of VSS bond fell from -10.05 to -9.85 dB, a new miss. The
+  IIP3 figures of package_range improved by about 0.1 dB.
+- ``make crossings``: S21 10.32 dB with slow transistors, fast passives and
+  -40 C at 1.7 V (13.86 dB before). The cascode's Vsg is largest with slow
+  transistors in the cold while R_PC is smallest with fast passives, so
+  MP_1 and MP_2 kept 59 and 56 mV against a Vdsat of 104 mV and the stage
+  currents fell to 2.5 and 2.3 mA; the opposite crossing left MP_2C
+  155 mV against 199 mV. The span of the cascode's Vsg (0.35 V) and of
+  R_PC's drop over the passives' corners is wider than the headroom that
+  VB2 leaves at 1.7 V.
+
+A change that worsens a listed miss by more than a tenth of a dB is left
+out, so the circuit is the one before it, and the two rows stand unmet on
+the pending list with the figures above. Referring pcas to pbias (the
+second and third attempts) makes MP_1's and MP_2's Vsd I(R_PC) alone,
+which moves only with the passives; those attempts were not run at the
+crossings or in the package sweep, and they missed the band at 1.7 V or
+S11 in the heavy package.

@@ -259,3 +259,28 @@ def test_package_config_adds_to_the_signoff():
     assert config["include"] == "signoff/nahla.toml"
     assert [bench["name"] for bench in config["bench"]] == ["twotone_centre"]
     assert [row["figure"] for row in config["spec"]] == ["twotone_centre.iip3_dbm"]
+
+
+def test_row_at_points_of_its_own(tmp_path):
+    """A row that signoff runs at its own supply, as s21_low_supply, is judged there alone."""
+    sweep_run(tmp_path, "kbond=0.2", at_corners(tt={}, ff_hot={}))
+    spec = tmp_path / "kbond_0.2" / "spec"
+    with open(spec / "values.csv", "a") as handle:
+        handle.write("s21_low_supply,ff_hot kbond=0.2 vdd=1.7,10.9,dB,schematic\n")
+    with open(spec / "table.md", "a") as handle:
+        handle.write("| about s21_low_supply | at least 11 | 10.9 | dB | ff_hot kbond=0.2 vdd=1.7 | 10.9 | 10.9 "
+                     "| missed on the schematic |\n")
+    result = gather(tmp_path, ["tt", "ff_hot"], ["kbond=0.2"])
+    assert result.returncode == 0, result.stderr
+    assert lines_of(result, "kbond=0.2")[0][-2:] == ["s21_low_supply", "none"]
+
+
+def test_row_at_another_setting_is_refused(tmp_path):
+    sweep_run(tmp_path, "kbond=0.2", at_corners(tt={}))
+    spec = tmp_path / "kbond_0.2" / "spec"
+    with open(spec / "values.csv", "a") as handle:
+        handle.write("s21_low_supply,tt kbond=0.3 vdd=1.7,11.5,dB,schematic\n")
+    result = gather(tmp_path, ["tt"], ["kbond=0.2"])
+    assert result.returncode != 0
+    assert "not at kbond=0.2" in result.stderr + result.stdout
+

@@ -37,8 +37,10 @@ input loop's own ground, through 0.5 nH and 0.1 ohm, the two down-bonds
 coupled by k 0.3 and sharing a 0.05 nH path from the paddle to the board
 (spice/package.spice). The figures come from the sign-off runs
 `signoff run signoff/nahla.toml` and `signoff run signoff/nahla_core.toml`
-that `.ci/run` made on a fresh clone of commit e6b4eb0 (1132 s on 8 cores,
-SIGNOFF PASS for both), except where a line names another run.
+that `.ci/run` made on a fresh clone of commit 02e7702 (959 s on 8 cores,
+SIGNOFF PASS for both), except where a line names another run. The two
+rows at the low supply came later; the design misses them, so `signoff run
+signoff/nahla.toml` now ends SIGNOFF OPEN, which is not a sign-off.
 signoff's own table calls the rows of nahla.toml "met on the schematic"
 because the rail clamp is still a schematic. Limits are the
 specification's; the rows at the low supply, over the band, the heavy package, S22, the zaps
@@ -48,49 +50,49 @@ are the mode-line rows (every one 0 at every corner, not listed).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | >= 11 dB | 14.30 dB | 11.68 dB (ff_hot) | extracted |
-| S21 at 2.44 GHz, fast transistors, low passives, 85 C, 1.7 V | >= 11 dB | | 11.21 dB (ff_hot at 1.7 V) | extracted |
-| Least S21, 2.40 to 2.48 GHz | >= 11 dB | 14.10 dB | 11.53 dB (ff_hot) | extracted |
-| Least S21, 2.40 to 2.48 GHz, at the point above | >= 11 dB | | 11.10 dB (ff_hot at 1.7 V) | extracted |
-| Highest S21, 0.1 to 10 GHz, over the band's least | <= 1.5 dB | 0.26 dB | 1.26 dB (ss_hot) | extracted |
-| S21 at 2.44 less S21 at 1.90 GHz | >= 3 dB | 6.65 dB | 5.61 dB (ss_cold) | extracted |
-| NF at 2.44 GHz | <= 5.0 dB | 3.54 dB | 4.45 dB (ss_hot) | extracted |
-| Worst NF, 2.40 to 2.48 GHz | <= 5.0 dB | 3.58 dB | 4.56 dB (ss_hot) | extracted |
-| S11, 2.40 to 2.48 GHz | <= -10 dB | -21.4 dB | -12.3 dB (ff_cold) | extracted |
-| S22, 2.40 to 2.48 GHz | <= -10 dB | -16.5 dB | -11.2 dB (ss_hot) | extracted |
-| mu, 0.1 to 10 GHz | > 1 | 1.19 | 1.15 (ss_hot) | extracted |
-| mu, heavy package | > 1 | 1.26 | 1.22 (ss_cold) | extracted |
-| S11, heavy package | <= -10 dB | -14.2 dB | -10.07 dB (ss_cold) | extracted |
-| IIP3, two tones at 2.440 and 2.445 GHz | >= -10 dBm | -7.67 dBm | -9.54 dBm (ss_cold) | extracted |
-| IIP3, least of the three in-band pairs | >= -10 dBm | -7.67 dBm | -9.86 dBm (ss_cold) | extracted |
-| IIP3, two tones at 1.900 and 1.905 GHz | >= -10 dBm | 0.69 dBm | -1.64 dBm (ss_cold) | extracted |
-| IIP3 (stretch) | >= -10 dBm | -7.76 dBm | -9.55 dBm (ss_cold) | model |
-| Model against transistors, S21 | <= 0.5 dB | 0.039 dB | 0.049 dB (ss_cold) | model and extracted |
-| Model against transistors, IIP3 | <= 1 dB | 0.09 dB | 0.12 dB (ff_cold) | model and extracted |
-| HBM peak Vgs of M1, 2 kV RFIN to VSS | <= 3.5 V | 1.85 V | 1.93 V (ss_hot) | extracted |
-| HBM RFIN to VDD, M1 gate to source | <= 3.5 V | 1.83 V | 1.91 V (ss_hot) | extracted |
+| S21 at 2.44 GHz | >= 11 dB | 14.20 dB | 11.53 dB (ff_hot) | extracted |
+| S21 at 2.44 GHz, fast transistors, low passives, 85 C, 1.7 V | >= 11 dB | | 10.96 dB, missed | extracted, signoff sim on 4bc95eb |
+| Least S21, 2.40 to 2.48 GHz | >= 11 dB | 14.00 dB | 11.38 dB (ff_hot) | extracted |
+| Least S21, 2.40 to 2.48 GHz, at the point above | >= 11 dB | | 10.85 dB, missed | extracted, signoff sim on 4bc95eb |
+| Highest S21, 0.1 to 10 GHz, over the band's least | <= 1.5 dB | 0.25 dB | 1.29 dB (ss_hot) | extracted |
+| S21 at 2.44 less S21 at 1.90 GHz | >= 3 dB | 6.65 dB | 5.64 dB (ss_cold) | extracted |
+| NF at 2.44 GHz | <= 5.0 dB | 3.53 dB | 4.53 dB (ss_hot) | extracted |
+| Worst NF, 2.40 to 2.48 GHz | <= 5.0 dB | 3.57 dB | 4.64 dB (ss_hot) | extracted |
+| S11, 2.40 to 2.48 GHz | <= -10 dB | -21.4 dB | -12.1 dB (ff_cold) | extracted |
+| S22, 2.40 to 2.48 GHz | <= -10 dB | -16.6 dB | -11.4 dB (ff_cold) | extracted |
+| mu, 0.1 to 10 GHz | > 1 | 1.20 | 1.15 (ss_hot) | extracted |
+| mu, heavy package | > 1 | 1.27 | 1.22 (ss_cold) | extracted |
+| S11, heavy package | <= -10 dB | -14.5 dB | -10.2 dB (ss_cold) | extracted |
+| IIP3, two tones at 2.440 and 2.445 GHz | >= -10 dBm | -7.82 dBm | -9.63 dBm (ss_cold) | extracted |
+| IIP3, least of the three in-band pairs | >= -10 dBm | -7.82 dBm | -9.94 dBm (ss_cold) | extracted |
+| IIP3, two tones at 1.900 and 1.905 GHz | >= -10 dBm | 0.48 dBm | -1.82 dBm (ss_cold) | extracted |
+| IIP3 (stretch) | >= -10 dBm | -7.90 dBm | -9.64 dBm (ss_cold) | model |
+| Model against transistors, S21 | <= 0.5 dB | 0.039 dB | 0.050 dB (ss_cold) | model and extracted |
+| Model against transistors, IIP3 | <= 1 dB | 0.08 dB | 0.09 dB (ff_cold) | model and extracted |
+| HBM peak Vgs of M1, 2 kV RFIN to VSS | <= 3.5 V | 1.84 V | 1.93 V (ss_hot) | extracted |
+| HBM RFIN to VDD, M1 gate to source | <= 3.5 V | 1.82 V | 1.90 V (ss_hot) | extracted |
 | HBM RFIN to VDD, M2 drain to source | <= 3.5 V | 2.59 V | 2.77 V (ss_hot) | extracted |
-| HBM RFOUT to VSS, worst device (detector gate to source) | <= 3.5 V | 2.81 V | 2.89 V (ss_cold) | extracted |
-| HBM RFOUT to VDD, worst device (detector switch, drain to gate) | <= 3.5 V | 2.84 V | 3.03 V (ss_hot) | extracted |
-| Supply current, normal | <= 11 mA at tt | 9.59 mA | | extracted |
-| Supply current, every corner | <= 11 mA | 9.59 mA | 10.87 mA (ff_hot) | extracted |
-| Least saturation margin | >= 50 mV | 191.1 mV | 65.9 mV (ss_hot) | extracted |
-| Detector rise, -30 to -20 dBm | >= 15 mV | 190.6 mV | 98.6 mV (ff_hot) | extracted |
-| Detector rise, 10 samples at tt | >= 15 mV |  | 159.8 mV (tt sample 6) | extracted |
+| HBM RFOUT to VSS, worst device (detector gate to source) | <= 3.5 V | 2.82 V | 2.89 V (ss_cold) | extracted |
+| HBM RFOUT to VDD, worst device (detector switch, drain to gate) | <= 3.5 V | 2.86 V | 3.04 V (ss_hot) | extracted |
+| Supply current, normal | <= 11 mA at tt | 9.56 mA | | extracted |
+| Supply current, every corner | <= 11 mA | 9.56 mA | 10.81 mA (ff_hot) | extracted |
+| Least saturation margin | >= 50 mV | 204.7 mV | 83.4 mV (ss_hot) | extracted |
+| Detector rise, -30 to -20 dBm | >= 15 mV | 182.5 mV | 95.1 mV (ff_hot) | extracted |
+| Detector rise, 10 samples at tt | >= 15 mV |  | 141.2 mV (tt sample 2) | extracted |
 | Detector device fT | >= 7.32 GHz | 11.4 GHz | 10.0 GHz (ss_hot) | schematic (det_block bench) |
 | Detector twin fT | >= 7.32 GHz | 10.2 GHz | 9.5 GHz (ss_hot) | schematic (det_block bench) |
-| Bias monitor error | <= 5 mV | 0.60 mV | 2.73 mV (ss_cold) | extracted |
-| Bias monitor error, 10 samples at tt | <= 5 mV |  | 0.64 mV (tt sample 5) | extracted |
-| Transient gain (function) | >= 11 dB | 14.25 dB | 11.67 dB (ff_hot) | extracted |
-| Power-down current (stretch) | <= 10 uA at ff_hot |  | 0.28 uA (ff_hot) | extracted |
+| Bias monitor error | <= 5 mV | 0.59 mV | 2.42 mV (ss_cold) | extracted |
+| Bias monitor error, 10 samples at tt | <= 5 mV |  | 0.68 mV (tt sample 7) | extracted |
+| Transient gain (function) | >= 11 dB | 14.14 dB | 11.52 dB (ff_hot) | extracted |
+| Power-down current (stretch) | <= 10 uA at ff_hot |  | 0.50 uA (ff_hot) | extracted |
 | Controller bench, reset test, two gates open | 0, 0, 0 | 0, 0, 0 | | RTL in Icarus |
 | Controller slack, violations | >= 0 ns, 0 | 0.110 ns, 0 | | routed layout, OpenROAD flow |
-| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.54 dB | 4.45 dB (ss_hot) | extracted |
+| Core noise figure (nahla_core.toml) | <= 5.0 dB | 3.53 dB | 4.53 dB (ss_hot) | extracted |
 
 The heavy package has every bond at 1.5 times its default, the down-bonds
 coupled by k 0.5 and a 0.2 nH paddle path. The drawn core is 157,087 um^2
 (584 by 269 um, most of it the 147 pF of C_DEC) and its extraction holds
-10,653 fF of wiring capacitance (nahla_core.area_um2 and
+10,564 fF of wiring capacitance (nahla_core.area_um2 and
 nahla_core.wiring_fF as signoff prints them). DRC (KLayout's deck and
 Magic's full rules) finds nothing, LVS matches, and the planted layout fault
 (a missing gate via on a replica) fails LVS. The detector's fT rows are
@@ -100,9 +102,8 @@ devices.
 
 Stage 1's tank (L_D1 5.95 nH with about 500 ohm of R_SH1 across it) is
 centred on the band at tt (2.43 GHz) and moves from 2.35 to 2.55 GHz over
-the corners with the kit's MIM capacitance (impedance at D1 in an .ac run
-on 02e7702, whose tank this design keeps), so S21 peaks between 2.33 GHz at
-the slow corners and 2.51 GHz at ff_cold, never more than 1.26 dB above
+the corners with the kit's MIM capacitance, so S21 peaks between 2.33 GHz
+at the slow corners and 2.52 GHz at ff_cold, never more than 1.29 dB above
 the band's least figure; a tank in the band at every corner stands on the
 pending list (tank_in_band). The gain is set by design rather than by detuning: C12 and C_TAP
 divide D1 down to about 0.4 at M3's gate, whose input charge and
@@ -113,25 +114,27 @@ back with less degeneration (R_S3 31 ohm) and a higher load impedance
 isolated p-well with its body on S1, and C_VB1 returns to S1; the cascode
 M2 and C_VC1 stay on the substrate, because on S1 they fed D1's swing
 into the input loop (doc/failures/29-cascode-on-s1.rst). Stage 1 runs at
-4.82 mA and stage 2 at 4.45 mA at tt (idd bench), and every signal-path
-and bias device keeps at least 66 mV of saturation margin (op bench).
+4.88 mA and stage 2 at 4.36 mA at tt (idd bench), and every signal-path
+and bias device keeps at least 83 mV of saturation margin (op bench).
 
-The bias mirror's outputs to the two replicas are cascoded (MP_1C and
-MP_2C, their gates on pcas, which a 92 um poly resistor and a 10 uA twin of
-the reference hold below VDD), so MP_1's and MP_2's Vsd no longer follows
-the supply: at ff_hot the stage currents move 2.5 % and 1.9 % between 1.7
-and 1.9 V. S21 still falls by 0.47 dB from 1.9 to 1.7 V there, most of it from the cascode devices' output resistance, which
-falls with their Vds (doc/failures/35-s21-at-the-low-supply.rst).
+S21 misses 11 dB with fast transistors and low passives at the low supply
+and high temperature: 10.96 dB at 2.44 GHz and 10.85 dB at least over the
+band at 1.7 V and 85 C, a point inside the specification's ranges that no
+locked corner runs (rows s21_low_supply and s21_band_low_supply). The stage
+currents fall 4.8 % and 4.2 % from 1.9 to 1.7 V there, because the bias
+mirror's output devices see the supply, and the cascode devices' output
+resistance falls with their Vds. A cascoded bias mirror met both rows but
+cost about 0.2 dB of S11 and S22 in the package sweep and S21 at a crossing
+of slow transistors with fast passives, so it was left out; the rows stand
+on the pending list (doc/failures/35-s21-at-the-low-supply.rst).
 
 The stage currents come from the bench's fixed 10 uA, so the gain falls
 with temperature and with the fast corner's low-ohmic poly: S21 runs from
-11.68 dB at ff_hot (11.21 dB at 1.7 V) to 15.32 dB at ss_cold. Several rows
-are met with little to spare at the ends of that spread: S21 with fast
-transistors and low passives at 85 C and 1.7 V by 0.21 dB and over the band
-there by 0.10 dB, the supply current at ff_hot by 0.13 mA, S11 in the heavy
-package at ss_cold by 0.07 dB, the least in-band IIP3 at ss_cold by
-0.14 dB (the 2.400/2.405 GHz pair), and the in-band noise figure at ss_hot
-by 0.44 dB. The plan's design targets of about 15 dB at tt and 13 dB over
+11.53 dB at ff_hot to 15.43 dB at ss_cold. Several rows are met with little
+to spare at the ends of that spread: S21 at ff_hot by 0.53 dB, the least
+in-band IIP3 at ss_cold by 0.06 dB (the 2.400/2.405 GHz pair), S11 in the
+heavy package at ss_cold by 0.19 dB, and the in-band noise figure at ss_hot
+by 0.36 dB. The plan's design targets of about 15 dB at tt and 13 dB over
 the band at every corner, an NF of 4.5 dB, an IIP3 of -9 dBm, an output
 IP3 of +7 to +8 dBm and 6 dB of rejection at 1.9 GHz are not all met
 together, and stand on the pending list with the searches that tried
@@ -139,7 +142,7 @@ together, and stand on the pending list with the searches that tried
 
 The chain's real-number model (doc/model.rst) takes its parameters from
 block runs of the extraction and agrees with the transistors within
-0.049 dB on S21 and 0.12 dB on IIP3; it meets the stretch row iip3 at every
+0.050 dB on S21 and 0.09 dB on IIP3; it meets the stretch row iip3 at every
 corner. The controller goes through the OpenROAD flow on sky130hd at its
 slow and fast corners with a 5 % derate (doc/flow.rst).
 
@@ -155,13 +158,10 @@ list (package_range).
 
 The crossings of slow transistors with fast passives and of fast
 transistors with slow passives (make crossings) and the detector mismatch
-at the hot corners (make mismatch) were run again on e6b4eb0
-(doc/corners.rst). The mismatch samples hold (the worst rises 78.6 mV, at
-ff_hot), but S21 is 10.32 dB with slow transistors, fast passives and
--40 C: there the mirror cascodes leave MP_1 and MP_2 out of saturation
-and the stage currents halve. The locked corners, whose passives follow
-the transistors, are not affected; the miss stands on the pending list
-(bias_crossings).
+at the hot corners (make mismatch) were run again on b58e416 and held every
+row (doc/corners.rst); the worst crossing is S21 12.57 dB with fast
+transistors, slow passives and 85 C, and the worst mismatch sample rises
+80.9 mV (ff_hot).
 
 The plots below show S21, S11 and S22 from 0.1 to 10 GHz and mu over the
 five corners from the sp bench of the CI run (make plots), and the drawn

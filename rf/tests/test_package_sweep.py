@@ -283,4 +283,3 @@ def test_row_at_another_setting_is_refused(tmp_path):
     result = gather(tmp_path, ["tt"], ["kbond=0.2"])
     assert result.returncode != 0
     assert "not at kbond=0.2" in result.stderr + result.stdout
-

@@ -186,8 +186,9 @@ build/curves/det_sweep.csv holds every level. The rise from -30 to
 -20 dBm is 180.9 mV here, read from power-up at each level. Between -30
 and -20 dBm it grows by about 18 mV per dB. RFOUT follows the input with a
 gain of 14.2 dB up to -26 dBm, 13.95 dB at -20 dBm and 12.9 dB at -14 dBm,
-so the input 1 dB compression point lies near -15 dBm (from the
-peak-to-peak swing, harmonics included).
+so the peak-to-peak swing, harmonics included, falls 1 dB below the
+small-signal gain near -15 dBm, which is not the input 1 dB compression
+point of the fundamental.
 
 .. image:: detector.png
 
@@ -200,5 +201,7 @@ before the package redesign: the noise figure was 3.39 dB at tt and
 by 146.3 mV from -30 to -20 dBm. On the package design with stage 1 detuned
 to 2.0 GHz (commit 321ab95) the noise figure was 3.44 dB at tt and 4.56 dB
 at ss_hot, S21 peaked at 19.2 to 21.3 dB near 2.0 GHz, and the detector
-rose by 139.8 mV with its input 1 dB compression near -15 dBm. Those tables
-are in the history of this file.
+rose by 139.8 mV with RFOUT's peak-to-peak swing, harmonics included,
+falling 1 dB below the small-signal gain near -15 dBm, which is not the input
+1 dB compression point of the fundamental. Those tables are in the history
+of this file.

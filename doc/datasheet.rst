@@ -362,7 +362,10 @@ below 2.01 GHz and above 2.58 GHz.
 
 ATEST in detector mode against RF input power at 2.44 GHz at tt, and RFOUT
 beside it, from make det-sweep on b58e416, the same circuit
-(doc/curves.rst). The input 1 dB compression point lies near -15 dBm.
+(doc/curves.rst). RFOUT's peak-to-peak swing, harmonics included, stays
+within 1 dB of its small-signal gain up to about -15 dBm. The gain of the
+2.44 GHz tone itself falls by 1 dB at a lower input level, which is not
+stated here.
 
 .. image:: layout.png
 

@@ -442,4 +442,11 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
        crossing; left out.
      - rows s21_low_supply, s21_band_low_supply
      - open (pending)
-
+   * - V7
+     - The datasheet called RFOUT's peak-to-peak 1 dB fall near -15 dBm the
+       input 1 dB compression point; the fundamental's gain falls 1 dB
+       earlier.
+     - low
+     - Both documents now name the swing measure.
+     - none (documents only)
+     - done

@@ -201,7 +201,6 @@ before the package redesign: the noise figure was 3.39 dB at tt and
 by 146.3 mV from -30 to -20 dBm. On the package design with stage 1 detuned
 to 2.0 GHz (commit 321ab95) the noise figure was 3.44 dB at tt and 4.56 dB
 at ss_hot, S21 peaked at 19.2 to 21.3 dB near 2.0 GHz, and the detector
-rose by 139.8 mV with RFOUT's peak-to-peak swing, harmonics included,
-falling 1 dB below the small-signal gain near -15 dBm, which is not the input
-1 dB compression point of the fundamental. Those tables are in the history
-of this file.
+rose by 139.8 mV, with RFOUT's peak-to-peak swing, harmonics included,
+1 dB below its small-signal gain near -15 dBm, as above. Those tables are in
+the history of this file.

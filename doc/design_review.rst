@@ -445,7 +445,7 @@ fresh-clone run of .ci/run named in the README, unless another run is named.
    * - V7
      - The datasheet called RFOUT's peak-to-peak 1 dB fall near -15 dBm the
        input 1 dB compression point; the fundamental's gain falls 1 dB
-       earlier.
+       at a lower input level.
      - low
      - Both documents now name the swing measure.
      - none (documents only)
